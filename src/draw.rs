@@ -1,0 +1,348 @@
+// ============================================================================
+// draw.rs : placement and routes to shapes on the kit's layers
+// ============================================================================
+
+use std::collections::BTreeMap;
+
+use crate::geom::{Label, Layer, Rect, Shape};
+use crate::grid::{self, Grid, Node, Plane};
+use crate::netlist::{Direction, Subckt};
+use crate::place::{self, Placement};
+use crate::route::{self, NetSpec, RouteRules, Routing, Slot, Terminal};
+use crate::tech::Template;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CellClass {
+    Core,
+    WellTap,
+    Spacer,
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub class: CellClass,
+    pub width: i64,
+    pub height: i64,
+    pub shapes: Vec<Shape>,
+    pub labels: Vec<Label>,
+    pub ports: Vec<(String, Direction)>,
+    pub transistors: usize,
+    pub iterations: usize,
+    pub warnings: Vec<String>,
+}
+
+impl Cell {
+    fn new(name: &str, class: CellClass, width: i64, template: &Template) -> Cell {
+        Cell {
+            name: name.to_string(),
+            class,
+            width,
+            height: template.row_height,
+            shapes: Vec::new(),
+            labels: Vec::new(),
+            ports: Vec::new(),
+            transistors: 0,
+            iterations: 0,
+            warnings: Vec::new(),
+        }
+    }
+
+    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+    }
+}
+
+/// Rails, wells, implant, oxide and outline that every row cell carries.
+fn frame(cell: &mut Cell, template: &Template, implant: bool) {
+    let width = cell.width;
+    let height = template.row_height;
+    let rail = template.rail_width / 2;
+    for (net, y) in [("VSS", 0), ("VDD", height)] {
+        let rect = Rect::new(0, y - rail, width, y + rail);
+        cell.add(Layer::Metal1, rect, Some(net));
+        cell.add(Layer::Metal1Pin, rect, Some(net));
+        cell.labels.push(Label { layer: Layer::Metal1Text, text: net.to_string(), x: width / 2, y });
+    }
+    cell.add(Layer::NWell, Rect::new(0, template.well_edge, width, height + template.well_overhang), None);
+    if implant {
+        cell.add(Layer::PSd, Rect::new(0, template.well_edge, width, height), None);
+    }
+    let grow = template.oxide_grow;
+    cell.add(Layer::ThickGateOx, Rect::new(-grow, -grow, width + grow, height + grow), None);
+    cell.add(Layer::Boundary, Rect::new(0, 0, width, height), None);
+}
+
+/// Contacts spread over a span, with the Metal1 strip that covers them.
+fn contact_stack(template: &Template, x: i64, span: (i64, i64)) -> (Vec<Rect>, Rect) {
+    let inner = (span.0 + template.cont_in_activ, span.1 - template.cont_in_activ);
+    let pitch = template.cont + template.cont_space;
+    let count = ((inner.1 - inner.0 - template.cont) / pitch + 1).max(1);
+    let used = count * template.cont + (count - 1) * template.cont_space;
+    let start = inner.0 + ((inner.1 - inner.0 - used) / 2).div_euclid(template.grid) * template.grid;
+    let cuts: Vec<Rect> = (0..count)
+        .map(|index| {
+            let y = start + index * pitch;
+            Rect::new(x - template.cont / 2, y, x + template.cont / 2, y + template.cont)
+        })
+        .collect();
+    let half = template.m1_width.max(template.cont) / 2;
+    let strip = Rect::new(x - half, start - template.m1_endcap, x + half, start + used + template.m1_endcap);
+    (cuts, strip)
+}
+
+fn pin_slots(grid: &Grid, template: &Template) -> Vec<Slot> {
+    let mut slots = Vec::new();
+    let endcap = template.via1 / 2 + template.via1_endcap;
+    for (column, kind) in grid.kinds.iter().enumerate() {
+        if !kind.track {
+            continue;
+        }
+        let x = grid.columns[column];
+        for row in (0..grid.rows.len()).step_by(2) {
+            let nodes: Option<Vec<Node>> = (row..row + 3).map(|r| grid.node(Plane::Metal1, r, column)).collect();
+            if let Some(nodes) = nodes {
+                let rect = Rect::new(
+                    x - template.pin_width / 2,
+                    grid.rows[row] - endcap,
+                    x + template.pin_width / 2,
+                    grid.rows[row + 2] + endcap,
+                );
+                slots.push(Slot { nodes, rect });
+            }
+        }
+    }
+    slots
+}
+
+fn nodes_in(grid: &Grid, plane: Plane, x: i64, y_range: (i64, i64)) -> Vec<Node> {
+    let Some(column) = grid.columns.iter().position(|&c| c == x) else { return Vec::new() };
+    (0..grid.rows.len())
+        .filter(|&row| grid.rows[row] >= y_range.0 && grid.rows[row] <= y_range.1)
+        .filter_map(|row| grid.node(plane, row, column))
+        .collect()
+}
+
+fn trim(cell: &mut Cell, template: &Template) {
+    let margin = |layer: Layer| match layer {
+        Layer::Activ => Some(template.margin_activ),
+        Layer::GatPoly => Some(template.margin_poly),
+        Layer::Cont => Some(template.margin_cont),
+        Layer::Metal1 => Some(template.margin_metal1),
+        Layer::Via1 => Some(template.margin_via1),
+        Layer::Metal2 => Some(template.margin_metal2),
+        _ => None,
+    };
+    let rail = template.rail_width / 2;
+    let rails = [Rect::new(0, -rail, cell.width, rail), Rect::new(0, cell.height - rail, cell.width, cell.height + rail)];
+    let width = cell.width;
+    let height = cell.height;
+    cell.shapes.retain_mut(|shape| {
+        let Some(margin) = margin(shape.layer) else { return true };
+        if shape.layer == Layer::Metal1 && rails.contains(&shape.rect) {
+            return true;
+        }
+        match shape.rect.intersect(&Rect::new(margin, margin, width - margin, height - margin)) {
+            Some(rect) => {
+                shape.rect = rect;
+                true
+            }
+            None => false,
+        }
+    });
+}
+
+pub struct Generated {
+    pub cell: Cell,
+    pub placement: Placement,
+    pub grid: Grid,
+    pub nets: Vec<NetSpec>,
+    pub routing: Routing,
+}
+
+pub fn generate(subckt: &Subckt, template: &Template) -> Result<Generated, String> {
+    for rail in ["VDD", "VSS"] {
+        if !subckt.is_port(rail) {
+            return Err(format!("{}: {} has no {rail} port", subckt.file, subckt.name));
+        }
+    }
+    let clocks: Vec<String> = subckt.ports.iter().filter(|port| port.starts_with("CLK")).cloned().collect();
+    let placement = place::place(subckt, template, &clocks)?;
+    let grid = grid::build(template, &placement);
+    let mut cell = Cell::new(&subckt.name, CellClass::Core, placement.width, template);
+    cell.transistors = subckt.devices.len();
+    for port in &subckt.ports {
+        cell.ports.push((port.clone(), subckt.direction(port)));
+    }
+    frame(&mut cell, template, true);
+
+    // Nets of the devices
+    let mut specs: BTreeMap<String, NetSpec> = BTreeMap::new();
+    let spec = |name: &str| -> NetSpec {
+        NetSpec { name: name.to_string(), clock: clocks.iter().any(|clock| clock == name), terminals: Vec::new(), fixed: Vec::new() }
+    };
+    for device in &subckt.devices {
+        for net in [&device.drain, &device.gate, &device.source] {
+            specs.entry(net.clone()).or_insert_with(|| spec(net));
+        }
+    }
+    for rail in ["VDD", "VSS"] {
+        specs.entry(rail.to_string()).or_insert_with(|| spec(rail));
+    }
+
+    // Active regions
+    for run in &placement.runs {
+        cell.add(Layer::Activ, Rect::new(run.x0, run.y0, run.x1, run.y1), None);
+    }
+
+    // Gates
+    for gate in &placement.gates {
+        for device in [&gate.n, &gate.p].into_iter().flatten() {
+            let (y0, y1) = place::activ_span(template, device);
+            let rect = Rect::new(
+                gate.x - template.gate_length / 2,
+                y0 - template.poly_endcap,
+                gate.x + template.gate_length / 2,
+                y1 + template.poly_endcap,
+            );
+            cell.add(Layer::GatPoly, rect, Some(&gate.net));
+            let net = specs.get_mut(&gate.net).unwrap();
+            net.fixed.push((Layer::GatPoly, rect));
+            net.terminals.push(Terminal::AnyOf(nodes_in(&grid, Plane::Poly, gate.x, (rect.y0, rect.y1))));
+        }
+    }
+
+    // Diffusion contacts
+    for column in &placement.diffusions {
+        for side in [&column.n, &column.p].into_iter().flatten() {
+            let (cuts, strip) = contact_stack(template, column.x, side.activ);
+            for cut in cuts {
+                cell.add(Layer::Cont, cut, Some(&side.net));
+            }
+            cell.add(Layer::Metal1, strip, Some(&side.net));
+            let net = specs.get_mut(&side.net).unwrap();
+            net.fixed.push((Layer::Metal1, strip));
+            net.terminals.push(Terminal::AnyOf(nodes_in(&grid, Plane::Metal1, column.x, (strip.y0, strip.y1))));
+        }
+    }
+
+    // Rails
+    let rail = template.rail_width / 2;
+    for (name, y) in [("VSS", 0), ("VDD", template.row_height)] {
+        let net = specs.get_mut(name).unwrap();
+        net.fixed.push((Layer::Metal1, Rect::new(0, y - rail, placement.width, y + rail)));
+        let nodes: Vec<Node> = match grid.row_of(y) {
+            Some(row) => (0..grid.columns.len()).filter_map(|column| grid.node(Plane::Metal1, row, column)).collect(),
+            None => Vec::new(),
+        };
+        net.terminals.push(Terminal::AnyOf(nodes));
+    }
+
+    // Pins
+    let slots = pin_slots(&grid, template);
+    for port in &subckt.ports {
+        if matches!(subckt.direction(port), Direction::Input | Direction::Output) {
+            let net = specs.get_mut(port).ok_or_else(|| format!("{}: port {port} has no device", subckt.file))?;
+            net.terminals.push(Terminal::Slots(slots.clone()));
+        }
+    }
+
+    // Route
+    let nets: Vec<NetSpec> = specs.into_values().collect();
+    let rules = RouteRules::from_template(template);
+    let routing = route::route(&grid, &rules, &nets).map_err(|failure| format!("{}: {}", subckt.name, failure.message))?;
+    cell.iterations = routing.iterations;
+    for (spec, net_route) in nets.iter().zip(&routing.nets) {
+        for &number in &net_route.unreached {
+            cell.warnings.push(format!("net {}: terminal {} has no grid node", spec.name, number + 1));
+        }
+        for shape in &net_route.footprints {
+            cell.add(shape.layer, shape.rect, Some(&spec.name));
+        }
+        if let Some(slot) = &net_route.slot {
+            let (x, _) = grid.xy(slot.nodes[1]);
+            let y = (slot.rect.y0 + slot.rect.y1) / 2;
+            cell.labels.push(Label { layer: Layer::Metal1Text, text: spec.name.clone(), x, y });
+        }
+    }
+    crate::checks::poly_gates(&grid, &placement, &nets, &routing).map_err(|message| format!("{}: {message}", subckt.name))?;
+
+    trim(&mut cell, template);
+    add_pins(&mut cell);
+    Ok(Generated { cell, placement, grid, nets, routing })
+}
+
+/// Signal pins cover all Metal1 of their net.
+fn add_pins(cell: &mut Cell) {
+    let signals: Vec<String> = cell
+        .ports
+        .iter()
+        .filter(|(_, direction)| *direction != Direction::Supply)
+        .map(|(name, _)| name.clone())
+        .collect();
+    let pins: Vec<Shape> = cell
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == Layer::Metal1 && shape.net.as_ref().is_some_and(|net| signals.contains(net)))
+        .map(|shape| Shape { layer: Layer::Metal1Pin, rect: shape.rect, net: shape.net.clone() })
+        .collect();
+    cell.shapes.extend(pins);
+}
+
+pub fn tap(template: &Template) -> Cell {
+    let width = template.tap_width;
+    let height = template.row_height;
+    let mut cell = Cell::new("detox_tap", CellClass::WellTap, width, template);
+    cell.ports = vec![("VDD".to_string(), Direction::Supply), ("VSS".to_string(), Direction::Supply)];
+    frame(&mut cell, template, false);
+
+    // NWell tie
+    let ntap = Rect::new(
+        template.tap_tie_inset,
+        template.well_edge + template.tie_to_well,
+        width - template.tap_tie_inset,
+        height - template.rail_margin,
+    );
+    cell.add(Layer::Activ, ntap, Some("VDD"));
+    // The pSD hole runs up to the VDD edge, so no pSD strip under pSD.a remains above the tie
+    let hole = ntap.grow(template.tap_psd_clear, template.tap_psd_clear);
+    for rect in [
+        Rect::new(0, template.well_edge, hole.x0, height),
+        Rect::new(hole.x1, template.well_edge, width, height),
+        Rect::new(hole.x0, template.well_edge, hole.x1, hole.y0),
+    ] {
+        if rect.width() > 0 && rect.height() > 0 {
+            cell.add(Layer::PSd, rect, None);
+        }
+    }
+    let (cuts, strip) = contact_stack(template, width / 2, (ntap.y0, ntap.y1));
+    for cut in cuts {
+        cell.add(Layer::Cont, cut, Some("VDD"));
+    }
+    cell.add(Layer::Metal1, Rect::new(strip.x0, strip.y0, strip.x1, height), Some("VDD"));
+
+    // Substrate tie
+    let ptap = Rect::new(template.ptap_inset, template.rail_margin, width - template.ptap_inset, template.well_edge - template.tie_to_well);
+    cell.add(Layer::Activ, ptap, Some("VSS"));
+    cell.add(Layer::PSd, ptap.grow(ptap.x0 - template.tap_psd_inset, template.tap_psd_clear), None);
+    let mut x = template.site_width / 2;
+    while x < width {
+        let fits = x - template.cont / 2 - template.cont_in_activ >= ptap.x0 && x + template.cont / 2 + template.cont_in_activ <= ptap.x1;
+        if fits {
+            let (cuts, strip) = contact_stack(template, x, (ptap.y0, ptap.y1));
+            for cut in cuts {
+                cell.add(Layer::Cont, cut, Some("VSS"));
+            }
+            cell.add(Layer::Metal1, Rect::new(strip.x0, 0, strip.x1, strip.y1), Some("VSS"));
+        }
+        x += template.site_width;
+    }
+    cell
+}
+
+pub fn fill(template: &Template) -> Cell {
+    let mut cell = Cell::new("detox_fill_1", CellClass::Spacer, template.site_width, template);
+    cell.ports = vec![("VDD".to_string(), Direction::Supply), ("VSS".to_string(), Direction::Supply)];
+    frame(&mut cell, template, true);
+    cell
+}

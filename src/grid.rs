@@ -1,0 +1,217 @@
+// ============================================================================
+// grid.rs : symbolic routing grid of one cell
+// ============================================================================
+
+use crate::place::Placement;
+use crate::tech::Template;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Plane {
+    Poly,
+    Metal1,
+    Metal2,
+}
+
+pub const PLANES: [Plane; 3] = [Plane::Poly, Plane::Metal1, Plane::Metal2];
+
+impl Plane {
+    pub fn index(self) -> usize {
+        match self {
+            Plane::Poly => 0,
+            Plane::Metal1 => 1,
+            Plane::Metal2 => 2,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Plane::Poly => "GatPoly",
+            Plane::Metal1 => "Metal1",
+            Plane::Metal2 => "Metal2",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct ColumnKind {
+    pub gate: bool,
+    pub contact: bool,
+    pub track: bool,
+}
+
+/// Columns follow the placement and the site's Metal2 tracks, rows the
+/// half-pitch vertical grid from the VSS rail track to the VDD rail track.
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub columns: Vec<i64>,
+    pub kinds: Vec<ColumnKind>,
+    pub rows: Vec<i64>,
+    exists: Vec<bool>,
+    cut: Vec<bool>,
+}
+
+pub type Node = usize;
+
+impl Grid {
+    pub fn new(columns: Vec<i64>, kinds: Vec<ColumnKind>, rows: Vec<i64>) -> Grid {
+        let size = 3 * columns.len() * rows.len();
+        Grid { columns, kinds, rows, exists: vec![false; size], cut: vec![false; size] }
+    }
+
+    pub fn node(&self, plane: Plane, row: usize, column: usize) -> Option<Node> {
+        if row >= self.rows.len() || column >= self.columns.len() {
+            return None;
+        }
+        let index = (plane.index() * self.rows.len() + row) * self.columns.len() + column;
+        self.exists[index].then_some(index)
+    }
+
+    pub fn coords(&self, node: Node) -> (Plane, usize, usize) {
+        let column = node % self.columns.len();
+        let rest = node / self.columns.len();
+        (PLANES[rest / self.rows.len()], rest % self.rows.len(), column)
+    }
+
+    pub fn xy(&self, node: Node) -> (i64, i64) {
+        let (_, row, column) = self.coords(node);
+        (self.columns[column], self.rows[row])
+    }
+
+    pub fn plane(&self, node: Node) -> Plane {
+        self.coords(node).0
+    }
+
+    pub fn set(&mut self, plane: Plane, row: usize, column: usize) {
+        let index = (plane.index() * self.rows.len() + row) * self.columns.len() + column;
+        self.exists[index] = true;
+    }
+
+    /// Allows a cut from this node to the plane above.
+    pub fn allow_cut(&mut self, plane: Plane, row: usize, column: usize) {
+        let index = (plane.index() * self.rows.len() + row) * self.columns.len() + column;
+        self.cut[index] = true;
+    }
+
+    pub fn cut_allowed(&self, node: Node) -> bool {
+        self.cut[node]
+    }
+
+    pub fn len(&self) -> usize {
+        self.exists.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.exists.iter().all(|exists| !exists)
+    }
+
+    pub fn nodes(&self) -> impl Iterator<Item = Node> + '_ {
+        (0..self.exists.len()).filter(|&index| self.exists[index])
+    }
+
+    pub fn row_of(&self, y: i64) -> Option<usize> {
+        self.rows.iter().position(|&row| row == y)
+    }
+
+    /// Wire steps on one plane and cut steps between planes.
+    pub fn neighbours(&self, node: Node) -> Vec<(Node, bool)> {
+        let (plane, row, column) = self.coords(node);
+        let mut next = Vec::new();
+        let horizontal = plane == Plane::Metal1;
+        if row > 0 {
+            next.extend(self.node(plane, row - 1, column).map(|n| (n, false)));
+        }
+        next.extend(self.node(plane, row + 1, column).map(|n| (n, false)));
+        if horizontal {
+            if column > 0 {
+                next.extend(self.node(plane, row, column - 1).map(|n| (n, false)));
+            }
+            next.extend(self.node(plane, row, column + 1).map(|n| (n, false)));
+        }
+        match plane {
+            Plane::Poly => {
+                if self.cut_allowed(node) {
+                    next.extend(self.node(Plane::Metal1, row, column).map(|n| (n, true)));
+                }
+            }
+            Plane::Metal1 => {
+                if let Some(below) = self.node(Plane::Poly, row, column) {
+                    if self.cut_allowed(below) {
+                        next.push((below, true));
+                    }
+                }
+                if self.cut_allowed(node) {
+                    next.extend(self.node(Plane::Metal2, row, column).map(|n| (n, true)));
+                }
+            }
+            Plane::Metal2 => {
+                if let Some(below) = self.node(Plane::Metal1, row, column) {
+                    if self.cut_allowed(below) {
+                        next.push((below, true));
+                    }
+                }
+            }
+        }
+        next
+    }
+}
+
+pub fn build(template: &Template, placement: &Placement) -> Grid {
+    // Columns
+    let mut columns: Vec<(i64, ColumnKind)> = Vec::new();
+    let mut add = |x: i64, update: &dyn Fn(&mut ColumnKind)| {
+        if let Some(entry) = columns.iter_mut().find(|entry| entry.0 == x) {
+            update(&mut entry.1);
+        } else {
+            let mut kind = ColumnKind::default();
+            update(&mut kind);
+            columns.push((x, kind));
+        }
+    };
+    for gate in &placement.gates {
+        add(gate.x, &|kind| kind.gate = true);
+    }
+    for diffusion in &placement.diffusions {
+        add(diffusion.x, &|kind| kind.contact = true);
+    }
+    let mut track = template.site_width / 2;
+    while track < placement.width {
+        add(track, &|kind| kind.track = true);
+        track += template.site_width;
+    }
+    columns.sort_by_key(|entry| entry.0);
+
+    // Rows, up to and including the top-rail track
+    let rows = template.rows;
+    let ys: Vec<i64> = (0..=rows).map(|row| template.row_y(row)).collect();
+
+    let mut grid = Grid::new(
+        columns.iter().map(|entry| entry.0).collect(),
+        columns.iter().map(|entry| entry.1).collect(),
+        ys.clone(),
+    );
+
+    let channel = (template.nmos_band.1, template.pmos_band.0);
+    let cut_low = channel.0 + template.poly_cont_to_activ + template.cont / 2;
+    let cut_high = channel.1 - template.poly_cont_to_activ - template.cont / 2;
+    for (column, (x, kind)) in columns.iter().enumerate() {
+        for (row, &y) in ys.iter().enumerate() {
+            grid.set(Plane::Metal1, row, column);
+            if kind.track {
+                grid.set(Plane::Metal2, row, column);
+                grid.allow_cut(Plane::Metal1, row, column);
+            }
+            if kind.gate {
+                let gate = placement.gates.iter().find(|gate| gate.x == *x).expect("gate column");
+                let low = gate.n.as_ref().map(|_| template.nmos_band.0).unwrap_or(channel.0);
+                let high = gate.p.as_ref().map(|_| template.pmos_band.1).unwrap_or(channel.1);
+                if y > low && y < high {
+                    grid.set(Plane::Poly, row, column);
+                    if y >= cut_low && y <= cut_high {
+                        grid.allow_cut(Plane::Poly, row, column);
+                    }
+                }
+            }
+        }
+    }
+    grid
+}

@@ -1,0 +1,15 @@
+// ============================================================================
+// lib.rs : detox, thick-oxide row cells for IHP SG13G2
+// ============================================================================
+
+pub mod checks;
+pub mod draw;
+pub mod gds;
+pub mod geom;
+pub mod grid;
+pub mod library;
+pub mod netlist;
+pub mod place;
+pub mod route;
+pub mod tech;
+pub mod views;

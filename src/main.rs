@@ -1,0 +1,80 @@
+// ============================================================================
+// main.rs : detox command line
+// ============================================================================
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand, ValueEnum};
+
+use detox::library::{self, Writer};
+use detox::tech::{self, Rules, Template};
+
+#[derive(Parser)]
+#[command(name = "detox", about = "Thick-oxide row cells for IHP SG13G2")]
+struct Arguments {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Clone, Copy, ValueEnum)]
+enum WriterName {
+    Gds21,
+    Klayout,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Print the row template and the rules it comes from
+    Template {
+        /// Write the table as reStructuredText
+        #[arg(long)]
+        rst: bool,
+    },
+    /// Generate cells from cells/*.spice into build/
+    Cells {
+        /// Comma-separated cell names, short or with the detox_ prefix
+        #[arg(long, value_delimiter = ',')]
+        only: Vec<String>,
+        #[arg(long, value_enum, default_value = "gds21")]
+        writer: WriterName,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        #[arg(long, default_value = "cells")]
+        cells: PathBuf,
+    },
+}
+
+fn run(arguments: Arguments) -> Result<(), String> {
+    match arguments.command {
+        Command::Template { rst } => {
+            let template = Template::derive(&Rules::from_pdk_root()?)?;
+            if rst {
+                print!("{}", tech::table_rst(&template));
+            } else {
+                print!("{}", tech::table_text(&template));
+            }
+        }
+        Command::Cells { only, writer, out, cells } => {
+            let writer = match writer {
+                WriterName::Gds21 => Writer::Gds21,
+                WriterName::Klayout => Writer::Klayout,
+            };
+            let built = library::build(&cells, &out, &only, writer)?;
+            for cell in &built {
+                println!("{}", library::report_line(cell));
+            }
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run(Arguments::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("detox: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,535 @@
+// ============================================================================
+// route.rs : negotiated-congestion router over the symbolic grid
+// ============================================================================
+
+use std::cmp::Ordering;
+use std::collections::{BTreeSet, BinaryHeap, HashMap, HashSet};
+
+use crate::geom::{norm, Layer, Rect};
+use crate::grid::{Grid, Node, Plane};
+use crate::tech::Template;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Wire,
+    Pad,
+    Fixed,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Mechanism {
+    Wire,
+    Spacing,
+    ViaPad,
+}
+
+impl Mechanism {
+    pub fn name(self) -> &'static str {
+        match self {
+            Mechanism::Wire => "its own wire",
+            Mechanism::Spacing => "spacing",
+            Mechanism::ViaPad => "a via-pad keep-out",
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Footprint {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub kind: Kind,
+    pub nodes: Vec<Node>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Slot {
+    pub nodes: Vec<Node>,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub enum Terminal {
+    AnyOf(Vec<Node>),
+    Slots(Vec<Slot>),
+}
+
+impl Terminal {
+    fn nodes(&self) -> Vec<Node> {
+        match self {
+            Terminal::AnyOf(nodes) => nodes.clone(),
+            Terminal::Slots(slots) => slots.iter().flat_map(|slot| slot.nodes.clone()).collect(),
+        }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct NetSpec {
+    pub name: String,
+    pub clock: bool,
+    pub terminals: Vec<Terminal>,
+    pub fixed: Vec<(Layer, Rect)>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct NetRoute {
+    pub edges: Vec<(Node, Node)>,
+    pub vias: Vec<(Node, Node)>,
+    pub slot: Option<Slot>,
+    pub footprints: Vec<Footprint>,
+    pub unreached: Vec<usize>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Routing {
+    pub nets: Vec<NetRoute>,
+    pub iterations: usize,
+}
+
+#[derive(Clone, Debug)]
+pub struct Contest {
+    pub layer: Layer,
+    pub node: Node,
+    pub claims: Vec<(String, Mechanism)>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Failure {
+    pub message: String,
+    pub contests: Vec<Contest>,
+}
+
+/// Widths, spacings and pads of the router, in nm.
+#[derive(Clone, Debug)]
+pub struct RouteRules {
+    pub width: [i64; 3],
+    pub spacing: [i64; 3],
+    pub cont: i64,
+    pub cont_space: i64,
+    pub cont_poly_pad: (i64, i64),
+    pub cont_metal1_pad: (i64, i64),
+    pub via1: i64,
+    pub via1_space: i64,
+    pub via1_metal1_pad: (i64, i64),
+    pub via1_metal2_pad: (i64, i64),
+    pub cost: [f64; 3],
+    pub via_cost: f64,
+    pub unit: i64,
+    pub max_iterations: usize,
+}
+
+impl RouteRules {
+    pub fn from_template(template: &Template) -> RouteRules {
+        RouteRules {
+            width: [template.gate_length, template.m1_width, template.m2_width],
+            spacing: [template.poly_space, template.m1_space, template.m2_space],
+            cont: template.cont,
+            cont_space: template.cont_space,
+            cont_poly_pad: (template.gate_length, template.cont + 2 * template.cont_in_poly),
+            cont_metal1_pad: (template.m1_width.max(template.cont), template.cont + 2 * template.m1_endcap),
+            via1: template.via1,
+            via1_space: template.via1_space,
+            via1_metal1_pad: (template.via1 + 2 * template.via1_enclosure, template.via1 + 2 * template.via1_endcap),
+            via1_metal2_pad: (template.m2_width.max(template.via1 + 2 * template.m2_enclosure), template.via1 + 2 * template.m2_endcap),
+            cost: [1.0, 1.0, 4.0],
+            via_cost: 4.0,
+            unit: template.half_pitch,
+            max_iterations: 40,
+        }
+    }
+
+    pub fn spacing_of(&self, layer: Layer) -> i64 {
+        match layer {
+            Layer::GatPoly => self.spacing[0],
+            Layer::Metal1 => self.spacing[1],
+            Layer::Metal2 => self.spacing[2],
+            Layer::Cont => self.cont_space,
+            Layer::Via1 => self.via1_space,
+            _ => 0,
+        }
+    }
+}
+
+pub fn plane_layer(plane: Plane) -> Layer {
+    match plane {
+        Plane::Poly => Layer::GatPoly,
+        Plane::Metal1 => Layer::Metal1,
+        Plane::Metal2 => Layer::Metal2,
+    }
+}
+
+/// Whether two shapes of different nets on one layer are closer than the
+/// spacing rule, and by what mechanism the first one claims the second.
+pub fn keep_out(own: &Footprint, other: &Rect, spacing: i64) -> Option<Mechanism> {
+    let (dx, dy) = own.rect.separation(other);
+    if dx == 0 && dy == 0 {
+        return Some(Mechanism::Wire);
+    }
+    if norm(dx, dy) < spacing as f64 {
+        return Some(if own.kind == Kind::Pad { Mechanism::ViaPad } else { Mechanism::Spacing });
+    }
+    None
+}
+
+/// The shapes that one step of a route adds.
+pub fn step_shapes(grid: &Grid, rules: &RouteRules, from: Node, to: Node, via: bool) -> Vec<Footprint> {
+    let (xa, ya) = grid.xy(from);
+    let (xb, yb) = grid.xy(to);
+    if !via {
+        let plane = grid.plane(from);
+        let half = rules.width[plane.index()] / 2;
+        let rect = Rect::new(xa.min(xb) - half, ya.min(yb) - half, xa.max(xb) + half, ya.max(yb) + half);
+        return vec![Footprint { layer: plane_layer(plane), rect, kind: Kind::Wire, nodes: vec![from, to] }];
+    }
+    let lower = grid.plane(from).min(grid.plane(to));
+    let pad = |layer: Layer, size: (i64, i64)| Footprint {
+        layer,
+        rect: Rect::centred(xa, ya, size.0, size.1),
+        kind: Kind::Pad,
+        nodes: vec![from, to],
+    };
+    match lower {
+        Plane::Poly => vec![
+            pad(Layer::Cont, (rules.cont, rules.cont)),
+            pad(Layer::GatPoly, rules.cont_poly_pad),
+            pad(Layer::Metal1, rules.cont_metal1_pad),
+        ],
+        _ => vec![
+            pad(Layer::Via1, (rules.via1, rules.via1)),
+            pad(Layer::Metal1, rules.via1_metal1_pad),
+            pad(Layer::Metal2, rules.via1_metal2_pad),
+        ],
+    }
+}
+
+#[derive(PartialEq)]
+struct Entry {
+    cost: f64,
+    node: Node,
+}
+
+impl Eq for Entry {}
+
+impl Ord for Entry {
+    fn cmp(&self, other: &Self) -> Ordering {
+        other.cost.total_cmp(&self.cost).then_with(|| other.node.cmp(&self.node))
+    }
+}
+
+impl PartialOrd for Entry {
+    fn partial_cmp(&self, other: &Self) -> Option<Ordering> {
+        Some(self.cmp(other))
+    }
+}
+
+struct Context<'a> {
+    grid: &'a Grid,
+    rules: &'a RouteRules,
+    fixed: Vec<(usize, Footprint)>,
+    routed: Vec<(usize, Footprint)>,
+    history: &'a [f64],
+    present: f64,
+}
+
+impl Context<'_> {
+    fn blocked(&self, net: usize, shapes: &[Footprint]) -> bool {
+        shapes.iter().any(|shape| {
+            self.fixed.iter().any(|(owner, other)| {
+                *owner != net && other.layer == shape.layer && keep_out(other, &shape.rect, self.rules.spacing_of(shape.layer)).is_some()
+            })
+        })
+    }
+
+    fn occupancy(&self, net: usize, shapes: &[Footprint]) -> usize {
+        let mut owners = BTreeSet::new();
+        for shape in shapes {
+            for (owner, other) in &self.routed {
+                if *owner != net && other.layer == shape.layer && keep_out(other, &shape.rect, self.rules.spacing_of(shape.layer)).is_some() {
+                    owners.insert(*owner);
+                }
+            }
+        }
+        owners.len()
+    }
+
+    fn step_cost(&self, net: usize, from: Node, to: Node, via: bool) -> Option<f64> {
+        let shapes = step_shapes(self.grid, self.rules, from, to, via);
+        if self.blocked(net, &shapes) {
+            return None;
+        }
+        let base = if via {
+            self.rules.via_cost
+        } else {
+            let (xa, ya) = self.grid.xy(from);
+            let (xb, yb) = self.grid.xy(to);
+            let length = ((xa - xb).abs() + (ya - yb).abs()) as f64 / self.rules.unit as f64;
+            self.rules.cost[self.grid.plane(from).index()] * length
+        };
+        let occupancy = self.occupancy(net, &shapes) as f64;
+        Some((base + self.history[to]) * (1.0 + self.present * occupancy))
+    }
+
+    fn heuristic(&self, node: Node, targets: &[(i64, i64)]) -> f64 {
+        let (x, y) = self.grid.xy(node);
+        let cheapest = self.rules.cost.iter().cloned().fold(f64::MAX, f64::min);
+        targets
+            .iter()
+            .map(|(tx, ty)| ((x - tx).abs() + (y - ty).abs()) as f64 / self.rules.unit as f64 * cheapest)
+            .fold(f64::MAX, f64::min)
+    }
+
+    /// A* from every node of the tree to the nearest target.
+    fn search(&self, net: usize, tree: &HashSet<Node>, targets: &HashSet<Node>) -> Option<Vec<(Node, bool)>> {
+        let target_xy: Vec<(i64, i64)> = targets.iter().map(|&node| self.grid.xy(node)).collect();
+        let mut best: HashMap<Node, f64> = HashMap::new();
+        let mut came: HashMap<Node, (Node, bool)> = HashMap::new();
+        let mut heap = BinaryHeap::new();
+        let mut starts: Vec<Node> = tree.iter().copied().collect();
+        starts.sort();
+        for node in starts {
+            best.insert(node, 0.0);
+            heap.push(Entry { cost: self.heuristic(node, &target_xy), node });
+        }
+        while let Some(Entry { node, .. }) = heap.pop() {
+            if targets.contains(&node) {
+                let mut path = vec![(node, false)];
+                let mut current = node;
+                while let Some(&(previous, via)) = came.get(&current) {
+                    path.last_mut().unwrap().1 = via;
+                    path.push((previous, false));
+                    current = previous;
+                }
+                path.reverse();
+                return Some(path);
+            }
+            let cost = best[&node];
+            for (next, via) in self.grid.neighbours(node) {
+                let Some(step) = self.step_cost(net, node, next, via) else { continue };
+                let total = cost + step;
+                if best.get(&next).is_none_or(|&known| total < known - 1e-12) {
+                    best.insert(next, total);
+                    came.insert(next, (node, via));
+                    heap.push(Entry { cost: total + self.heuristic(next, &target_xy), node: next });
+                }
+            }
+        }
+        None
+    }
+}
+
+fn fixed_footprints(nets: &[NetSpec]) -> Vec<(usize, Footprint)> {
+    let mut fixed = Vec::new();
+    for (index, net) in nets.iter().enumerate() {
+        for (layer, rect) in &net.fixed {
+            fixed.push((index, Footprint { layer: *layer, rect: *rect, kind: Kind::Fixed, nodes: Vec::new() }));
+        }
+    }
+    fixed
+}
+
+fn route_net(context: &Context, index: usize, spec: &NetSpec) -> Result<NetRoute, String> {
+    let mut route = NetRoute::default();
+    let mut remaining: Vec<(usize, Terminal)> = Vec::new();
+    for (number, terminal) in spec.terminals.iter().enumerate() {
+        let terminal = match terminal {
+            Terminal::Slots(slots) => {
+                let open: Vec<Slot> = slots
+                    .iter()
+                    .filter(|slot| {
+                        let shape = Footprint { layer: Layer::Metal1, rect: slot.rect, kind: Kind::Wire, nodes: Vec::new() };
+                        !context.blocked(index, &[shape])
+                    })
+                    .cloned()
+                    .collect();
+                Terminal::Slots(open)
+            }
+            other => other.clone(),
+        };
+        if terminal.nodes().is_empty() {
+            route.unreached.push(number);
+        } else {
+            remaining.push((number, terminal));
+        }
+    }
+    // Start from a fixed terminal where there is one
+    remaining.sort_by_key(|(number, terminal)| (matches!(terminal, Terminal::Slots(_)), *number));
+    if remaining.is_empty() {
+        return Ok(route);
+    }
+
+    let mut tree: HashSet<Node> = HashSet::new();
+    let (_, first) = remaining.remove(0);
+    match first {
+        Terminal::AnyOf(nodes) => tree.extend(nodes),
+        Terminal::Slots(slots) => {
+            let slot = slots[0].clone();
+            tree.extend(slot.nodes.iter().copied());
+            route.slot = Some(slot);
+        }
+    }
+
+    while !remaining.is_empty() {
+        let targets: HashSet<Node> = remaining.iter().flat_map(|(_, terminal)| terminal.nodes()).collect();
+        let path = context
+            .search(index, &tree, &targets)
+            .ok_or_else(|| format!("net {} cannot reach terminal {}", spec.name, remaining[0].0 + 1))?;
+        for pair in path.windows(2) {
+            let from = pair[0].0;
+            let (to, via) = pair[1];
+            if via {
+                route.vias.push((from, to));
+            } else {
+                route.edges.push((from, to));
+            }
+        }
+        let end = path.last().unwrap().0;
+        tree.extend(path.iter().map(|step| step.0));
+        let position = remaining.iter().position(|(_, terminal)| terminal.nodes().contains(&end)).unwrap();
+        let (_, terminal) = remaining.remove(position);
+        match terminal {
+            Terminal::AnyOf(nodes) => tree.extend(nodes),
+            Terminal::Slots(slots) => {
+                let slot = slots.into_iter().find(|slot| slot.nodes.contains(&end)).unwrap();
+                tree.extend(slot.nodes.iter().copied());
+                route.slot = Some(slot);
+            }
+        }
+    }
+
+    for &(from, to) in &route.edges {
+        route.footprints.extend(step_shapes(context.grid, context.rules, from, to, false));
+    }
+    for &(from, to) in &route.vias {
+        route.footprints.extend(step_shapes(context.grid, context.rules, from, to, true));
+    }
+    if let Some(slot) = &route.slot {
+        route.footprints.push(Footprint { layer: Layer::Metal1, rect: slot.rect, kind: Kind::Wire, nodes: slot.nodes.clone() });
+    }
+    Ok(route)
+}
+
+/// Every pair of shapes of two nets that breaks a spacing, as contested nodes.
+fn contests(grid: &Grid, rules: &RouteRules, nets: &[NetSpec], routes: &[NetRoute], fixed: &[(usize, Footprint)]) -> Result<Vec<Contest>, String> {
+    let mut shapes: Vec<(usize, &Footprint)> = fixed.iter().map(|(owner, shape)| (*owner, shape)).collect();
+    for (owner, route) in routes.iter().enumerate() {
+        shapes.extend(route.footprints.iter().map(|shape| (owner, shape)));
+    }
+    let mut found: BTreeSet<(Node, usize, usize)> = BTreeSet::new();
+    let mut result = Vec::new();
+    for (i, (owner_a, a)) in shapes.iter().enumerate() {
+        for (owner_b, b) in shapes.iter().skip(i + 1) {
+            if a.layer != b.layer {
+                continue;
+            }
+            let spacing = rules.spacing_of(a.layer);
+            if owner_a == owner_b {
+                // Shapes of one net must touch or keep the spacing, or the deck sees a notch
+                let (dx, dy) = a.rect.separation(&b.rect);
+                if (dx > 0 || dy > 0) && norm(dx, dy) < spacing as f64 && !bridged(&shapes, *owner_a, a, b) {
+                    for &node in a.nodes.iter().chain(b.nodes.iter()) {
+                        if found.insert((node, *owner_a, *owner_a)) {
+                            result.push(Contest {
+                                layer: a.layer,
+                                node,
+                                claims: vec![(nets[*owner_a].name.clone(), Mechanism::Spacing)],
+                            });
+                        }
+                    }
+                }
+                continue;
+            }
+            let Some(mechanism_a) = keep_out(a, &b.rect, spacing) else { continue };
+            let mechanism_b = keep_out(b, &a.rect, spacing).unwrap_or(mechanism_a);
+            if a.kind == Kind::Fixed && b.kind == Kind::Fixed {
+                return Err(format!(
+                    "fixed {} shapes of nets {} and {} are too close",
+                    a.layer_name(),
+                    nets[*owner_a].name,
+                    nets[*owner_b].name
+                ));
+            }
+            for &node in a.nodes.iter().chain(b.nodes.iter()) {
+                if found.insert((node, (*owner_a).min(*owner_b), (*owner_a).max(*owner_b))) {
+                    let _ = grid;
+                    result.push(Contest {
+                        layer: a.layer,
+                        node,
+                        claims: vec![
+                            (nets[*owner_a].name.clone(), mechanism_a),
+                            (nets[*owner_b].name.clone(), mechanism_b),
+                        ],
+                    });
+                }
+            }
+        }
+    }
+    Ok(result)
+}
+
+/// Whether one more shape of the net fills the gap between two of its shapes.
+fn bridged(shapes: &[(usize, &Footprint)], owner: usize, a: &Footprint, b: &Footprint) -> bool {
+    let span = |a0: i64, a1: i64, b0: i64, b1: i64| if a1 < b0 { (a1, b0) } else if b1 < a0 { (b1, a0) } else { (a0.max(b0), a1.min(b1)) };
+    let (x0, x1) = span(a.rect.x0, a.rect.x1, b.rect.x0, b.rect.x1);
+    let (y0, y1) = span(a.rect.y0, a.rect.y1, b.rect.y0, b.rect.y1);
+    shapes.iter().any(|(other, shape)| {
+        *other == owner && shape.layer == a.layer && shape.rect.x0 <= x0 && shape.rect.x1 >= x1 && shape.rect.y0 <= y0 && shape.rect.y1 >= y1
+    })
+}
+
+impl Footprint {
+    fn layer_name(&self) -> &'static str {
+        match self.layer {
+            Layer::GatPoly => "GatPoly",
+            Layer::Metal1 => "Metal1",
+            Layer::Metal2 => "Metal2",
+            Layer::Cont => "Cont",
+            Layer::Via1 => "Via1",
+            _ => "other",
+        }
+    }
+}
+
+pub fn describe(grid: &Grid, contest: &Contest) -> String {
+    let (plane, _, _) = grid.coords(contest.node);
+    let (x, y) = grid.xy(contest.node);
+    let claims: Vec<String> = contest.claims.iter().map(|(net, mechanism)| format!("{net} ({})", mechanism.name())).collect();
+    format!("{} node at ({:.3}, {:.3}) um claimed by {}", plane.name(), x as f64 / 1000.0, y as f64 / 1000.0, claims.join(" and "))
+}
+
+/// Negotiated congestion: every net is ripped up and rerouted each
+/// iteration until no node is claimed twice or the count runs out.
+pub fn route(grid: &Grid, rules: &RouteRules, nets: &[NetSpec]) -> Result<Routing, Failure> {
+    let mut order: Vec<usize> = (0..nets.len()).collect();
+    order.sort_by_key(|&index| (!nets[index].clock, index));
+    let fixed = fixed_footprints(nets);
+    let mut history = vec![0.0; grid.len()];
+    let mut present = 0.5;
+    let mut routes: Vec<NetRoute> = vec![NetRoute::default(); nets.len()];
+    let mut last = Vec::new();
+    for iteration in 1..=rules.max_iterations {
+        for &index in &order {
+            routes[index] = NetRoute::default();
+            let routed = routes
+                .iter()
+                .enumerate()
+                .flat_map(|(owner, route)| route.footprints.iter().map(move |shape| (owner, shape.clone())))
+                .collect();
+            let context = Context { grid, rules, fixed: fixed.clone(), routed, history: &history, present };
+            routes[index] = route_net(&context, index, &nets[index]).map_err(|message| Failure { message, contests: Vec::new() })?;
+        }
+        let found = contests(grid, rules, nets, &routes, &fixed).map_err(|message| Failure { message, contests: Vec::new() })?;
+        if found.is_empty() {
+            return Ok(Routing { nets: routes, iterations: iteration });
+        }
+        for contest in &found {
+            history[contest.node] += 1.0;
+        }
+        present *= 1.6;
+        last = found;
+    }
+    let message = format!(
+        "routing did not converge after {} iterations: {}",
+        rules.max_iterations,
+        describe(grid, &last[0])
+    );
+    Err(Failure { message, contests: last })
+}
