@@ -78,3 +78,44 @@ pub fn poly_gates(grid: &Grid, _placement: &Placement, nets: &[NetSpec], routing
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::ColumnKind;
+
+    /// One poly column of six nodes; gates sit on nodes 0, 2 and 4.
+    fn column() -> (Grid, Vec<Node>) {
+        let mut grid = Grid::new(vec![0], vec![ColumnKind::default()], (0..6).map(|row| row * 1000).collect());
+        for row in 0..6 {
+            grid.set(Plane::Poly, row, 0);
+        }
+        let nodes = (0..6).map(|row| grid.node(Plane::Poly, row, 0).unwrap()).collect();
+        (grid, nodes)
+    }
+
+    #[test]
+    fn two_gates_on_one_poly_net_pass() {
+        let (grid, n) = column();
+        let counts = count_poly_gates(&grid, &[vec![n[0]], vec![n[2]]], &[(n[0], n[1]), (n[1], n[2])]);
+        assert_eq!(counts, [2]);
+    }
+
+    #[test]
+    fn three_gates_on_one_poly_net_exceed_the_limit() {
+        let (grid, n) = column();
+        let edges: Vec<(Node, Node)> = (0..4).map(|i| (n[i], n[i + 1])).collect();
+        let counts = count_poly_gates(&grid, &[vec![n[0]], vec![n[2]], vec![n[4]]], &edges);
+        assert_eq!(counts.iter().max(), Some(&3));
+    }
+
+    #[test]
+    fn worst_piece_is_found_in_both_orders() {
+        let (grid, n) = column();
+        let gates = [vec![n[0]], vec![n[2]], vec![n[3]], vec![n[5]]];
+        let low_first = count_poly_gates(&grid, &gates, &[(n[2], n[3]), (n[3], n[4]), (n[4], n[5])]);
+        let high_first = count_poly_gates(&grid, &gates, &[(n[0], n[1]), (n[1], n[2]), (n[2], n[3])]);
+        assert_eq!(low_first.iter().max(), Some(&3));
+        assert_eq!(high_first.iter().max(), Some(&3));
+    }
+}

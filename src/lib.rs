@@ -7,6 +7,7 @@ pub mod draw;
 pub mod gds;
 pub mod geom;
 pub mod grid;
+pub mod inventory;
 pub mod library;
 pub mod netlist;
 pub mod place;

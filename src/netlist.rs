@@ -45,6 +45,7 @@ pub struct Subckt {
     pub directions: BTreeMap<String, Direction>,
     pub devices: Vec<Device>,
     pub file: String,
+    pub line: usize,
 }
 
 impl Subckt {
@@ -139,6 +140,7 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
                 directions: BTreeMap::new(),
                 devices: Vec::new(),
                 file: file.to_string(),
+                line: number,
             });
         } else if lower.starts_with(".ends") {
             if subckt.is_none() {
@@ -158,11 +160,11 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
 
     let subckt = subckt.ok_or_else(|| format!("{file}: no .subckt"))?;
     if !ended {
-        return Err(format!("{file}: .subckt {} has no .ends", subckt.name));
+        return Err(error(file, subckt.line, format!(".subckt {} has no .ends", subckt.name)));
     }
     for port in subckt.directions.keys() {
         if !subckt.is_port(port) {
-            return Err(format!("{file}: pin info names {port}, which is no port"));
+            return Err(error(file, subckt.line, format!("pin info names {port}, which is no port")));
         }
     }
     if !subckt.devices.is_empty() {
@@ -172,7 +174,7 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
                 .iter()
                 .any(|device| [&device.drain, &device.gate, &device.source, &device.body].contains(&port));
             if !touched {
-                return Err(format!("{file}: net {port} is touched by no device"));
+                return Err(error(file, subckt.line, format!("net {port} is touched by no device")));
             }
         }
     }

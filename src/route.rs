@@ -495,11 +495,17 @@ pub fn describe(grid: &Grid, contest: &Contest) -> String {
     format!("{} node at ({:.3}, {:.3}) um claimed by {}", plane.name(), x as f64 / 1000.0, y as f64 / 1000.0, claims.join(" and "))
 }
 
+/// Clock nets first, by priority order alone, then the rest in their given order.
+pub fn order(nets: &[NetSpec]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..nets.len()).collect();
+    order.sort_by_key(|&index| (!nets[index].clock, index));
+    order
+}
+
 /// Negotiated congestion: every net is ripped up and rerouted each
 /// iteration until no node is claimed twice or the count runs out.
 pub fn route(grid: &Grid, rules: &RouteRules, nets: &[NetSpec]) -> Result<Routing, Failure> {
-    let mut order: Vec<usize> = (0..nets.len()).collect();
-    order.sort_by_key(|&index| (!nets[index].clock, index));
+    let order = order(nets);
     let fixed = fixed_footprints(nets);
     let mut history = vec![0.0; grid.len()];
     let mut present = 0.5;
@@ -532,4 +538,132 @@ pub fn route(grid: &Grid, rules: &RouteRules, nets: &[NetSpec]) -> Result<Routin
         describe(grid, &last[0])
     );
     Err(Failure { message, contests: last })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::ColumnKind;
+
+    const SPACING: i64 = 180;
+
+    fn rules(max_iterations: usize) -> RouteRules {
+        RouteRules {
+            width: [100, 100, 100],
+            spacing: [100, 100, 100],
+            cont: 50,
+            cont_space: 50,
+            cont_poly_pad: (100, 100),
+            cont_metal1_pad: (100, 100),
+            via1: 50,
+            via1_space: 50,
+            via1_metal1_pad: (100, 100),
+            via1_metal2_pad: (100, 100),
+            cost: [1.0, 1.0, 1.0],
+            via_cost: 1.0,
+            unit: 1000,
+            max_iterations,
+        }
+    }
+
+    /// Three by three Metal1 nodes, 1 um apart.
+    fn small_grid() -> Grid {
+        let mut grid = Grid::new(vec![0, 1000, 2000], vec![ColumnKind::default(); 3], vec![0, 1000, 2000]);
+        for row in 0..3 {
+            for column in 0..3 {
+                grid.set(Plane::Metal1, row, column);
+            }
+        }
+        grid
+    }
+
+    fn net(grid: &Grid, name: &str, ends: [(usize, usize); 2]) -> NetSpec {
+        NetSpec {
+            name: name.to_string(),
+            clock: false,
+            terminals: ends
+                .iter()
+                .map(|&(row, column)| Terminal::AnyOf(vec![grid.node(Plane::Metal1, row, column).unwrap()]))
+                .collect(),
+            fixed: Vec::new(),
+        }
+    }
+
+    fn wire(rect: Rect) -> Footprint {
+        Footprint { layer: Layer::Metal1, rect, kind: Kind::Wire, nodes: Vec::new() }
+    }
+
+    #[test]
+    fn diagonal_just_inside_the_rule_conflicts() {
+        // Euclidean 169.7 nm is under the rule, Manhattan 240 nm is over it
+        let own = wire(Rect::new(0, 0, 100, 100));
+        let other = Rect::new(220, 220, 320, 320);
+        assert_eq!(keep_out(&own, &other, SPACING), Some(Mechanism::Spacing));
+    }
+
+    #[test]
+    fn diagonal_just_outside_the_rule_is_free() {
+        // Euclidean 183.8 nm
+        let own = wire(Rect::new(0, 0, 100, 100));
+        let other = Rect::new(230, 230, 330, 330);
+        assert_eq!(keep_out(&own, &other, SPACING), None);
+    }
+
+    #[test]
+    fn straight_spacing_limit_in_both_orders() {
+        let own = wire(Rect::new(0, 0, 100, 100));
+        assert_eq!(keep_out(&own, &Rect::new(279, 0, 379, 100), SPACING), Some(Mechanism::Spacing));
+        assert_eq!(keep_out(&own, &Rect::new(280, 0, 380, 100), SPACING), None);
+        let other = wire(Rect::new(279, 0, 379, 100));
+        assert_eq!(keep_out(&other, &own.rect, SPACING), Some(Mechanism::Spacing));
+    }
+
+    #[test]
+    fn overlap_is_the_own_wire_and_pads_keep_out_as_pads() {
+        let own = wire(Rect::new(0, 0, 100, 100));
+        assert_eq!(keep_out(&own, &Rect::new(50, 50, 150, 150), SPACING), Some(Mechanism::Wire));
+        let pad = Footprint { kind: Kind::Pad, ..wire(Rect::new(0, 0, 100, 100)) };
+        assert_eq!(keep_out(&pad, &Rect::new(200, 0, 300, 100), SPACING), Some(Mechanism::ViaPad));
+    }
+
+    #[test]
+    fn contested_node_is_resolved_by_rerouting() {
+        let grid = small_grid();
+        let nets = vec![net(&grid, "A", [(1, 0), (1, 2)]), net(&grid, "B", [(0, 1), (1, 1)])];
+        let routing = route(&grid, &rules(10), &nets).expect("resolvable");
+        assert!(routing.iterations > 1, "the first pass must have collided");
+        let middle = grid.node(Plane::Metal1, 1, 1).unwrap();
+        assert!(routing.nets[0].edges.iter().all(|&(a, b)| a != middle && b != middle));
+    }
+
+    #[test]
+    fn crossing_nets_stop_at_the_iteration_limit() {
+        let grid = small_grid();
+        let nets = vec![net(&grid, "A", [(1, 0), (1, 2)]), net(&grid, "B", [(0, 1), (2, 1)])];
+        let failure = route(&grid, &rules(4), &nets).expect_err("the nets must cross");
+        assert!(failure.message.contains("did not converge after 4 iterations"), "{}", failure.message);
+        assert!(failure.message.contains("Metal1 node at ("), "{}", failure.message);
+        let middle = grid.node(Plane::Metal1, 1, 1).unwrap();
+        let contest = failure.contests.iter().find(|contest| contest.node == middle).expect("the middle node is contested");
+        let names: Vec<&str> = contest.claims.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(names, ["A", "B"]);
+    }
+
+    #[test]
+    fn clock_nets_are_routed_first() {
+        let grid = small_grid();
+        let mut nets = vec![net(&grid, "A", [(0, 0), (0, 2)]), net(&grid, "CLK", [(2, 0), (2, 2)]), net(&grid, "B", [(1, 0), (1, 2)])];
+        nets[1].clock = true;
+        assert_eq!(order(&nets), [1, 0, 2]);
+    }
+
+    #[test]
+    fn unreachable_terminal_fails_at_once() {
+        let mut grid = Grid::new(vec![0, 1000, 2000], vec![ColumnKind::default(); 3], vec![0]);
+        grid.set(Plane::Metal1, 0, 0);
+        grid.set(Plane::Metal1, 0, 2);
+        let nets = vec![net(&grid, "A", [(0, 0), (0, 2)])];
+        let failure = route(&grid, &rules(4), &nets).expect_err("no path");
+        assert!(failure.message.contains("net A cannot reach terminal 2"), "{}", failure.message);
+    }
 }

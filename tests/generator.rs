@@ -1,0 +1,58 @@
+// ============================================================================
+// generator.rs : inv_1 through placement, grid, router and views
+// ============================================================================
+
+use std::path::Path;
+
+use detox::draw;
+use detox::netlist;
+use detox::tech::{Rules, Template};
+
+fn inv_1() -> (Template, draw::Generated) {
+    let rules = Rules::from_pdk_root().unwrap();
+    let template = Template::derive(&rules).unwrap();
+    let subckt = netlist::read(Path::new("cells/inv_1.spice"), &rules).unwrap();
+    let generated = draw::generate(&subckt, &template).unwrap();
+    (template, generated)
+}
+
+#[test]
+fn grid_reaches_the_top_rail_track() {
+    let (template, generated) = inv_1();
+    assert_eq!(generated.grid.rows.len(), template.rows + 1);
+    assert_eq!(*generated.grid.rows.last().unwrap(), template.row_height);
+}
+
+#[test]
+fn inv_1_routes_every_terminal() {
+    let (_, generated) = inv_1();
+    assert!(generated.cell.warnings.is_empty(), "{:?}", generated.cell.warnings);
+    assert_eq!(generated.cell.width % 480, 0);
+    assert_eq!(generated.cell.name, "detox_inv_1");
+}
+
+#[test]
+fn shapes_keep_their_edge_margins() {
+    let (template, generated) = inv_1();
+    let cell = &generated.cell;
+    for shape in &cell.shapes {
+        let margin = match shape.layer {
+            detox::geom::Layer::Activ => template.margin_activ,
+            detox::geom::Layer::GatPoly => template.margin_poly,
+            detox::geom::Layer::Cont => template.margin_cont,
+            _ => continue,
+        };
+        assert!(shape.rect.x0 >= margin && shape.rect.x1 <= cell.width - margin, "{shape:?}");
+    }
+}
+
+#[test]
+fn pins_span_two_metal2_crossings() {
+    let (template, generated) = inv_1();
+    for pin in ["A", "Y"] {
+        let label = generated.cell.labels.iter().find(|label| label.text == pin).expect("pin label");
+        assert_eq!((label.x - template.site_width / 2) % template.site_width, 0, "{pin} is off the Metal2 tracks");
+        let slot = generated.routing.nets[generated.nets.iter().position(|net| net.name == pin).unwrap()].slot.clone().unwrap();
+        assert!(slot.rect.height() >= template.m1_pitch + template.via1 + 2 * template.via1_endcap);
+    }
+}

@@ -1,0 +1,64 @@
+// ============================================================================
+// tech.rs : rule file reader and row template
+// ============================================================================
+
+use std::path::{Path, PathBuf};
+
+use detox::tech::{Rules, Template, RULE_FILE, TECH_LEF};
+
+fn kit(path: &str) -> PathBuf {
+    Path::new(&std::env::var("PDK_ROOT").expect("PDK_ROOT")).join(path)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("detox-tech-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[test]
+fn template_fits_the_row() {
+    let template = Template::derive(&Rules::from_pdk_root().unwrap()).unwrap();
+    assert!(template.row_height <= 6300, "row height {}", template.row_height);
+    assert_eq!(template.row_height % template.m1_pitch, 0);
+    assert_eq!(template.site_width, 480);
+    assert_eq!(template.contacted_pitch, 830);
+    assert_eq!(template.shared_pitch, 700);
+    assert!(template.channel >= 1240);
+    assert!(template.tap_distance <= 38000);
+}
+
+#[test]
+fn missing_rule_file_is_named() {
+    let absent = scratch("absent").join("rules.json");
+    let message = Rules::load(&absent, &kit(TECH_LEF)).err().unwrap();
+    assert!(message.contains("rules.json") && message.contains("cannot read"), "{message}");
+}
+
+#[test]
+fn garbled_rule_file_is_named() {
+    let path = scratch("garbled").join("rules.json");
+    std::fs::write(&path, "{\"drc_rules\": {\"grid\": 0.005,").unwrap();
+    let message = Rules::load(&path, &kit(TECH_LEF)).err().unwrap();
+    assert!(message.contains("rules.json") && message.contains("garbled"), "{message}");
+}
+
+#[test]
+fn missing_rule_is_named_with_its_file() {
+    let text = std::fs::read_to_string(kit(RULE_FILE)).unwrap();
+    let mut json: serde_json::Value = serde_json::from_str(&text).unwrap();
+    json["drc_rules"].as_object_mut().unwrap().remove("Gat_a3");
+    let path = scratch("missing").join("rules.json");
+    std::fs::write(&path, json.to_string()).unwrap();
+    let rules = Rules::load(&path, &kit(TECH_LEF)).unwrap();
+    let message = Template::derive(&rules).err().unwrap();
+    assert!(message.contains("rules.json") && message.contains("rule Gat.a3 is missing"), "{message}");
+}
+
+#[test]
+fn missing_track_pitch_is_named() {
+    let path = scratch("lef").join("tech.lef");
+    std::fs::write(&path, "LAYER Metal1\n  WIDTH 0.16 ;\nEND Metal1\n").unwrap();
+    let message = Rules::load(&kit(RULE_FILE), &path).err().unwrap();
+    assert!(message.contains("tech.lef") && message.contains("no PITCH for Metal1"), "{message}");
+}
