@@ -5,29 +5,30 @@
 CARGO   ?= cargo
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 DETOX   := build/target/release/detox
+TIMED   := .ci/timed
 
-.PHONY: all tool cells check test check-rails signoff template-doc
+.PHONY: all tool cells check test check-rails signoff docs
 
 all: cells
 
 # ---------------------------------------------------------------- build
 tool:
-	$(CARGO) build --release --locked
+	$(TIMED) build $(CARGO) build --release --locked
 
 cells: tool
-	$(DETOX) cells
+	$(TIMED) cells $(DETOX) cells
 
-template-doc: tool
+docs: tool
 	$(DETOX) template --rst > doc/template.rst
 
 # ---------------------------------------------------------------- checks
 test:
-	$(CARGO) test --release --locked
+	$(TIMED) test $(CARGO) test --release --locked
 
 check-rails: cells
-	$(PYTHON) klayout/rail_clusters.py build/gds/*.gds
+	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py build/gds/*.gds
 
 signoff: cells
-	signoff run signoff/detox.toml
+	$(TIMED) signoff signoff run signoff/detox.toml
 
 check: test check-rails signoff
