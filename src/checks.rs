@@ -5,7 +5,6 @@
 use std::collections::HashMap;
 
 use crate::grid::{Grid, Node, Plane};
-use crate::place::Placement;
 use crate::route::{NetSpec, Routing, Terminal};
 
 pub const MAX_GATES_PER_POLY: usize = 2;
@@ -61,7 +60,7 @@ pub fn count_poly_gates(grid: &Grid, gates: &[Vec<Node>], poly_edges: &[(Node, N
     result
 }
 
-pub fn poly_gates(grid: &Grid, _placement: &Placement, nets: &[NetSpec], routing: &Routing) -> Result<(), String> {
+pub fn poly_gates(grid: &Grid, nets: &[NetSpec], routing: &Routing) -> Result<(), String> {
     for (spec, route) in nets.iter().zip(&routing.nets) {
         let gates: Vec<Vec<Node>> = spec
             .terminals

@@ -265,7 +265,7 @@ pub fn generate(subckt: &Subckt, template: &Template) -> Result<Generated, Strin
             cell.labels.push(Label { layer: Layer::Metal1Text, text: spec.name.clone(), x, y });
         }
     }
-    crate::checks::poly_gates(&grid, &placement, &nets, &routing).map_err(|message| format!("{}: {message}", subckt.name))?;
+    crate::checks::poly_gates(&grid, &nets, &routing).map_err(|message| format!("{}: {message}", subckt.name))?;
 
     trim(&mut cell, template);
     add_pins(&mut cell);

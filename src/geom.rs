@@ -2,9 +2,7 @@
 // geom.rs : rectangles, layers and shapes in nanometres
 // ============================================================================
 
-use serde::Serialize;
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Activ,
     GatPoly,
@@ -52,7 +50,7 @@ impl Layer {
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {
     pub x0: i64,
     pub y0: i64,
@@ -75,10 +73,6 @@ impl Rect {
 
     pub fn height(&self) -> i64 {
         self.y1 - self.y0
-    }
-
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
     pub fn grow(&self, dx: i64, dy: i64) -> Rect {
@@ -109,14 +103,14 @@ pub fn norm(dx: i64, dy: i64) -> f64 {
     ((dx * dx + dy * dy) as f64).sqrt()
 }
 
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq)]
 pub struct Shape {
     pub layer: Layer,
     pub rect: Rect,
     pub net: Option<String>,
 }
 
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq)]
 pub struct Label {
     pub layer: Layer,
     pub text: String,

@@ -104,10 +104,6 @@ impl Grid {
         self.exists.iter().all(|exists| !exists)
     }
 
-    pub fn nodes(&self) -> impl Iterator<Item = Node> + '_ {
-        (0..self.exists.len()).filter(|&index| self.exists[index])
-    }
-
     pub fn row_of(&self, y: i64) -> Option<usize> {
         self.rows.iter().position(|&row| row == y)
     }

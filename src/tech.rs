@@ -8,9 +8,9 @@ use std::path::{Path, PathBuf};
 pub const RULE_FILE: &str = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
 pub const TECH_LEF: &str = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
 
-/// Widest NMOS and PMOS finger of the row, a design choice: the N band holds the
-/// two stacked 0.75 um devices of a nand2_1 in one finger each, and the P band
-/// takes the rest of a 6.30 um row.
+/// Widest NMOS and PMOS finger of the row, a design choice. The N band fits the
+/// 1.5 um series NMOS of a nand2_1 (twice the inv_1 NMOS) in one finger, and the
+/// P band takes the rest of a 6.30 um row.
 pub const NMOS_BAND: i64 = 1500;
 pub const PMOS_BAND: i64 = 2900;
 
@@ -76,6 +76,12 @@ fn lef_pitch(lef: &str, layer: &str) -> Option<i64> {
         }
     }
     None
+}
+
+/// A length in um, without trailing zeros, for the derivation text.
+fn v(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 fn round_up(value: i64, step: i64) -> i64 {
@@ -167,16 +173,16 @@ impl Template {
 
         // Gates and pitches
         let gate_length = r("Gat.a3")?.max(r("Gat.a4")?);
-        note("gate length, NMOS and PMOS", gate_length, format!("max(Gat.a3 {}, Gat.a4 {})", r("Gat.a3")?, r("Gat.a4")?));
+        note("gate length, NMOS and PMOS", gate_length, format!("max(Gat.a3 {}, Gat.a4 {})", v(r("Gat.a3")?), v(r("Gat.a4")?)));
         let contacted_pitch = gate_length + 2 * r("Cnt.f")? + r("Cnt.a")?;
-        note("contacted gate pitch", contacted_pitch, format!("L + 2 x Cnt.f {} + Cnt.a {}", r("Cnt.f")?, r("Cnt.a")?));
+        note("contacted gate pitch", contacted_pitch, format!("L + 2 x Cnt.f {} + Cnt.a {}", v(r("Cnt.f")?), v(r("Cnt.a")?)));
         let shared_pitch = gate_length + r("Gat.b1")?;
-        note("shared, uncontacted gate pitch", shared_pitch, format!("L + Gat.b1 {}", r("Gat.b1")?));
+        note("shared, uncontacted gate pitch", shared_pitch, format!("L + Gat.b1 {}", v(r("Gat.b1")?)));
 
         // Site and tracks
         let site_width = rules.m2_pitch;
-        note("site width", site_width, format!("Metal2 pitch {} of the kit's technology LEF", rules.m2_pitch));
-        note("horizontal track pitch", m1_pitch, format!("Metal1 pitch {} of the kit's technology LEF", m1_pitch));
+        note("site width", site_width, format!("Metal2 pitch {} of the kit's technology LEF", v(rules.m2_pitch)));
+        note("horizontal track pitch", m1_pitch, format!("Metal1 pitch {} of the kit's technology LEF", v(m1_pitch)));
         note("vertical grid step", half_pitch, "half the Metal1 pitch".to_string());
 
         // Rails
@@ -190,13 +196,13 @@ impl Template {
         note(
             "Metal1 rail width",
             rail_width,
-            format!("2 x (2 x {half_pitch} - M1.a {m1_width} / 2 - M1.b {m1_space}), so the second grid row stays free; lands Via1 (V1.a + 2 x V1.c1 = {via_landing})"),
+            format!("2 x (2 x {} - M1.a {} / 2 - M1.b {}), so the second grid row stays free; lands Via1 (V1.a + 2 x V1.c1 = {})", v(half_pitch), v(m1_width), v(m1_space), v(via_landing)),
         );
         let rail_margin = rail_width / 2 + m1_space + r("M1.c1")? - r("Cnt.c")?;
         note(
             "rail to active",
             rail_margin,
-            format!("rail / 2 + M1.b {} + M1.c1 {} - Cnt.c {}", m1_space, r("M1.c1")?, r("Cnt.c")?),
+            format!("rail / 2 + M1.b {} + M1.c1 {} - Cnt.c {}", v(m1_space), v(r("M1.c1")?), v(r("Cnt.c")?)),
         );
 
         // Row height
@@ -206,25 +212,25 @@ impl Template {
         note(
             "row height",
             row_height,
-            format!("2 x {rail_margin} + NW.d1 {} + NW.c1 {} + bands {NMOS_BAND} + {PMOS_BAND}, rounded up to {m1_pitch}", r("NW.d1")?, r("NW.c1")?),
+            format!("2 x {} + NW.d1 {} + NW.c1 {} + bands {} + {}, rounded up to {}", v(rail_margin), v(r("NW.d1")?), v(r("NW.c1")?), v(NMOS_BAND), v(PMOS_BAND), v(m1_pitch)),
         );
         let nmos_band = (rail_margin, rail_margin + NMOS_BAND);
         let pmos_band = (row_height - rail_margin - PMOS_BAND, row_height - rail_margin);
         let channel = pmos_band.0 - nmos_band.1;
-        note("N to P active spacing", channel, format!("what the row leaves, at least NW.d1 + NW.c1 = {channel_minimum}"));
+        note("N to P active spacing", channel, format!("what the row leaves, at least NW.d1 + NW.c1 = {}", v(channel_minimum)));
         let well_edge = nmos_band.1 + (channel / 2).div_euclid(grid) * grid;
-        note("NWell and pSD edge above VSS", well_edge, "channel middle; NW.d1, NW.c1, pSD.i1, pSD.j1 hold".to_string());
+        note("NWell and pSD edge above VSS", well_edge, "channel middle, where NW.d1, NW.c1, pSD.i1 and pSD.j1 hold".to_string());
         if well_edge - nmos_band.1 < r("NW.d1")?.max(r("pSD.j1")?) || pmos_band.0 - well_edge < r("NW.c1")?.max(r("pSD.i1")?) {
             return Err(format!("{}: the channel of {channel} nm cannot hold the well edge", rules.file.display()));
         }
         let well_overhang = (r("NW.c1")? - rail_margin).max(0);
-        note("NWell past the VDD edge", well_overhang, format!("NW.c1 {} - rail to active, so a lone row keeps NW.c1", r("NW.c1")?));
+        note("NWell past the VDD edge", well_overhang, format!("NW.c1 {} - rail to active, so a lone row keeps NW.c1", v(r("NW.c1")?)));
         let oxide_grow = r("TGO.a")?;
-        note("ThickGateOx past the outline", oxide_grow, format!("TGO.a {}; abutted cells merge under TGO.e {}", oxide_grow, r("TGO.e")?));
+        note("ThickGateOx past the outline", oxide_grow, format!("TGO.a {}, so abutted cells merge under TGO.e {}", v(oxide_grow), v(r("TGO.e")?)));
 
         // Pins
         let pin_width = r("V1.a")? + 2 * r("V1.c")?;
-        note("pin width", pin_width, format!("V1.a {} + 2 x V1.c {}; each pin spans two Metal2 crossings", r("V1.a")?, r("V1.c")?));
+        note("pin width", pin_width, format!("V1.a {} + 2 x V1.c {}, and each pin spans two Metal2 crossings", v(r("V1.a")?), v(r("V1.c")?)));
 
         // Margins
         let margin = |rule: &str| -> Result<i64, String> { Ok(round_up(r(rule)? / 2, grid)) };
@@ -245,15 +251,15 @@ impl Template {
         let tie = r("Cnt.a")? + 2 * r("Cnt.c")?;
         let tap_tie_inset = r("NW.e1")?;
         let tap_width = round_up(2 * tap_tie_inset + tie, site_width);
-        note("tap width", tap_width, format!("2 x NW.e1 {} + Cnt.a + 2 x Cnt.c, rounded up to the site", r("NW.e1")?));
+        note("tap width", tap_width, format!("2 x NW.e1 {} + Cnt.a + 2 x Cnt.c, rounded up to the site", v(r("NW.e1")?)));
         let tap_psd_inset = (r("pSD.d")? - margin_activ).max(r("pSD.b")? / 2);
-        note("tap pSD inset", tap_psd_inset, format!("max(pSD.d {} - Act.b / 2, pSD.b {} / 2)", r("pSD.d")?, r("pSD.b")?));
+        note("tap pSD inset", tap_psd_inset, format!("max(pSD.d {} - Act.b / 2, pSD.b {} / 2)", v(r("pSD.d")?), v(r("pSD.b")?)));
         let ptap_inset = tap_psd_inset + r("pSD.c1")?;
         let tap_psd_clear = r("pSD.d1")?;
         let tie_to_well = r("NW.f1")?.max(r("NW.e1")?);
         let lu = r("LU.a")?.min(r("LU.b")?);
         let tap_distance = (2 * lu - tap_width).div_euclid(site_width) * site_width;
-        note("tap distance, at most", tap_distance, format!("2 x min(LU.a, LU.b) {lu} - tap width, rounded down to the site"));
+        note("tap distance, at most", tap_distance, format!("2 x min(LU.a, LU.b) {} - tap width, rounded down to the site", v(lu)));
 
         Ok(Template {
             grid,
@@ -341,7 +347,7 @@ pub fn table_text(template: &Template) -> String {
 pub fn table_rst(template: &Template) -> String {
     let mut text = String::new();
     text.push_str(".. Generated by `detox template --rst` from the kit's rule values; do not edit.\n\n");
-    text.push_str("==============\n1. Row template\n==============\n\n");
+    text.push_str("1. Row template\n===============\n\n");
     text.push_str(
         "The row template is computed by src/tech.rs from the kit's rule file and technology LEF, so a\n\
          changed rule value moves it. Values are in um, rule names are those of the SG13G2 Layout Rules.\n\

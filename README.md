@@ -1,0 +1,54 @@
+# detox
+
+detox generates 3.3 V thick-oxide row cells for IHP SG13G2 from transistor netlists. Each cell is
+placed and routed on a symbolic grid by the tool's own negotiated-congestion router and written as
+GDS, LEF and CDL. Later stages characterise the cells after extraction, route them in an OpenROAD
+block and assemble a shuttle test die whose standby leakage is predicted from the cells' Liberty.
+The row template is derived from the kit's rule values (doc/template.rst).
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the project's root:
+
+| command      | what it does |
+|--------------|--------------|
+| `make`       | builds the tool and generates every cell into build/ (GDS, LEF, CDL, reports/cells.csv) |
+| `make check` | runs the unit tests, the rail-cluster check and `signoff run signoff/detox.toml` |
+
+The tool itself is `build/target/release/detox`:
+
+    detox template [--rst]                              the row template and the rules behind it
+    detox cells [--only inv_1,tap,fill_1] [--writer gds21|klayout]
+
+The other commands of the specification (why, verify, char, die) are not written yet and stand as
+`release:` rows in signoff/pending.
+
+## Tools the project needs
+
+| tool | used for |
+|------|----------|
+| Rust (cargo), with the crates gds21, clap, serde_json and toml | the generator |
+| KLayout's Python module `klayout.db` | the GDS fallback writer, the rail-cluster check and the XOR test |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, rebuilt views, faults |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rule values, devices, decks and models |
+
+`signoff` is the machine's sign-off command, and it judges what `make` has built. Only a run
+whose last line says SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only in
+items that signoff/pending lists, and CI prints that list.
+
+Extraction for characterisation will use the netlist that `signoff extract` writes with Magic,
+in place of klayout-pex, because that is the netlist that signoff simulates again.
+
+## Layout of the repository
+
+| path | holds |
+|------|-------|
+| src/ | the crate: tech, netlist, place, grid, route, draw, checks, views, gds, library |
+| cells/ | source netlists, which are also the LVS schematics |
+| klayout/ | KLayout Python for the fallback writer, the rail-cluster check and the XOR |
+| benches/ | SPICE benches |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| lef/ | committed LEF views, held equal to fresh builds by signoff |
+| reports/ | cells.csv and the CI step times |
+| doc/ | template, cells and design review |
+| tests/ | unit and integration tests, cases, fixtures and planted-fault patches |
