@@ -66,7 +66,7 @@ fn frame(cell: &mut Cell, template: &Template, implant: bool) {
     }
     cell.add(Layer::NWell, Rect::new(0, template.well_edge, width, height + template.well_overhang), None);
     if implant {
-        cell.add(Layer::PSd, Rect::new(0, template.well_edge, width, height), None);
+        cell.add(Layer::PSd, Rect::new(0, template.well_edge, width, height + template.implant_overhang), None);
     }
     let grow = template.oxide_grow;
     cell.add(Layer::ThickGateOx, Rect::new(-grow, -grow, width + grow, height + grow), None);
@@ -304,11 +304,12 @@ pub fn tap(template: &Template) -> Cell {
         height - template.rail_margin,
     );
     cell.add(Layer::Activ, ntap, Some("VDD"));
-    // The pSD hole runs up to the VDD edge, so no pSD strip under pSD.a remains above the tie
+    // The pSD hole runs through the VDD edge, so no pSD strip under pSD.a remains above the tie
     let hole = ntap.grow(template.tap_psd_clear, template.tap_psd_clear);
+    let top = height + template.implant_overhang;
     for rect in [
-        Rect::new(0, template.well_edge, hole.x0, height),
-        Rect::new(hole.x1, template.well_edge, width, height),
+        Rect::new(0, template.well_edge, hole.x0, top),
+        Rect::new(hole.x1, template.well_edge, width, top),
         Rect::new(hole.x0, template.well_edge, hole.x1, hole.y0),
     ] {
         if rect.width() > 0 && rect.height() > 0 {

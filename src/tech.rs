@@ -114,6 +114,7 @@ pub struct Template {
     pub channel: i64,
     pub well_edge: i64,
     pub well_overhang: i64,
+    pub implant_overhang: i64,
     pub oxide_grow: i64,
 
     // Contacts and wires
@@ -188,7 +189,8 @@ impl Template {
         // Rails
         let m1_width = r("M1.a")?;
         let m1_space = r("M1.b")?;
-        let rail_width = 2 * (2 * half_pitch - m1_width / 2 - m1_space);
+        let wide_line = r("M1.e.w")?;
+        let rail_width = (2 * (2 * half_pitch - m1_width / 2 - m1_space)).min(wide_line);
         let via_landing = r("V1.a")? + 2 * r("V1.c1")?;
         if rail_width < via_landing {
             return Err(format!("{}: a rail of {rail_width} nm cannot land Via1 ({via_landing} nm)", rules.file.display()));
@@ -196,7 +198,15 @@ impl Template {
         note(
             "Metal1 rail width",
             rail_width,
-            format!("2 x (2 x {} - M1.a {} / 2 - M1.b {}), so the second grid row stays free; lands Via1 (V1.a + 2 x V1.c1 = {})", v(half_pitch), v(m1_width), v(m1_space), v(via_landing)),
+            format!(
+                "min(2 x (2 x {} - M1.a {} / 2 - M1.b {}), M1.e width {}), so the second grid row stays free and M1.e does not apply; lands Via1 (V1.a + 2 x V1.c1 = {}); carries {} mA at the kit's 1 mA/um",
+                v(half_pitch),
+                v(m1_width),
+                v(m1_space),
+                v(wide_line),
+                v(via_landing),
+                v(rail_width)
+            ),
         );
         let rail_margin = rail_width / 2 + m1_space + r("M1.c1")? - r("Cnt.c")?;
         note(
@@ -225,6 +235,8 @@ impl Template {
         }
         let well_overhang = (r("NW.c1")? - rail_margin).max(0);
         note("NWell past the VDD edge", well_overhang, format!("NW.c1 {} - rail to active, so a lone row keeps NW.c1", v(r("NW.c1")?)));
+        let implant_overhang = (r("pSD.i1")? - rail_margin).max(0);
+        note("pSD past the VDD edge", implant_overhang, format!("pSD.i1 {} - rail to active, so a free VDD edge keeps pSD.i1", v(r("pSD.i1")?)));
         let oxide_grow = r("TGO.a")?;
         note("ThickGateOx past the outline", oxide_grow, format!("TGO.a {}, so abutted cells merge under TGO.e {}", v(oxide_grow), v(r("TGO.e")?)));
 
@@ -278,6 +290,7 @@ impl Template {
             channel,
             well_edge,
             well_overhang,
+            implant_overhang,
             oxide_grow,
             cont: r("Cnt.a")?,
             cont_space: r("Cnt.b")?,

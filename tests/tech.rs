@@ -26,6 +26,8 @@ fn template_fits_the_row() {
     assert_eq!(template.shared_pitch, 700);
     assert!(template.channel >= 1240);
     assert!(template.tap_distance <= 38000);
+    assert!(template.rail_width <= 300, "a wider rail falls under M1.e");
+    assert!(template.rail_width >= 290, "the rail must land Via1 with its endcaps");
 }
 
 #[test]
