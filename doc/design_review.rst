@@ -5,10 +5,11 @@ Design review
 1. Method
 =========
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given
-only the request and the plan. Later cases came from a second reading of the plan, and the row
-template of the first landing, which departs from the plan's first-cut values, had a review of
-its own by a reviewer given only the request, the plan and the change. Each finding below is a
+Section 2 keeps the faults that the review of the plan reported before any design work, by
+reviewers who had no part in the plan and were given only the request and the plan. Section 3
+keeps a case from a second reading of the plan, with the short simulation that tested it. The
+row template of the first landing departs from the plan's first-cut values, and a reviewer given
+only the request, the plan and the change worked cases through it (section 4). Each finding below is a
 fault shown with a failing case. Status "built" means the fix is in the project and its test or
 run passes, and "open" means the part is not built yet and the fix stands as a rule in its
 signoff/pending row.

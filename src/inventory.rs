@@ -85,27 +85,21 @@ pub fn read(signoff: &Path) -> Result<Inventory, String> {
     Ok(inventory)
 }
 
+fn tally(kind: &str, names: &[&str], configured: &BTreeSet<String>, rows: &BTreeSet<String>, found: &mut Vec<String>) {
+    for name in names {
+        match (configured.contains(*name), rows.contains(&format!("{kind}:{name}"))) {
+            (false, false) => found.push(format!("{kind} {name} is neither configured nor on a release: row")),
+            (true, true) => found.push(format!("{kind} {name} is configured and still on a release: row")),
+            _ => {}
+        }
+    }
+}
+
 /// Every part of the first release is either configured or on a release row, never both.
 pub fn problems(inventory: &Inventory) -> Vec<String> {
     let mut found = Vec::new();
-    for cell in CELLS {
-        let configured = inventory.configured_cells.contains(cell);
-        let listed = inventory.release_rows.contains(&format!("cell:{cell}"));
-        match (configured, listed) {
-            (false, false) => found.push(format!("cell {cell} is neither configured nor on a release: row")),
-            (true, true) => found.push(format!("cell {cell} is configured and still on a release: row")),
-            _ => {}
-        }
-    }
-    for fault in FAULTS {
-        let configured = inventory.configured_faults.contains(fault);
-        let listed = inventory.release_rows.contains(&format!("fault:{fault}"));
-        match (configured, listed) {
-            (false, false) => found.push(format!("fault {fault} is neither configured nor on a release: row")),
-            (true, true) => found.push(format!("fault {fault} is configured and still on a release: row")),
-            _ => {}
-        }
-    }
+    tally("cell", &CELLS, &inventory.configured_cells, &inventory.release_rows, &mut found);
+    tally("fault", &FAULTS, &inventory.configured_faults, &inventory.release_rows, &mut found);
     found
 }
 
