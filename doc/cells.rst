@@ -39,7 +39,8 @@ Each N/P pair is one column: a contacted diffusion on each side of a shared gate
 the top of its band and the P device at the bottom of its band, so the gate crosses the channel on
 the shortest poly. Contacts fill each diffusion column at the Cnt.b pitch under a Metal1 strip.
 The router joins the strips to the rails and to each other, crosses the channel in GatPoly, and
-places a poly contact only where a route changes layer. Each signal pin is a Metal1 strip of
+places a poly contact only where a route changes layer. Nets of ports whose names begin with CLK
+are routed first. Each signal pin is a Metal1 strip of
 0.21 um on a Metal2 track, two horizontal tracks long, so a Via1 can land at either crossing. In
 inv_1 the gate lies on the Metal2 track at x = 0.72 um, so A sits on the gate and Y on the track
 at x = 1.20 um beside the drain strip.

@@ -267,9 +267,38 @@ pub fn generate(subckt: &Subckt, template: &Template) -> Result<Generated, Strin
     }
     crate::checks::poly_gates(&grid, &nets, &routing).map_err(|message| format!("{}: {message}", subckt.name))?;
 
+    merge_runs(&mut cell);
     trim(&mut cell, template);
     add_pins(&mut cell);
     Ok(Generated { cell, placement, grid, nets, routing })
+}
+
+/// Joins rectangles of one net and layer that continue each other along a
+/// wire, so a route is drawn as a few long rectangles and not one per step.
+fn merge_runs(cell: &mut Cell) {
+    loop {
+        let mut joined = false;
+        'search: for i in 0..cell.shapes.len() {
+            for j in i + 1..cell.shapes.len() {
+                let (a, b) = (&cell.shapes[i], &cell.shapes[j]);
+                if a.layer != b.layer || a.net != b.net {
+                    continue;
+                }
+                let (r, q) = (a.rect, b.rect);
+                let vertical = r.x0 == q.x0 && r.x1 == q.x1 && r.y0 <= q.y1 && q.y0 <= r.y1;
+                let horizontal = r.y0 == q.y0 && r.y1 == q.y1 && r.x0 <= q.x1 && q.x0 <= r.x1;
+                if vertical || horizontal {
+                    cell.shapes[i].rect = Rect::new(r.x0.min(q.x0), r.y0.min(q.y0), r.x1.max(q.x1), r.y1.max(q.y1));
+                    cell.shapes.remove(j);
+                    joined = true;
+                    break 'search;
+                }
+            }
+        }
+        if !joined {
+            break;
+        }
+    }
 }
 
 /// Signal pins cover all Metal1 of their net.

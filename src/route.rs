@@ -408,7 +408,7 @@ fn route_net(context: &Context, index: usize, spec: &NetSpec) -> Result<NetRoute
 }
 
 /// Every pair of shapes of two nets that breaks a spacing, as contested nodes.
-fn contests(grid: &Grid, rules: &RouteRules, nets: &[NetSpec], routes: &[NetRoute], fixed: &[(usize, Footprint)]) -> Result<Vec<Contest>, String> {
+fn contests(rules: &RouteRules, nets: &[NetSpec], routes: &[NetRoute], fixed: &[(usize, Footprint)]) -> Result<Vec<Contest>, String> {
     let mut shapes: Vec<(usize, &Footprint)> = fixed.iter().map(|(owner, shape)| (*owner, shape)).collect();
     for (owner, route) in routes.iter().enumerate() {
         shapes.extend(route.footprints.iter().map(|shape| (owner, shape)));
@@ -449,7 +449,6 @@ fn contests(grid: &Grid, rules: &RouteRules, nets: &[NetSpec], routes: &[NetRout
             }
             for &node in a.nodes.iter().chain(b.nodes.iter()) {
                 if found.insert((node, (*owner_a).min(*owner_b), (*owner_a).max(*owner_b))) {
-                    let _ = grid;
                     result.push(Contest {
                         layer: a.layer,
                         node,
@@ -522,7 +521,7 @@ pub fn route(grid: &Grid, rules: &RouteRules, nets: &[NetSpec]) -> Result<Routin
             let context = Context { grid, rules, fixed: fixed.clone(), routed, history: &history, present };
             routes[index] = route_net(&context, index, &nets[index]).map_err(|message| Failure { message, contests: Vec::new() })?;
         }
-        let found = contests(grid, rules, nets, &routes, &fixed).map_err(|message| Failure { message, contests: Vec::new() })?;
+        let found = contests(rules, nets, &routes, &fixed).map_err(|message| Failure { message, contests: Vec::new() })?;
         if found.is_empty() {
             return Ok(Routing { nets: routes, iterations: iteration });
         }

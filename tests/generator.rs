@@ -56,3 +56,27 @@ fn pins_span_two_metal2_crossings() {
         assert!(slot.rect.height() >= template.m1_pitch + template.via1 + 2 * template.via1_endcap);
     }
 }
+
+#[test]
+fn library_cdl_comes_from_the_source_netlists() {
+    let rules = Rules::from_pdk_root().unwrap();
+    let sources = detox::library::sources(Path::new("cells"), &rules).unwrap();
+    let subckts: Vec<netlist::Subckt> = sources.into_iter().map(|(_, subckt)| subckt).collect();
+    let text = detox::views::cdl(&subckts);
+    assert!(text.contains(".SUBCKT detox_inv_1 A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"), "{text}");
+    assert!(text.contains("MN Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1\n"), "{text}");
+    assert!(text.contains("MP Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1 m=1\n"), "{text}");
+    assert!(text.contains(".SUBCKT detox_tap VDD VSS\n"), "{text}");
+}
+
+#[test]
+fn routes_are_drawn_as_long_rectangles() {
+    let (_, generated) = inv_1();
+    let output: Vec<_> = generated
+        .cell
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == detox::geom::Layer::Metal1 && shape.net.as_deref() == Some("Y"))
+        .collect();
+    assert!(output.len() <= 4, "{output:#?}");
+}
