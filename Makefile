@@ -6,6 +6,8 @@ CARGO   ?= cargo
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 DETOX   := build/target/release/detox
 TIMED   := .ci/timed
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all tool cells check test check-rails signoff docs
 
@@ -29,6 +31,6 @@ check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py build/gds/*.gds
 
 signoff: cells
-	$(TIMED) signoff signoff run signoff/detox.toml
+	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt
 
 check: test check-rails signoff
