@@ -266,3 +266,17 @@ fn fractional_coordinate_is_rejected() {
     .expect("cannot write shape file");
     assert_shape_file_rejected(&scratch, &shapes);
 }
+
+#[test]
+fn generated_inv_1_rails_reach_sources() {
+    let scratch = Scratch::new("generated_inv_1");
+    let only = vec!["inv_1".to_string()];
+    detox::library::build(&project().join("cells"), &scratch.folder, &only, detox::library::Writer::Gds21)
+        .expect("inv_1 builds");
+    let gds = scratch.path("gds/detox_inv_1.gds");
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(0), "report:\n{report}");
+    assert_line(&report, "detox_inv_1 VDD: cluster reaches 1 source/drain regions");
+    assert_line(&report, "detox_inv_1 VSS: cluster reaches 1 source/drain regions");
+}
