@@ -1,4 +1,6 @@
+* ============================================================================
 * inv_1.spice : hv inverter, drive 1
+* ============================================================================
 .subckt detox_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 XMN Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1

@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 | command      | what it does |
 |--------------|--------------|
-| `make`       | builds the tool and generates every cell into build/ (GDS, LEF, CDL, reports/cells.csv) |
+| `make`       | builds the tool and generates every cell into build/ (GDS, LEF, CDL and a cells.csv report) |
 | `make check` | runs the unit tests, the rail-cluster check and `signoff run signoff/detox.toml` |
 
 The tool itself is `build/target/release/detox`:
