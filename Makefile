@@ -9,7 +9,7 @@ TIMED   := .ci/timed
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tool cells check test check-rails signoff docs
+.PHONY: all tool cells views check test check-rails signoff
 
 all: cells
 
@@ -20,8 +20,11 @@ tool:
 cells: tool
 	$(TIMED) cells $(DETOX) cells
 
-docs: tool
-	$(DETOX) template --rst > doc/template.rst
+# Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/doc/template.rst doc/template.rst
+	cp build/reports/cells.csv reports/cells.csv
 
 # ---------------------------------------------------------------- checks
 test:

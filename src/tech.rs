@@ -19,6 +19,8 @@ pub struct Rules {
     values: HashMap<String, f64>,
     pub m1_pitch: i64,
     pub m2_pitch: i64,
+    /// Average DC current density of Metal1, mA per um of width
+    pub m1_current_density: f64,
 }
 
 fn nm(um: f64) -> i64 {
@@ -49,9 +51,13 @@ impl Rules {
         }
         let lef = std::fs::read_to_string(tech_lef)
             .map_err(|error| format!("{}: cannot read the technology LEF: {error}", tech_lef.display()))?;
-        let m1_pitch = lef_pitch(&lef, "Metal1").ok_or_else(|| format!("{}: no PITCH for Metal1", tech_lef.display()))?;
-        let m2_pitch = lef_pitch(&lef, "Metal2").ok_or_else(|| format!("{}: no PITCH for Metal2", tech_lef.display()))?;
-        Ok(Rules { file: rule_file.to_path_buf(), values, m1_pitch, m2_pitch })
+        let value = |layer: &str, keyword: &[&str]| {
+            lef_value(&lef, layer, keyword).ok_or_else(|| format!("{}: no {} for {layer}", tech_lef.display(), keyword.join(" ")))
+        };
+        let m1_pitch = nm(value("Metal1", &["PITCH"])?);
+        let m2_pitch = nm(value("Metal2", &["PITCH"])?);
+        let m1_current_density = value("Metal1", &["DCCURRENTDENSITY", "AVERAGE"])?;
+        Ok(Rules { file: rule_file.to_path_buf(), values, m1_pitch, m2_pitch, m1_current_density })
     }
 
     /// A rule value in nm. The JSON spells Gat.a3 as Gat_a3.
@@ -64,14 +70,18 @@ impl Rules {
     }
 }
 
-fn lef_pitch(lef: &str, layer: &str) -> Option<i64> {
+/// The number after a keyword inside one LAYER block of a LEF, such as
+/// `PITCH 0.42` or `DCCURRENTDENSITY AVERAGE 1`.
+fn lef_value(lef: &str, layer: &str, keyword: &[&str]) -> Option<f64> {
     let mut inside = false;
     for line in lef.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words.as_slice() {
             ["LAYER", name, ..] => inside = *name == layer,
             ["END", name, ..] if *name == layer => inside = false,
-            ["PITCH", value, ..] if inside => return value.parse::<f64>().ok().map(nm),
+            _ if inside && words.len() > keyword.len() && words[..keyword.len()] == *keyword => {
+                return words[keyword.len()].parse::<f64>().ok();
+            }
             _ => {}
         }
     }
@@ -199,13 +209,14 @@ impl Template {
             "Metal1 rail width",
             rail_width,
             format!(
-                "min(2 x (2 x {} - M1.a {} / 2 - M1.b {}), M1.e width {}), so the second grid row stays free and M1.e does not apply; lands Via1 (V1.a + 2 x V1.c1 = {}); carries {} mA at the kit's 1 mA/um",
+                "min(2 x (2 x {} - M1.a {} / 2 - M1.b {}), M1.e width {}), so the second grid row stays free and M1.e does not apply; lands Via1 (V1.a + 2 x V1.c1 = {}); carries {:.2} mA at the technology LEF's {} mA/um",
                 v(half_pitch),
                 v(m1_width),
                 v(m1_space),
                 v(wide_line),
                 v(via_landing),
-                v(rail_width)
+                rail_width as f64 / 1000.0 * rules.m1_current_density,
+                rules.m1_current_density
             ),
         );
         let rail_margin = rail_width / 2 + m1_space + r("M1.c1")? - r("Cnt.c")?;

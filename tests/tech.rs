@@ -64,3 +64,17 @@ fn missing_track_pitch_is_named() {
     let message = Rules::load(&kit(RULE_FILE), &path).err().unwrap();
     assert!(message.contains("tech.lef") && message.contains("no PITCH for Metal1"), "{message}");
 }
+
+#[test]
+fn missing_current_density_is_named() {
+    let path = scratch("density").join("tech.lef");
+    std::fs::write(&path, "LAYER Metal1\n  PITCH 0.42 ;\nEND Metal1\nLAYER Metal2\n  PITCH 0.48 ;\nEND Metal2\n").unwrap();
+    let message = Rules::load(&kit(RULE_FILE), &path).err().unwrap();
+    assert!(message.contains("tech.lef") && message.contains("no DCCURRENTDENSITY AVERAGE for Metal1"), "{message}");
+}
+
+#[test]
+fn current_density_comes_from_the_technology_lef() {
+    let rules = Rules::from_pdk_root().unwrap();
+    assert!((rules.m1_current_density - 1.0).abs() < 1e-9, "{}", rules.m1_current_density);
+}

@@ -20,6 +20,9 @@ The tool itself is `build/target/release/detox`:
     detox template [--rst]                              the row template and the rules behind it
     detox cells [--only inv_1,tap,fill_1] [--writer gds21|klayout]
 
+After a change that moves a committed view (lef/, doc/template.rst, reports/cells.csv), `make views`
+copies the fresh build over it, and signoff's rebuilt check holds the two equal.
+
 The other commands of the specification (why, verify, char, die) are not written yet and stand as
 `release:` rows in signoff/pending.
 
