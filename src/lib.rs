@@ -21,6 +21,7 @@ pub mod liberty;
 pub mod library;
 pub mod netlist;
 pub mod place;
+pub mod ring;
 pub mod route;
 pub mod spice;
 pub mod tech;

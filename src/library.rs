@@ -19,7 +19,8 @@ pub enum Writer {
     Klayout,
 }
 
-/// Every source netlist under cells/, by short name.
+/// Every row cell's source netlist under cells/, by short name. The pad-ring
+/// blocks are read by their own generator.
 pub fn sources(folder: &Path, rules: &Rules) -> Result<Vec<(String, Subckt)>, String> {
     let entries = std::fs::read_dir(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     let mut paths: Vec<PathBuf> = entries
@@ -30,6 +31,9 @@ pub fn sources(folder: &Path, rules: &Rules) -> Result<Vec<(String, Subckt)>, St
     let mut result = Vec::new();
     for path in paths {
         let short = path.file_stem().unwrap().to_string_lossy().to_string();
+        if crate::ring::is_block(&short) {
+            continue;
+        }
         let subckt = netlist::read(&path, rules)?;
         if subckt.name != format!("{PREFIX}{short}") {
             return Err(format!("{}: the subcircuit must be named {PREFIX}{short}", path.display()));
