@@ -131,7 +131,8 @@ pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writ
     let template = Template::derive(&rules)?;
     let sources = sources(cells_folder, &rules)?;
     for name in only {
-        if !sources.iter().any(|(short, _)| short == short_name(name)) {
+        let block = crate::ring::is_block(short_name(name)) && cells_folder.join(format!("{}.spice", short_name(name))).exists();
+        if !block && !sources.iter().any(|(short, _)| short == short_name(name)) {
             return Err(format!("no cell {name} in {}", cells_folder.display()));
         }
     }
@@ -171,6 +172,14 @@ pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writ
         built.push(cell);
     }
     write(&out.join("lef").join(format!("{}.lef", views::SITE)), &views::site_lef(&template))?;
+
+    // pad-ring blocks, from their own generator
+    for short in crate::ring::BLOCKS {
+        let listed = if only.is_empty() { cells_folder.join(format!("{short}.spice")).exists() } else { only.iter().any(|name| short_name(name) == short) };
+        if listed {
+            crate::ring::build(short, cells_folder, out)?;
+        }
+    }
     write(&out.join("doc").join("template.rst"), &crate::tech::table_rst(&template))?;
     let subckts: Vec<Subckt> = sources.into_iter().map(|(_, subckt)| subckt).collect();
     write(&out.join("cdl").join("detox.cdl"), &views::cdl(&subckts))?;
