@@ -23,6 +23,12 @@ KIT_LOGS     := $(KIT_WORK)/logs/ihp-sg13g2/block_core/base
 KIT_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
 NUM_CORES    ?= $(shell nproc)
 
+# Pad-ring blocks stand on the kit's io site, so the row platform, the kit comparison
+# and the rail-cluster check take the row cells alone
+RING_BLOCKS  := clamp_rc rail_break
+ROW_LEF       = $(filter-out build/lef/detox_site.lef $(RING_BLOCKS:%=build/lef/detox_%.lef),$(wildcard build/lef/detox_*.lef))
+ROW_GDS       = $(filter-out $(RING_BLOCKS:%=build/gds/detox_%.gds),$(wildcard build/gds/detox_*.gds))
+
 all: cells char kit-comparison fo4 block
 
 # ---------------------------------------------------------------- build
@@ -40,7 +46,7 @@ char: extract
 	$(TIMED) char $(DETOX) char --corner typ,slow
 
 kit-comparison: cells char
-	$(TIMED) kit $(PYTHON) scripts/kit_comparison.py --lib build/lib/typ_3p30V_25C/detox.lib --out build/reports/kit_comparison.csv build/lef/detox_*.lef
+	$(TIMED) kit $(PYTHON) scripts/kit_comparison.py --lib build/lib/typ_3p30V_25C/detox.lib --out build/reports/kit_comparison.csv $(ROW_LEF)
 
 # FO4 of inv_1 from the typical Liberty beside an ngspice chain of the extracted cell
 fo4: char
@@ -57,10 +63,10 @@ platform: cells char
 	ln -s $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/
 	ln -s $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl $(PLATFORM_DIR)/
 	{ sed '/^END LIBRARY/d' build/lef/detox_site.lef; \
-	  for lef in $(filter-out build/lef/detox_site.lef,$(wildcard build/lef/detox_*.lef)); do sed -n '/^MACRO/,/^END detox_/p' $$lef; echo; done; \
+	  for lef in $(ROW_LEF); do sed -n '/^MACRO/,/^END detox_/p' $$lef; echo; done; \
 	  echo 'END LIBRARY'; } > $(PLATFORM_DIR)/lef/detox.lef
 	ln -s $(CURDIR)/build/lib $(PLATFORM_DIR)/lib
-	ln -s $(CURDIR)/build/gds/detox_*.gds $(PLATFORM_DIR)/gds/
+	ln -s $(addprefix $(CURDIR)/,$(ROW_GDS)) $(PLATFORM_DIR)/gds/
 	sed 's#<map-file>sg13g2.map</map-file>#<map-file>$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map</map-file>#' \
 	    $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyt > $(PLATFORM_DIR)/detox.lyt
 
@@ -117,7 +123,7 @@ test:
 	$(TIMED) test $(CARGO) test --release --locked
 
 check-rails: cells
-	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl build/gds/*.gds
+	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
 signoff: cells char kit-comparison fo4 block
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt

@@ -1,0 +1,154 @@
+// ============================================================================
+// ring.rs : pad-ring block generator, io LEF and netlist reader
+// ============================================================================
+
+mod common;
+
+use std::path::Path;
+
+use common::Scratch;
+use detox::ring::{self, io, netlist, pcell};
+
+fn io_error(case: &str) -> String {
+    io::read(&Path::new("tests/cases").join(case)).expect_err("the case must be refused")
+}
+
+fn netlist_error(case: &str) -> String {
+    netlist::read(&Path::new("tests/cases").join(case)).expect_err("the case must be refused")
+}
+
+/// Builds clamp_rc from one netlist case in a scratch cells folder.
+fn build_case(test: &str, case: &str) -> (Scratch, Result<ring::Block, String>) {
+    let scratch = Scratch::new("ring", test);
+    let cells = scratch.path("cells");
+    std::fs::create_dir_all(&cells).unwrap();
+    std::fs::copy(Path::new("tests/cases").join(case), cells.join("clamp_rc.spice")).unwrap();
+    let result = ring::build("clamp_rc", &cells, &scratch.path("build"));
+    (scratch, result)
+}
+
+// ---------------------------------------------------------------- io LEF
+#[test]
+fn filler_rails_and_site_are_read() {
+    let ring = io::read(Path::new("tests/cases/ring_io_small.lef")).unwrap();
+    assert_eq!((ring.site_width, ring.height), (1000, 180000));
+    assert_eq!(ring.bands("vdd", "Metal3"), [(160000, 178000)]);
+    assert_eq!(ring.bands("vdd", "Metal4"), [(140000, 155800)]);
+    assert_eq!(ring.band_at("vss", "Metal3", 150000), Some((140000, 158000)));
+    assert_eq!(ring.band_at("vss", "Metal3", 159000), None);
+}
+
+#[test]
+fn rail_short_of_the_filler_width_is_refused() {
+    let message = io_error("ring_io_short_rail.lef");
+    assert!(message.contains("ring_io_short_rail.lef:") && message.contains("must span its width"), "{message}");
+}
+
+#[test]
+fn garbled_rail_is_refused() {
+    let message = io_error("ring_io_garbled.lef");
+    assert!(message.contains("7.0O0 is not a number"), "{message}");
+}
+
+#[test]
+fn filler_without_a_rail_is_refused() {
+    assert!(io_error("ring_io_no_vss.lef").contains("has no vss rail"));
+}
+
+#[test]
+fn filler_narrower_than_the_site_is_refused() {
+    assert!(io_error("ring_io_wide_site.lef").contains("is not one sg13g2_ioSite wide"));
+}
+
+#[test]
+fn missing_io_lef_is_refused() {
+    assert!(io_error("ring_io_absent.lef").contains("cannot read the io LEF"));
+}
+
+// ---------------------------------------------------------------- netlist
+#[test]
+fn clamp_netlist_is_read() {
+    let netlist = netlist::read(Path::new("cells/clamp_rc.spice")).unwrap();
+    assert_eq!(netlist.ports, ["vdd", "vss", "iovdd", "iovss"]);
+    assert_eq!(netlist.elements.iter().filter(|element| element.model == "rppd").count(), 13);
+    let clamp = netlist.elements.iter().find(|element| element.name == "XMC").unwrap();
+    assert_eq!((clamp.params["w"], clamp.params["l"], clamp.params["ng"]), (336000, 450, 24));
+}
+
+#[test]
+fn netlist_refusals_name_file_and_line() {
+    for (case, line, words) in [
+        ("ring_unknown_model.spice", 14, "names no model"),
+        ("ring_off_grid.spice", 14, "not a length on the 5 nm grid"),
+        ("ring_duplicate.spice", 15, "is named twice"),
+        ("ring_multiplier.spice", 30, "m other than 1"),
+    ] {
+        let message = netlist_error(case);
+        assert!(message.contains(&format!("{case}:{line}:")) && message.contains(words), "{case}: {message}");
+    }
+    assert!(netlist_error("ring_no_pininfo.spice").contains("no *.PININFO"));
+    assert!(netlist_error("ring_absent.spice").contains("ring_absent.spice"));
+}
+
+// ---------------------------------------------------------------- floorplan
+#[test]
+fn clamp_abuts_the_kit_rails_at_both_sides() {
+    let (_scratch, result) = build_case("abuts", "../../cells/clamp_rc.spice");
+    let block = result.unwrap();
+    let kit = io::read(&io::lef_path().unwrap()).unwrap();
+    assert_eq!((block.width, block.height), (100 * kit.site_width, kit.height));
+    for rail in &kit.rails {
+        let index = ring::metal_index(&rail.layer).unwrap();
+        for side in [0, block.width] {
+            let covered = block.shapes.iter().any(|shape| {
+                shape.rail
+                    && shape.layer == ring::metal(index)
+                    && shape.net.as_deref() == Some(rail.net.as_str())
+                    && (shape.rect.x0 == side || shape.rect.x1 == side)
+                    && shape.rect.y0 == rail.y0
+                    && shape.rect.y1 == rail.y1
+            });
+            assert!(covered, "{} on {} at x = {side} has no rail", rail.net, rail.layer);
+        }
+    }
+    let lef = ring::block_lef(&block);
+    assert!(lef.contains("CLASS PAD POWER ;") && lef.contains("SITE sg13g2_ioSite ;") && lef.contains("SIZE 100.000 BY 180.000 ;"));
+}
+
+#[test]
+fn tallest_capacitor_fits_and_one_step_more_is_refused() {
+    let (_scratch, result) = build_case("tallest", "ring_tallest_cap.spice");
+    result.unwrap();
+    let (_scratch, result) = build_case("tall", "ring_tall_cap.spice");
+    let message = result.unwrap_err();
+    assert!(message.contains("taller than the iovdd bands"), "{message}");
+}
+
+#[test]
+fn circuits_other_than_the_clamp_are_refused() {
+    for (case, words) in [
+        ("ring_cap_on_vdd.spice", "bottom plate must be on vss"),
+        ("ring_broken_chain.spice", "does not reach rc"),
+        ("ring_extra_device.spice", "no place for"),
+    ] {
+        let (_scratch, result) = build_case(case.trim_end_matches(".spice"), case);
+        let message = result.unwrap_err();
+        assert!(message.contains(words), "{case}: {message}");
+    }
+}
+
+// ---------------------------------------------------------------- PCells
+#[test]
+fn only_device_generators_are_asked_of_the_kit() {
+    let scratch = Scratch::new("ring", "pcell");
+    let request = pcell::Request { pcell: "nmosHV".to_string(), params: Vec::new() };
+    let message = pcell::expand(&[request], &scratch.folder).unwrap_err();
+    assert!(message.contains("not a device generator"), "{message}");
+}
+
+#[test]
+fn garbled_pcell_shapes_are_refused() {
+    assert!(pcell::parse("[{\"boxes\": [[1, 0, 0, 0]]}]", 1).unwrap_err().contains("garbled box"));
+    assert!(pcell::parse("[]", 1).unwrap_err().contains("0 PCells came back for 1"));
+    assert!(pcell::parse("{", 1).is_err());
+}

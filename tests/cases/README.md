@@ -163,3 +163,32 @@ instance count, a repeated and a missing metric; the router's total of 101.01 an
 and 101.02 and 99.00 um (fail), and a last pass with violations; a right endcap 37.92 um (passes)
 and 38.40 um (fails) from the left one, and a row with one tap; an unannotated driver with a load;
 and a missing OpenSTA output, metrics file and netlist, the last run through OpenSTA itself.
+
+## 9. Pad-ring block cases
+
+The pad-ring cases are read by tests/ring.rs. The io LEF cases cut the kit's sg13g2_io LEF down to the io site and one sg13g2_Filler200 with a rail of each ring net, at the kit's own positions. The netlist cases are copies of cells/clamp_rc.spice with one change each, and the tests that build a block copy the case into a scratch cells folder as clamp_rc.spice.
+
+The io LEF cases and their expected results are listed in the table below.
+
+| File                   | Contents                                        | Expected result                         |
+|------------------------|-------------------------------------------------|-----------------------------------------|
+| ring_io_small.lef      | site and filler with vss, vdd, iovss and iovdd  | read, rails at the kit's positions      |
+| ring_io_short_rail.lef | the vss rail ends 5 nm short of the filler edge | refused, the rail must span the filler  |
+| ring_io_garbled.lef    | a letter O in a RECT number                     | refused with file and line              |
+| ring_io_no_vss.lef     | the filler has no vss pin                       | refused                                 |
+| ring_io_wide_site.lef  | the site is 2 um wide, the filler 1 um          | refused                                 |
+
+The netlist cases and their expected results are listed in the table below.
+
+| File                    | Change to clamp_rc.spice                        | Expected result                              |
+|-------------------------|-------------------------------------------------|----------------------------------------------|
+| ring_unknown_model.spice | XR7 of model rnokit                            | refused at line 14                           |
+| ring_off_grid.spice     | XR7 l=47.998u, off the 5 nm grid                | refused at line 14, not rounded              |
+| ring_duplicate.spice    | XR8 renamed XR7                                 | refused at line 15                           |
+| ring_multiplier.spice   | m=2 on the clamp device                         | refused at line 30                           |
+| ring_no_pininfo.spice   | no *.PININFO line                               | refused                                      |
+| ring_cap_on_vdd.spice   | capacitor bottom plate on vdd                   | refused by the floorplan                     |
+| ring_broken_chain.spice | XR7 ends on r77, so the chain stops at r6       | refused by the floorplan                     |
+| ring_extra_device.spice | a second NMOS from vdd to vss                   | refused by the floorplan                     |
+| ring_tallest_cap.spice  | capacitor l=51.8u, its Metal5 plate exactly the height of the iovdd bands | built               |
+| ring_tall_cap.spice     | capacitor l=51.805u, 5 nm taller                | refused, taller than the iovdd bands         |
