@@ -125,7 +125,11 @@ test:
 check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
-signoff: cells char kit-comparison fo4 block
-	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt
+# Both configurations run whole, and the target fails when either fails
+signoff: cells char kit-comparison fo4 block ring-sample
+	status=0; \
+	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \
+	$(TIMED) signoff-die signoff run signoff/die.toml | tee build/signoff_die.txt || status=1; \
+	exit $$status
 
 check: test check-rails signoff

@@ -14,10 +14,11 @@ They are listed below with the targets for the kit comparison and the pictures:
 | command               | what it does |
 |-----------------------|--------------|
 | `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv and fo4.csv, and places and routes the test block |
-| `make check`          | runs the unit tests, the rail-cluster check and `signoff run signoff/detox.toml`, whose routed check takes the block |
+| `make check`          | runs the unit tests, the rail-cluster check, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
+| `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, which die.toml judges against die/ring_sample.spice |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
 | `make block-comparison` | runs the block's core through the flow's own ihp-sg13g2 platform with the kit's 1.2 V cells and writes reports/block_comparison.csv beside the block that `make block` left (not part of CI) |
 | `make pictures`       | renders every cell's GDS with the kit's layer colours into build/pictures/CELL.png (not committed) |
@@ -26,7 +27,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 The tool itself is `build/target/release/detox`:
 
     detox template [--rst]                              the row template and the rules behind it
-    detox cells [--only inv_1,tap,fill_1] [--writer gds21|klayout] [--iterations 60]
+    detox cells [--only inv_1,tap,fill_1,clamp_rc] [--writer gds21|klayout] [--iterations 60]
     detox why CELL [--out build]                        why a cell did not route, from build/route/CELL.json
     detox char --corner typ,slow [--only ...]           Liberty and Verilog from build/extracted (doc/char.rst)
 
@@ -69,6 +70,12 @@ flow's RC values (setRC.tcl, rcx_patterns.rules) and KLayout layer map are read 
 ihp-sg13g2 platform, because the 3.3 V cells share the kit's metal stack. The flow's own `make lvs`
 is not used, because signoff's routed check makes DRC and LVS of the block.
 
+The pad-ring blocks (clamp_rc now, rail_break later) are not drawn on the row grid. `detox cells`
+builds them with the block generator of src/ring, 180 um tall and a whole number of the kit's 1 um
+io sites wide, with the ring rails at the positions that the kit's sg13g2_io LEF gives the
+sg13g2_Filler cells' pins. The rppd resistors and the cap_cmim capacitor are drawn by the kit's
+PCells through klayout/pcells.py. doc/clamp.rst is the clamp's datasheet.
+
 The other commands of the specification (verify, die) are not written yet and stand as
 `release:` rows in signoff/pending.
 
@@ -85,9 +92,11 @@ The other commands of the specification (verify, die) are not written yet and st
 | OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), with OpenROAD, Yosys and KLayout, and OpenSTA (`sta`) | the test block on the project's own platform (flow/platform), and its timing |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, devices, decks and models |
 
-`signoff` is the machine's sign-off command, and it judges what `make` has built. Only a run
-whose last line says SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only in
-items that signoff/pending lists, and CI prints that list.
+`signoff` is the machine's sign-off command, and it judges what `make` has built, in two
+configurations: signoff/detox.toml for the row library and signoff/die.toml for the pad-ring
+blocks and the die. Only a run whose last line says SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has failed only in items that signoff/pending lists, and CI prints that list and the
+last line of each configuration.
 
 Characterisation uses the netlists that `signoff extract` writes with Magic, in place of
 klayout-pex, because those are the netlists that signoff simulates again.
@@ -96,13 +105,14 @@ klayout-pex, because those are the netlists that signoff simulates again.
 
 | path | holds |
 |------|-------|
-| src/ | the crate: tech, netlist, place, grid, route, generate, draw, checks, views, gds, library, why, and for characterisation corner, spice, bench, flop, leakage, func, liberty, verilog, char |
+| src/ | the crate: tech, netlist, place, grid, route, generate, draw, checks, views, gds, library, why, ring (the pad-ring blocks), and for characterisation corner, spice, bench, flop, leakage, func, liberty, verilog, char |
 | cells/ | source netlists, which are also the LVS schematics |
-| klayout/ | KLayout Python for the fallback writer, the rail-cluster check, the XOR and the pictures |
+| klayout/ | KLayout Python for the fallback writer, the kit's device PCells, the ring sample, the rail-cluster check, the XOR and the pictures |
 | scripts/ | the Liberty reader, the kit comparison, the FO4 report and the block check and figures (Python 3, standard library), the ngspice FO4 chain (a Cargo example) and the generator benchmark (bash, GNU time) |
 | flow/ | the test block, its design configurations (detox platform, and the kit's under flow/kit), the platform scripts and the timing script of the block figures |
-| benches/ | SPICE benches |
-| signoff/ | signoff configuration, the locked limits and the pending list |
+| benches/ | SPICE benches, among them clamp_ramp.sp, which signoff runs on the extracted clamp |
+| die/ | the ring sample's schematic |
+| signoff/ | signoff configurations (detox.toml, die.toml), the locked limits and the pending list |
 | lef/ | committed LEF views, held equal to fresh builds by signoff |
 | lib/, verilog/ | committed Liberty of each corner and the Verilog models, held equal to fresh builds |
 | reports/ | cells.csv, the kit comparison, the FO4 report, the block figures and the block comparison, the generator benchmark and the CI step times |
