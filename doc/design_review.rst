@@ -15,7 +15,9 @@ was given to one reviewer with the request and the plan (section 5). Moving each
 rail side of its band changes the row template's use, and a reviewer given only the requirements,
 the architecture, the template and the change worked cases through it (section 6). The
 platform of the test block was given to a reviewer with the requirements, the issue and the
-change, who ran the flow and signoff's routed check on it and on larger variants (section 7). Each finding
+change, who ran the flow and signoff's routed check on it and on larger variants (section 7). The
+plan of the pad-ring blocks and the die was reviewed with only the requirements, the plan and the
+landed row library as input (section 8). Each finding
 below is a fault shown with a failing case. Status "built" means the fix is in the project and its test or
 run passes, and "open" means the part is not built yet and the fix stands as a rule in its
 signoff/pending row.
@@ -131,6 +133,16 @@ showed.
      - tests/leakage.rs: the held state of benches/held_state_leakage.sp reads 19.4 nW at the
        end of its writing transient and 4.25 pW at the operating point
      - built
+
+4. Review of the row template
+=============================
+
+The following table lists the faults found in the row template of the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
    * - id
      - severity
      - failing case
@@ -413,3 +425,77 @@ pinned to two cores (58 s for the four copies). The following table lists the fa
        comment names the reason.
      - the block of 2026-12-20 08:17 UTC, whose final netlist keeps serial_buffer
      - built
+
+8. Review of the die plan
+=========================
+
+The plan of the clamp and rail cells, the die, its proof and its budgets was worked through with
+short ngspice runs of the kit's models and sg13g2_io netlists, KLayout traces of the kit's I/O GDS
+and the kit's DRC on small pad arrays, and the figures of the failing cases below come from those
+runs. T2 and T3 were confirmed against the lvs source of the sign-off command and T4 by the rule
+values. The plan was fixed and no requirement was eased. None of the parts concerned is built, so
+each fix stands as a rule in a signoff/pending row: release:die for T1 and T2 (the die and its bond
+pads are not built), release:cell:rail_break for T3 and T4 (rail_break is not drawn) and
+release:study:ring_period for T5 (the ring block is not built). The following table lists the
+faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - T1
+     - high
+     - The sg13g2_io cells hold no passivation opening, and each pad pin is a 70 x 3 um stub on
+       the cell's outer edge. A die of pad cells alone can be neither probed nor bonded, yet every
+       check passes. With bond pads and a 70 um clearance inside the seal ring the die is about
+       1,040 um square, not 760 um.
+     - A bond pad from the kit's bondpad PCell outside every pad cell, with the die's ports
+       labelled on the bond pads. The die size and its DRC budget are planned for about 1,040 um.
+     - die drc and lvs; die dimensions in the die datasheet
+     - open
+   * - T2
+     - high
+     - signoff's lvs refuses a schematic that holds ideal elements, so a die schematic with
+       zero-volt sources in the straps and header branches fails it.
+     - Two netlists are written from the die configuration. The LVS schematic keeps every net
+       whole and holds no source, and the standby deck holds the sources and the sub! tie.
+     - die lvs; standby study
+     - open
+   * - T3
+     - high
+     - rail_break holds no device, and signoff's lvs of kind analog fails a cell whose schematic
+       holds none, so die.toml could never pass.
+     - rail_break's own lvs stands as a pending row whose reason starts with 'tool:'. The
+       rail-connectivity pass of `detox verify` (vdd cut, vss, iovss and iovdd continuous) stands
+       in, and the die top's lvs holds the cell in context.
+     - verify rail pass; die lvs
+     - open
+   * - T4
+     - medium
+     - Every kit pad carries a vdd-tied NWell guard band (y 166.23 to 167.77 um) that overhangs
+       each side by 0.62 um. A rail_break as wide as the metal spacing (2 um, TopMetal2) leaves
+       0.76 um between the bands of two segments, against 1.8 um for NW.b1. The kit's deck misses
+       it because both bands carry the label vdd. With the second pad relabelled it reported four
+       NW.b1 markers at cuts of 2 and 3 um and none at 4 um.
+     - rail_break is at least 4 io sites wide, derived in code from NW.b1 and the overhang. A
+       test runs the NWell rules on a pad, rail_break and pad array with the second pad
+       relabelled.
+     - that test; die drc
+     - open
+   * - T5
+     - medium
+     - One dfrbp_1 (max_capacitance 0.2 pF) drove RO_OUT, whose sg13g2_IOPadAnalog alone loads
+       0.256 pF (ngspice AC, typical corner, 1.65 V). Its slew grows by 6.3 ns/pF, to about 65 ns
+       into a 10 pF probe, while the divided half-period equals the ring period, so the pad would
+       not swing for a ring of fewer than about 500 stages.
+     - Further dfrbp_1 dividers and a driver chain of buf_2 (and inv_4 once drawn) sized for
+       0.3 pF and the off-chip load that the block's SDC states. The chain's Q gets the same
+       driver.
+     - ring block timing at the pad; ring-period study
+     - open
