@@ -209,9 +209,53 @@ limit           at most 100  at most 1    at least 100    at least 0.5
 5. Layout
 =========
 
-The layout of detox_clamp_rc is not drawn yet, so this section holds no figures.
+The block is drawn by the block generator of `detox cells` (src/ring), not on the row grid. It is
+180 um tall like the kit's sg13g2_io cells and 100 of the kit's 1 um io sites wide. The ring
+rails are read at build time from the pins of sg13g2_Filler200 in the kit's sg13g2_io LEF and are
+drawn over the block's whole width on every layer, so that the block continues the rails of any
+kit cell beside it. The following table lists the rails as the kit's LEF gives them.
+
+========= =========================================== ===============================
+net       Metal3 to TopMetal1 (y, um)                 TopMetal2 (y, um)
+========= =========================================== ===============================
+iovss     7 to 32.5, 34.5 to 60, 126 to 134           8.5 to 31, 36 to 58.5, 127.5 to 132.5
+iovdd     66 to 91.5, 93.5 to 119                     67.5 to 90, 95 to 117.5
+vss       140 to 158 on Metal3, 160 to 178 above      none
+vdd       160 to 178 on Metal3, 140 to 158 above      none
+========= =========================================== ===============================
+
+The filler leaves the pieces of each net apart, and the pads join them. The block joins them
+itself, so that each port is one net: via patches 10 um wide at both sides join the layers of
+each band, Metal4 jogs join the vdd and vss of Metal3 to the bands above, Metal3 bridges close
+the 2 um gaps between bands of one net, and a Metal2 strap joins the upper iovss band to the
+lower ones. Below Metal3 nothing is drawn within 3 um of either side, clear of the neighbouring
+pads' guard rings and wells.
+
+The devices are placed as follows.
+
+============== ================================================================================
+part           placement
+============== ================================================================================
+rppd segments  13 kit PCells at a 2 um pitch under the lower iovss bands, joined end to end in
+               Metal1
+cap_cmim       the kit's PCell in the iovdd bands, centred in x. Metal5 and TopMetal1 of the
+               iovdd rails are cut 2 um round its plates, so iovdd crosses the block on
+               Metal3, Metal4 and TopMetal2 there. The bottom plate leaves through a via stack
+               in the gap below the iovdd bands, the top plate through one in the gap above
+clamp device   24 fingers of 14 um at a 1.55 um pitch under the vss rail. Each source column
+               goes up to vss on Via1 and Via2, and each drain column on a 0.8 um Metal2 strip to
+               vdd. Substrate taps stand on both sides under ThickGateOx
+gate driver    NMOS under the vss rail and PMOS in its own NWell under the vdd rail, with their
+               taps. The clamp gate is driven on Metal1 beside the clamp's poly bar
+============== ================================================================================
+
+The diffusion columns are 1.1 um wide, so each drain strip carries about 12 mA of the fast-edge
+current and holds two columns of Via1. The pitch makes the clamp device 38.3 um wide.
 
 6. LEF view
 ===========
 
-The LEF view of detox_clamp_rc is not written yet.
+The LEF view (lef/detox_clamp_rc.lef) is a macro of CLASS PAD POWER on the kit's site
+sg13g2_ioSite, 100 by 180 um, with SYMMETRY X Y R90 as the kit's pads have. Its four pins (vdd,
+vss, iovdd, iovss) are the rail rectangles on Metal3 to TopMetal2, and every other metal shape is
+an obstruction. signoff's lef check holds the view true to the layout.
