@@ -192,3 +192,20 @@ The netlist cases and their expected results are listed in the table below.
 | ring_extra_device.spice | a second NMOS from vdd to vss                   | refused by the floorplan                     |
 | ring_tallest_cap.spice  | capacitor l=51.8u, its Metal5 plate exactly the height of the iovdd bands | built               |
 | ring_tall_cap.spice     | capacitor l=51.805u, 5 nm taller                | refused, taller than the iovdd bands         |
+
+## 10. Ring sample cases
+
+The ring sample cases are read by tests/ring_sample.rs, which runs klayout/ring_sample.py on them with the kit's sg13g2_io GDS and LEF. ring_sample_rails.json is a stand-in of clamp_rc 10 um wide that holds only the ring rails, drawn on Metal3 to TopMetal2 at the positions that the kit's LEF gives the pins of sg13g2_Filler200. The tests write it to GDS with klayout/write_gds.py, so the sample places sg13g2_IOPadVdd at x = 0, the stand-in at 80 um and sg13g2_IOPadVss at 90 um, and labels the four ports at x = 85 um.
+
+The clamp LEF cases and their expected results are listed in the table below.
+
+| File                          | Contents                                       | Expected result                     |
+|-------------------------------|------------------------------------------------|-------------------------------------|
+| ring_sample_clamp.lef         | detox_clamp_rc, SIZE 10.000 BY 180.000         | sample written, 170 by 180 um       |
+| ring_sample_no_size.lef       | the MACRO without SIZE                         | refused                             |
+| ring_sample_garbled_size.lef  | SIZE 10.000 BY, with no height                 | refused                             |
+| ring_sample_half_site.lef     | 10.5 um wide, half an io site over             | refused, not a whole number of sites |
+| ring_sample_short.lef         | 179 um tall, one um under the io site          | refused                             |
+| ring_sample_unclosed.lef      | cut off inside the MACRO                       | refused                             |
+
+The tests also run the script on a clamp LEF and a clamp GDS that do not exist, on a GDS file that holds text, on the GDS of rails_inverter.json (no cell detox_clamp_rc), on the stand-in without its Metal3 vdd rail (no metal under the vdd label) and with PDK_ROOT set to a folder named nokit. Each of these runs fails and leaves no sample behind, including one that follows a good run to the same output.
