@@ -237,6 +237,7 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
         shapes: Vec::new(),
         labels: Vec::new(),
         ports: netlist.ports.clone(),
+        transistors: netlist.elements.iter().filter(|element| element.model.starts_with("sg13_hv_")).count(),
     };
     let width = block.width;
     let trigger = roles.trigger.as_str();

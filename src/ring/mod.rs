@@ -74,6 +74,7 @@ pub struct Block {
     pub shapes: Vec<BlockShape>,
     pub labels: Vec<(Layer, String, i64, i64)>,
     pub ports: Vec<String>,
+    pub transistors: usize,
 }
 
 impl Block {
@@ -169,6 +170,19 @@ pub fn build(short: &str, cells_folder: &Path, out: &Path) -> Result<Block, Stri
     let lef = out.join("lef").join(format!("{}.lef", block.name));
     std::fs::write(&lef, block_lef(&block)).map_err(|error| format!("{}: {error}", lef.display()))?;
     Ok(block)
+}
+
+/// The block's row of cells.csv: size and transistor count, with the
+/// placer's and router's columns empty because the row grid does not draw it.
+pub fn report_line(block: &Block) -> String {
+    format!(
+        "{},{:.3},{:.3},{:.3},{},,,,,",
+        block.name,
+        block.width as f64 / 1000.0,
+        block.height as f64 / 1000.0,
+        (block.width * block.height) as f64 / 1e6,
+        block.transistors
+    )
 }
 
 pub fn write_gds(block: &Block, path: &Path) -> Result<(), String> {
