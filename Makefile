@@ -9,7 +9,7 @@ TIMED   := .ci/timed
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tool cells extract char kit-comparison fo4 platform block block-comparison pictures bench views check test check-rails signoff
+.PHONY: all tool cells extract char kit-comparison fo4 ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
 
 FLOW_HOME    ?= /opt/orfs/flow
 PDK_ROOT     ?= /opt/pdk
@@ -29,7 +29,7 @@ RING_BLOCKS  := clamp_rc rail_break
 ROW_LEF       = $(filter-out build/lef/detox_site.lef $(RING_BLOCKS:%=build/lef/detox_%.lef),$(wildcard build/lef/detox_*.lef))
 ROW_GDS       = $(filter-out $(RING_BLOCKS:%=build/gds/detox_%.gds),$(wildcard build/gds/detox_*.gds))
 
-all: cells char kit-comparison fo4 block
+all: cells char kit-comparison fo4 block ring-sample
 
 # ---------------------------------------------------------------- build
 tool:
@@ -53,6 +53,10 @@ fo4: char
 	$(CARGO) build --release --locked --example fo4_chain
 	$(TIMED) fo4 build/target/release/examples/fo4_chain build/extracted/detox_inv_1.spice build/fo4
 	$(PYTHON) scripts/fo4.py report --lib build/lib/typ_3p30V_25C/detox.lib --chain build/fo4/chain.csv --out build/reports/fo4.csv
+
+# sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, judged in signoff/die.toml
+ring-sample: cells
+	$(TIMED) ring-sample $(PYTHON) klayout/ring_sample.py
 
 # ---------------------------------------------------------------- block
 # The flow's platform, assembled from the kit's technology LEF and this library's views
@@ -126,10 +130,14 @@ check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
 # Both configurations run whole, and the target fails when either fails
+# The ring nets of the ring sample, side to side and apart, standing in for its lvs (signoff/pending)
+check-ring: ring-sample
+	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample
+
 signoff: cells char kit-comparison fo4 block ring-sample
 	status=0; \
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \
 	$(TIMED) signoff-die signoff run signoff/die.toml | tee build/signoff_die.txt || status=1; \
 	exit $$status
 
-check: test check-rails signoff
+check: test check-rails check-ring signoff

@@ -209,3 +209,19 @@ The clamp LEF cases and their expected results are listed in the table below.
 | ring_sample_unclosed.lef      | cut off inside the MACRO                       | refused                             |
 
 The tests also run the script on a clamp LEF and a clamp GDS that do not exist, on a GDS file that holds text, on the GDS of rails_inverter.json (no cell detox_clamp_rc), on the stand-in without its Metal3 vdd rail (no metal under the vdd label) and with PDK_ROOT set to a folder named nokit. Each of these runs fails and leaves no sample behind, including one that follows a good run to the same output.
+
+## 11. Ring-net cases
+
+The ring-net cases are shape files for tests/ring_rails.rs, which writes each to GDS with klayout/write_gds.py and runs klayout/ring_rails.py on it. The good case is a 20 by 8 um cell with a prBoundary and four Metal3 bars labelled vss, vdd, iovss and iovdd. The vdd bar is cut in the middle and joined by a Metal4 bridge on two Via3 cuts, so that the check must follow a via. The cases and their expected results are listed in the table below.
+
+| File                        | Change to the good case                           | Expected result                          |
+|-----------------------------|---------------------------------------------------|------------------------------------------|
+| ring_rails_good.json        | none                                              | pass                                     |
+| ring_rails_short_right.json | iovdd ends 5 nm before the right side             | fails, 0.005 um short of the right side  |
+| ring_rails_short_left.json  | iovdd starts 5 nm after the left side             | fails, 0.005 um short of the left side   |
+| ring_rails_gap.json         | the right Via3 cut of the vdd bridge is removed   | fails, vdd 8 um short of the right side  |
+| ring_rails_shorted.json     | a Metal3 strap from vss to vdd                    | fails, vdd and vss are one net           |
+| ring_rails_no_label.json    | no iovss label                                    | fails                                    |
+| ring_rails_split.json       | a second iovss bar with its own label             | fails, two separate nets                 |
+
+The tests also run the check on a GDS that does not exist and on a file that holds text, and both runs fail.
