@@ -14,7 +14,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 | command               | what it does |
 |-----------------------|--------------|
 | `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv and fo4.csv, and places and routes the test block |
-| `make check`          | runs the unit tests, the rail-cluster check, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
+| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
@@ -84,7 +84,7 @@ The other commands of the specification (verify, die) are not written yet and st
 | tool | used for |
 |------|----------|
 | Rust (cargo), with the crates gds21, clap, serde_json and toml | the generator |
-| KLayout's Python modules `klayout.db` and `klayout.lay` | the GDS fallback writer, the rail-cluster check, the XOR test and the pictures |
+| KLayout's Python modules `klayout.db` and `klayout.lay` | the GDS fallback writer, the kit's rppd and cmim PCells, the ring sample, the rail-cluster and ring-net checks, the XOR test and the pictures |
 | Python 3 (standard library) | the kit comparison and the FO4 report, with their Liberty reader |
 | GNU time (`/usr/bin/time`, Debian package time) | the generator benchmark |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views, faults |
