@@ -140,6 +140,14 @@ fn alternate<'a>(fingers: usize, source: &'a str, drain: &'a str) -> Result<Vec<
     Ok((0..=fingers).map(|index| if index % 2 == 0 { source } else { drain }).collect())
 }
 
+/// One netlist transistor as fingers whose outer columns are its source.
+fn transistor(block: &mut Block, rules: &Rules, element: &Element, file: &str, at: (i64, i64, Side), gate: &str, nets: (&str, &str)) -> Result<device::Mos, String> {
+    let (width, fingers, length) = finger_of(element, file)?;
+    let finger = Finger { x0: at.0, y0: at.1, width, fingers, length, side: at.2 };
+    let columns = alternate(fingers, nets.0, nets.1).map_err(|error| format!("{file}:{}: {error}", element.line))?;
+    device::mos(block, rules, &finger, gate, &columns)
+}
+
 fn shift(rect: Rect, dx: i64, dy: i64) -> Rect {
     Rect::new(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
 }
@@ -333,14 +341,7 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
 
     // clamp device under the vss rail, drains up to vdd on Metal2
     let vss_m3 = ring.bands("vss", "Metal3")[0];
-    let (finger_width, fingers, length) = finger_of(roles.clamp, file)?;
-    let clamp = device::mos(
-        &mut block,
-        rules,
-        &Finger { x0: CLAMP_X, y0: CLAMP_Y, width: finger_width, fingers, length, side: Side::Below },
-        gate,
-        &alternate(fingers, "vss", "vdd")?,
-    )?;
+    let clamp = transistor(&mut block, rules, roles.clamp, file, (CLAMP_X, CLAMP_Y, Side::Below), gate, ("vss", "vdd"))?;
     if clamp.activ.y1 > vss_m3.1 {
         return Err(format!("{file}:{}: the clamp's fingers reach past the vss rail", roles.clamp.line));
     }
@@ -365,22 +366,8 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     block.add(THICK_OXIDE, Rect::new(substrate_taps[0].x0, clamp.bar.y0, substrate_taps[1].x1, clamp.activ.y1 + 300).grow(600, 600), None);
 
     // gate driver, NMOS under vss and PMOS under vdd
-    let (finger_width, fingers, length) = finger_of(roles.driver_n, file)?;
-    let driver_n = device::mos(
-        &mut block,
-        rules,
-        &Finger { x0: DRIVER_N.0, y0: DRIVER_N.1, width: finger_width, fingers, length, side: Side::Above },
-        trigger,
-        &alternate(fingers, "vss", gate)?,
-    )?;
-    let (finger_width, fingers, length) = finger_of(roles.driver_p, file)?;
-    let driver_p = device::mos(
-        &mut block,
-        rules,
-        &Finger { x0: DRIVER_P.0, y0: DRIVER_P.1, width: finger_width, fingers, length, side: Side::Above },
-        trigger,
-        &alternate(fingers, "vdd", gate)?,
-    )?;
+    let driver_n = transistor(&mut block, rules, roles.driver_n, file, (DRIVER_N.0, DRIVER_N.1, Side::Above), trigger, ("vss", gate))?;
+    let driver_p = transistor(&mut block, rules, roles.driver_p, file, (DRIVER_P.0, DRIVER_P.1, Side::Above), trigger, ("vdd", gate))?;
     if driver_p.activ.y0 < vdd_m3.0 || driver_p.activ.y1 > vdd_m3.1 || driver_n.activ.y1 > vss_m3.1 {
         return Err(format!("{file}: the gate driver does not fit under its rails"));
     }
