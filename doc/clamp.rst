@@ -189,26 +189,27 @@ the schematic, and 6.8 s with the extraction.
 4. Results
 ==========
 
-The following table gives the figures of `signoff run signoff/die.toml` of 2026-12-20 12:14 UTC
-at commit 61d2b94 (signoff 1.6c, ngspice-45), measured by benches/clamp_ramp.sp on the netlist
-that signoff extracts from the layout. Every row of the specification holds at every corner. The
-leakage of each corner is taken at that corner's supply, and the ramps go from 0 to 3.3 V at
-every corner.
+The following table gives the figures of `signoff run signoff/die.toml` of 2026-12-20 12:21 UTC
+at commit 836bcca (signoff 1.6c, ngspice-45), measured by benches/clamp_ramp.sp on the netlist
+that signoff extracts from the layout with wire resistance and capacitance. Every row of the
+specification holds at every corner. The leakage of each corner is taken at that corner's supply,
+and the ramps go from 0 to 3.3 V at every corner.
 
 =============== ============ ============ =============== ===========
 corner          leakage (nA) slow-ramp    fast-edge       on-time
                              peak (uA)    current (mA)    (us)
 =============== ============ ============ =============== ===========
-typ_3p30V_25C   0.0266       0.0186       185.8           1.289
-slow_3p00V_125C 2.641        0.0226       143.0           1.497
-fast_3p60V_m40C 0.0227       0.0173       225.5           1.131
+typ_3p30V_25C   0.0266       0.0185       182.9           1.311
+slow_3p00V_125C 2.641        0.0226       141.1           1.521
+fast_3p60V_m40C 0.0228       0.0173       221.6           1.153
 limit           at most 100  at most 1    at least 100    at least 0.5
 =============== ============ ============ =============== ===========
 
 The same bench on the source netlist (`signoff sim signoff/die.toml clamp_ramp --schematic -j 2`,
 2026-12-20 12:02 UTC) gave the figures below, which sections 2 and 3 compare with the hand
-values. The extracted netlist holds 1.09 pF of wiring capacitance over all its nets, and its
-on-time is 1.6% to 2.0% longer.
+values. On the extracted netlist the fast-edge current is 1.4% to 2.0% lower and the on-time
+3.3% to 4.0% longer. A run of 12:14 UTC at commit 61d2b94 that extracted capacitance alone gave
+185.8, 143.0 and 225.5 mA, so 85% to 95% of the drop in current comes with the wire resistance.
 
 =============== ============ ============ =============== ===========
 corner          leakage (nA) slow-ramp    fast-edge       on-time
