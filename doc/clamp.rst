@@ -11,7 +11,9 @@ trigger. A thick-oxide inverter drives the clamp gate (node gate) from rc, and a
 sg13_hv_nmos from vdd to vss conducts while that gate is high. On a slow supply ramp rc follows
 vdd, the inverter holds the gate at vss and the clamp stays off. On a fast edge rc stays near
 vss, the inverter pulls the gate up with vdd and the clamp conducts until rc has charged past
-the inverter's switching point. The following table lists the ports.
+the inverter's switching point. A dpantenna diode from rc to vdd resets the trigger when vdd
+collapses, so that a second edge soon after a fall is clamped as the first is. Without it rc
+could only discharge through the 318 kohm resistor. The following table lists the ports.
 
 ====== ======================================================
 port   function
@@ -32,6 +34,7 @@ XC1        cap_cmim     w = 62 um, l = 50 um                            rc (top 
 XMP        sg13_hv_pmos w = 40 um in 4 fingers, l = 0.45 um             rc to gate, source on vdd
 XMN        sg13_hv_nmos w = 10 um in 2 fingers, l = 0.45 um             rc to gate, source on vss
 XMC        sg13_hv_nmos w = 336 um in 24 fingers of 14 um, l = 0.45 um  gate on gate, vdd to vss
+XDR        dpantenna    w = l = 0.48 um                                 rc (anode) to vdd
 ========== ============ =============================================== ==========================
 
 2. Sizing
@@ -98,22 +101,23 @@ on-time to Vsw, hand (us)             1.049     0.837     1.317
 clamp gate at 1 mA (V)                0.699     0.650     0.724
 inverter input at that gate (V)       1.717     1.700     1.768
 on-time to that input, hand (us)      1.091     0.871     1.378
-clamp device alone, simulated (us)    1.111     0.882     1.429
-bench figure on_time_us (us)          1.266     1.109     1.473
+clamp device alone, drain probe (us)  1.111     0.882     1.429
+bench figure on_time_us (us)          1.111     0.881     1.429
+cell current above 1 mA (us)          1.266     1.109     1.473
 ===================================== ========= ========= =========
 
 The hand on-time to the 1 mA input lies within 2% of the device's own on-time at the typical and
 best-case corners and 3.6% below it at the worst case, where the hand tau leaves out the 2.0% of
-the resistor's temperature rise. The device's own on-time comes from a copy of the schematic with
-a zero-volt source in the drain of XMC, run under benches/clamp_ramp.sp at each corner (a scratch
-run, not kept in the project).
+the resistor's temperature rise. The drain-probe figures come from a copy of the schematic with
+a zero-volt source in the drain of XMC, run under the bench at each corner (a scratch run, not
+kept in the project). The bench's own figure (section 3) reads the clamp gate against the gate
+voltage at which a reference device conducts 1 mA, and lies within 0.1% of the drain probe on the
+schematic (`signoff sim --schematic`, 2026-12-20 12:59 UTC).
 
-The bench figure is 0.04 to 0.23 us longer, because the bench measures the whole current that
-vdd delivers to the cell. When the clamp device falls through 1 mA, rc is still close to Vsw and
-the inverter's crowbar current keeps the cell current above 1 mA. At the bench's crossing at the
-typical corner the inverter carries 1.00 mA and the clamp gate is at 0.27 V. An extracted netlist
-gives no probe of the device's drain current, so the bench cannot separate the two. The device's
-own on-time at the best case, 0.882 us, still meets the specification's 0.5 us.
+The whole cell current stays above 1 mA 0.04 to 0.23 us longer than the device does. When the
+clamp device falls through 1 mA, rc is still close to Vsw and the inverter's crowbar current keeps
+the cell current above 1 mA. At that crossing at the typical corner the inverter carries 1.00 mA
+and the clamp gate is at 0.27 V.
 
 2.3 Fast-edge current
 ---------------------
@@ -153,13 +157,21 @@ current of the clamp device and of the inverter's PMOS.
 3. Testbench
 ============
 
-benches/clamp_ramp.sp holds three copies of detox_clamp_rc, each fed by a vdd source of its own,
+benches/clamp_ramp.sp holds four copies of detox_clamp_rc, each fed by a vdd source of its own,
 so that no source is altered between analyses. One source is a DC source at the corner's supply,
-one a 0 to 3.3 V edge of 10 ns from 0 s, and one a 0 to 3.3 V ramp of 1 ms. iovdd is held at
-the corner's supply and iovss at ground, so that no port floats in the extracted netlist. Each
-figure is the current that one copy's vdd source delivers. It includes the trigger capacitor's
-charging current and the inverter's current, because an extracted netlist gives no probe of the
-clamp device's drain current. The following table lists the figures.
+one a 0 to 3.3 V edge of 10 ns from 0 s, one the same edge followed by a fall of 10 ns at 2 us and
+a second edge 0.5 us later, and one a 0 to 3.3 V ramp of 1 ms. iovdd is held at the corner's
+supply and iovss at ground, so that no port floats in the extracted netlist. The current figures
+are the currents that the copies' vdd sources deliver, which include the trigger capacitor's
+charging current and the inverter's current.
+
+The on-time is the clamp device's own. An extracted netlist gives no probe of the device's drain
+current, so the deck sweeps a reference sg13_hv_nmos of the clamp device's size with 3.3 V on its
+drain, finds the gate voltage at which it conducts 1 mA, and measures how long the clamp's gate
+node (v(xedge.gate), which keeps its schematic name in the extracted netlist) stays above that
+voltage. The cell current also holds the inverter's crowbar current near its switching point,
+which kept the cell above 1 mA 0.04 to 0.23 us longer than the device (section 2.2), so that
+time is printed as cell_on_time_us and judged by no row. The following table lists the figures.
 
 =============== =========================== ================================== ===============
 figure          analysis                    measurement                        limit
@@ -169,22 +181,32 @@ leakage_na      operating point, gmin and   current at the corner's supply     a
 fast_current_ma transient to 4 us, step     current 20 ns after the edge       at least 100 mA
                 5 ns                        starts
 on_time_us      the same transient          time from the edge's start until   at least 0.5 us
-                                            the current last falls through
-                                            1 mA
+                                            the clamp gate last falls through
+                                            its 1 mA level (gate_1ma_v, from a
+                                            DC sweep of the reference device)
+second_edge_ma  the same transient          current 20 ns after the second     at least 100 mA
+                                            edge starts                        (project row)
 slow_peak_ua    transient to 1 ms, step     largest current during the ramp    at most 1 uA
                 1 us
 =============== =========================== ================================== ===============
 
-A measure that finds nothing voids the run, because later lines of the deck use its result and
-signoff refuses such a run. The run is also voided when the current at the end of the edge run
-is still above 1 mA, because the last fall through 1 mA would then be an earlier one. Both cases
-were run on copies of the deck (a threshold of 1 A, and a threshold and end check of 0.5 uA),
-and `signoff sim` reported every row of each as not measured.
+The specification's rows do not cover a second edge. signoff/die.toml adds the row
+clamp_second_edge_current, because without the reset diode a second edge 0.49 us after a fall
+drew 1.23 mA at the typical corner, 74.9 mA at the slow and 1.47 mA at the fast corner (schematic
+runs of the design review, section 9 of the design review document).
 
-Runs of the deck at a ten times finer step (0.5 ns and 0.1 us) moved every figure by at most
-0.04% at each corner, both on the schematic and on the netlist that signoff extracted from the
-layout built at 12:02 UTC on 2026-12-20. All three corners take 2.8 s of wall time with `-j 2` on
-the schematic, and 6.8 s with the extraction.
+A measure that finds nothing voids the run, because later lines of the deck use its result and
+signoff refuses such a run. The run is also voided when the current or the clamp gate is still
+above its 1 mA level at the end of the edge run, because the last fall would then be an earlier
+one. Such cases were run on copies of the deck (a current threshold of 1 A, a current threshold
+and end check of 0.5 uA, a reference current of 10 A, and a gate level of 5 V), and `signoff sim`
+voided every run of each.
+
+Runs of the deck at a ten times finer step (0.5 ns, 0.1 us and a 0.1 mV sweep) moved every figure
+by at most 0.04% at each corner on the schematic (`signoff sim --schematic`, 2026-12-20 12:59
+UTC). The deck's first form, without the gate level and the second edge, moved by at most 0.04%
+on the netlist extracted from the layout built at 12:02 UTC too. All three corners take 3.4 s of
+wall time on the schematic.
 
 4. Results
 ==========
@@ -256,15 +278,19 @@ cap_cmim       the kit's PCell in the iovdd bands, centred in x. Metal5 and TopM
                iovdd rails are cut 2 um round its plates, so iovdd crosses the block on
                Metal3, Metal4 and TopMetal2 there. The bottom plate leaves through a via stack
                in the gap below the iovdd bands, the top plate through one in the gap above
-clamp device   24 fingers of 14 um at a 1.55 um pitch under the vss rail. Each source column
-               goes up to vss on Via1 and Via2, and each drain column on a 0.8 um Metal2 strip to
-               vdd. Substrate taps stand on both sides under ThickGateOx
+clamp device   24 fingers of 14 um at a 1.55 um pitch under the vss rail, in two groups of 12
+               with a substrate tap on each side of each group, so that no diffusion lies more
+               than 11.05 um from a tap (LU.b allows 20 um). Each source column goes up to vss
+               on Via1 and Via2, and each drain column on a 0.8 um Metal2 strip to vdd
 gate driver    NMOS under the vss rail and PMOS in its own NWell under the vdd rail, with their
                taps. The clamp gate is driven on Metal1 beside the clamp's poly bar
+reset diode    the kit's dpantenna PCell in an arm of the driver's NWell, left of its
+               ThickGateOx, with its anode on the rc strap
 ============== ================================================================================
 
-The diffusion columns are 1.1 um wide, so each drain strip carries about 12 mA of the fast-edge
-current and holds two columns of Via1. The pitch makes the clamp device 38.3 um wide.
+The diffusion columns are 1.1 um wide, so each drain strip holds two columns of Via1 and carries
+up to 19 mA of the fast-edge current (226 mA over 12 drains at the fast corner). The number of
+groups is computed from LU.b by the generator.
 
 6. LEF view
 ===========

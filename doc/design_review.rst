@@ -17,7 +17,9 @@ the architecture, the template and the change worked cases through it (section 6
 platform of the test block was given to a reviewer with the requirements, the issue and the
 change, who ran the flow and signoff's routed check on it and on larger variants (section 7). The
 plan of the pad-ring blocks and the die was reviewed with only the requirements, the plan and the
-landed row library as input (section 8). Each finding
+landed row library as input (section 8). The clamp_rc block as first built was given to a
+reviewer with the requirements and the change, who worked cases by ngspice runs, the kit's DRC on
+pad rows and reading (section 9). Each finding
 below is a fault shown with a failing case. Status "built" means the fix is in the project and its test or
 run passes, and "open" means the part is not built yet and the fix stands as a rule in its
 signoff/pending row.
@@ -499,3 +501,72 @@ faults found.
        driver.
      - ring block timing at the pad; ring-period study
      - open
+
+9. Review of the clamp block
+============================
+
+The reviewer built the block from its netlist, ran the clamp's bench and variants of it on the
+schematic and the extracted netlist at all three corners, and ran the kit's DRC on rows of pad,
+clamp and pad for every kit io cell beside the clamp, drawn and mirrored. No medium or high fault
+was found, and no row of the specification failed. The following table lists the three low
+faults and their fixes, and a fourth (C4) that came from a figure of the review read against the
+kit's rule values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - C1
+     - low
+     - The on-time row names the clamp current, but the bench timed the whole cell current,
+       which the inverter's crowbar current holds above 1 mA after the clamp device has turned
+       off. With a zero-volt source in the device's drain the device's own on-time was 1.111,
+       1.429 and 0.882 us (typical, slow, fast) against 1.266, 1.473 and 1.109 us for the cell.
+     - The bench times the clamp gate against the gate voltage at which a reference device of
+       the clamp device's size conducts 1 mA, found by a DC sweep in the same deck. The cell time
+       is still printed and judged by no row.
+     - clamp_on_time in signoff/die.toml; the bench's schematic figures lie within 0.1% of the
+       drain probe (doc/clamp.rst, section 2.2)
+     - built
+   * - C2
+     - low
+     - rc could discharge only through the trigger resistor, so after vdd fell from 3.3 V to 0 in
+       10 ns at 2 us a second edge 0.49 us later drew 1.23 mA at the typical corner, 74.9 mA at
+       the slow and 1.47 mA at the fast corner, 20 ns into the edge (schematic).
+     - A dpantenna diode from rc to vdd, which pulls rc down with a collapsing vdd. With it the
+       same case drew 177.8, 137.8 and 215.4 mA on the schematic.
+     - the project's row clamp_second_edge_current (at least 100 mA) in signoff/die.toml;
+       tests/ring.rs refuses a clamp netlist without the diode
+     - built
+   * - C3
+     - low
+     - The datasheet and the generator's comment gave each drain strip about 12 mA, but 24
+       fingers have 12 drains, so a strip carries 15.5 mA at the typical and 18.9 mA at the fast
+       corner. No pulsed current limit of Metal2 was checked, because none is in the kit's rule
+       values that the project reads.
+     - The figure is corrected to up to 19 mA in doc/clamp.rst and src/ring/device.rs.
+     - reading
+     - built
+   * - C4
+     - low
+     - The review measured 20.3 um from the middle of the clamp device to its nearest substrate
+       tap, against LU.b (20 um) of the kit's rule values. The kit's deck draws no marker for
+       LU.b, so the drc check passed.
+     - The clamp's fingers are split into groups with a substrate tap between them, as many as
+       LU.b asks (two groups of 12 now, 11.05 um at most).
+     - tests/ring.rs, the finger split at 5 nm either side of the rule
+     - built
+
+The cases that closed include abutment with IOPadIn, IOPadOut4mA, IOPadOut30mA,
+IOPadTriOut30mA, IOPadInOut30mA, IOPadAnalog, IOPadIOVss, IOPadIOVdd, IOPadVss, IOPadVdd, the
+corner and two fillers (only off-grid Metal1 pin markers inside the kit's own Out30mA and
+InOut30mA cells), a 10 V pulse of 100 ns through 50 ohm and 2 nH onto 20 pF (vdd flat at 2.53 to
+3.23 V, no ringing), a slow ramp followed by a step to 3.6 V (peak 24.5 uA at the slow corner),
+and a normal power-up. A 10 us ramp partly triggers the clamp at the slow corner (5.24 mA), which
+no row of the specification covers.

@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 
 # Only device generators are asked for; a cell of the kit's libraries never is
-ALLOWED = {"rppd", "cmim", "sealring", "bondpad"}
+ALLOWED = {"rppd", "cmim", "dpantenna", "sealring", "bondpad"}
 
 
 class RequestError(Exception):

@@ -130,6 +130,7 @@ fn circuits_other_than_the_clamp_are_refused() {
         ("ring_cap_on_vdd.spice", "bottom plate must be on vss"),
         ("ring_broken_chain.spice", "does not reach rc"),
         ("ring_extra_device.spice", "no place for"),
+        ("ring_no_reset.spice", "no dpantenna from rc to vdd"),
     ] {
         let (_scratch, result) = build_case(case.trim_end_matches(".spice"), case);
         let message = result.unwrap_err();
@@ -151,4 +152,18 @@ fn garbled_pcell_shapes_are_refused() {
     assert!(pcell::parse("[{\"boxes\": [[1, 0, 0, 0]]}]", 1).unwrap_err().contains("garbled box"));
     assert!(pcell::parse("[]", 1).unwrap_err().contains("0 PCells came back for 1"));
     assert!(pcell::parse("{", 1).is_err());
+}
+
+// ---------------------------------------------------------------- latch-up split
+#[test]
+fn clamp_fingers_split_at_the_tap_distance() {
+    use detox::ring::clamp::clamp_groups;
+    // 24 fingers of 0.45 um on 1.1 um columns are 38.3 um wide, 20.35 um from middle to tap
+    assert_eq!(clamp_groups(24, 450, 20350), Ok(1));
+    assert_eq!(clamp_groups(24, 450, 20345), Ok(2));
+    assert_eq!(clamp_groups(24, 450, 20000), Ok(2));
+    // groups keep an even finger count, so 6 fingers go to 3 groups of 2, never 2 of 3
+    assert_eq!(clamp_groups(6, 450, 5000), Ok(3));
+    assert_eq!(clamp_groups(24, 450, 8000), Ok(3));
+    assert!(clamp_groups(2, 450, 1000).unwrap_err().contains("no groups"));
 }

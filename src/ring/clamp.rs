@@ -34,6 +34,7 @@ const CLAMP_X: i64 = 9000;
 const CLAMP_Y: i64 = 144000;
 const DRIVER_N: (i64, i64) = (72000, 146000);
 const DRIVER_P: (i64, i64) = (71000, 164000);
+const DIODE: (i64, i64) = (63000, 166000);
 const TAP_GAP: i64 = 1200;
 const TAP: i64 = 600;
 /// Via patches that join a ring net's layers, at both sides of the block
@@ -53,6 +54,7 @@ struct Roles<'a> {
     clamp: &'a Element,
     driver_n: &'a Element,
     driver_p: &'a Element,
+    reset: &'a Element,
     trigger: String,
     gate: String,
 }
@@ -104,10 +106,15 @@ fn roles(netlist: &Netlist) -> Result<Roles<'_>, String> {
     let gate = clamp.nets[1].clone();
     let driver_n = driver(netlist, &nmos, &gate, &trigger, "vss")?;
     let driver_p = driver(netlist, &pmos, &gate, &trigger, "vdd")?;
-    if nmos.len() != 2 || pmos.len() != 1 || netlist.elements.len() != resistors.len() + 4 {
+    let reset = netlist
+        .elements
+        .iter()
+        .find(|element| element.model == "dpantenna" && element.nets == [trigger.as_str(), "vdd"])
+        .ok_or_else(|| format!("{}: no dpantenna from {trigger} to vdd resets the trigger", netlist.file))?;
+    if nmos.len() != 2 || pmos.len() != 1 || netlist.elements.len() != resistors.len() + 5 {
         return Err(format!("{}: the clamp holds a device that the floorplan has no place for", netlist.file));
     }
-    Ok(Roles { resistors, capacitor, clamp, driver_n, driver_p, trigger, gate })
+    Ok(Roles { resistors, capacitor, clamp, driver_n, driver_p, reset, trigger, gate })
 }
 
 fn driver<'a>(netlist: &Netlist, devices: &[&'a Element], gate: &str, trigger: &str, source: &str) -> Result<&'a Element, String> {
@@ -138,6 +145,23 @@ fn alternate<'a>(fingers: usize, source: &'a str, drain: &'a str) -> Result<Vec<
         return Err(format!("an odd finger count ({fingers}) would put a drain at the edge"));
     }
     Ok((0..=fingers).map(|index| if index % 2 == 0 { source } else { drain }).collect())
+}
+
+/// How many groups the clamp's fingers are split into, with a substrate tap
+/// between groups, so that no diffusion lies farther than LU.b from a tap.
+/// Every group keeps an even finger count, so that its outer columns are sources.
+pub fn clamp_groups(fingers: usize, length: i64, reach: i64) -> Result<usize, String> {
+    for groups in 1..=fingers / 2 {
+        if fingers % groups != 0 || (fingers / groups) % 2 != 0 {
+            continue;
+        }
+        let per = (fingers / groups) as i64;
+        let width = (per + 1) * device::COLUMN + per * length;
+        if width / 2 + TAP_GAP <= reach {
+            return Ok(groups);
+        }
+    }
+    Err(format!("{fingers} fingers split into no groups that keep every diffusion within {reach} nm of a tap"))
 }
 
 /// One netlist transistor as fingers whose outer columns are its source.
@@ -272,14 +296,19 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
         pcell: "cmim".to_string(),
         params: vec![("w".to_string(), um_text(capacitor_width)), ("l".to_string(), um_text(capacitor_length))],
     });
+    requests.push(Request {
+        pcell: "dpantenna".to_string(),
+        params: vec![("w".to_string(), um_text(roles.reset.param("w", file)?)), ("l".to_string(), um_text(roles.reset.param("l", file)?))],
+    });
     let devices = pcell::expand(&requests, work)?;
+    let resistor_count = roles.resistors.len();
 
     // capacitor in the iovdd bands, whose Metal5 and TopMetal1 are cut round it
     let iovdd = ring.bands("iovdd", "Metal5");
     let (band_low, band_high) = (iovdd[0].0, iovdd[iovdd.len() - 1].1);
     let capacitor_x = (width - capacitor_width) / 2 / 5 * 5;
     let capacitor_y = ((band_low + band_high) / 2 - capacitor_length / 2) / 5 * 5;
-    let mim = devices.last().unwrap();
+    let mim = &devices[resistor_count];
     let plate = shift(mim.on(metal(4))[0], capacitor_x, capacitor_y);
     let top_plate = shift(mim.on(metal(5))[0], capacitor_x, capacitor_y);
     if plate.y0 < band_low || plate.y1 > band_high {
@@ -310,7 +339,7 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
 
     // trigger resistor, a serpentine of rppd segments
     let mut heads: Vec<(Rect, Rect)> = Vec::new();
-    for (index, device) in devices[..roles.resistors.len()].iter().enumerate() {
+    for (index, device) in devices[..resistor_count].iter().enumerate() {
         let x = RESISTOR_X + index as i64 * RESISTOR_PITCH;
         for (layer, rect) in &device.boxes {
             block.add(*layer, shift(*rect, x, RESISTOR_Y), None);
@@ -341,11 +370,29 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
 
     // clamp device under the vss rail, drains up to vdd on Metal2
     let vss_m3 = ring.bands("vss", "Metal3")[0];
-    let clamp = transistor(&mut block, rules, roles.clamp, file, (CLAMP_X, CLAMP_Y, Side::Below), gate, ("vss", "vdd"))?;
-    if clamp.activ.y1 > vss_m3.1 {
+    let (finger_width, fingers, length) = finger_of(roles.clamp, file)?;
+    let groups = clamp_groups(fingers, length, rules.get("LU.b")?).map_err(|error| format!("{file}:{}: {error}", roles.clamp.line))?;
+    let mut substrate_taps = Vec::new();
+    let mut halves = Vec::new();
+    let mut x = CLAMP_X;
+    for _ in 0..groups {
+        let finger = Finger { x0: x, y0: CLAMP_Y, width: finger_width, fingers: fingers / groups, length, side: Side::Below };
+        let half = device::mos(&mut block, rules, &finger, gate, &alternate(fingers / groups, "vss", "vdd")?)?;
+        if substrate_taps.is_empty() {
+            substrate_taps.push(Rect::new(half.activ.x0 - TAP_GAP - TAP, half.activ.y0, half.activ.x0 - TAP_GAP, half.activ.y1));
+        }
+        let tap = Rect::new(half.activ.x1 + TAP_GAP, half.activ.y0, half.activ.x1 + TAP_GAP + TAP, half.activ.y1);
+        substrate_taps.push(tap);
+        x = tap.x1 + TAP_GAP;
+        halves.push(half);
+    }
+    let last = halves.len() - 1;
+    let clamp_span = Rect::new(halves[0].activ.x0, halves[0].activ.y0, halves[last].activ.x1, halves[0].activ.y1);
+    let clamp_bar = Rect::new(halves[0].bar.x0, halves[0].bar.y0, halves[last].bar.x1, halves[0].bar.y1);
+    if clamp_span.y1 > vss_m3.1 {
         return Err(format!("{file}:{}: the clamp's fingers reach past the vss rail", roles.clamp.line));
     }
-    for (index, column) in clamp.columns.iter().enumerate() {
+    for (index, column) in halves.iter().flat_map(|half| half.columns.iter().enumerate()) {
         via_array(&mut block, &cuts, 0, *column, None)?;
         if index % 2 == 0 {
             block.add(metal(1), *column, Some("vss"));
@@ -356,14 +403,11 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
             via_array(&mut block, &cuts, 1, Rect::new(column.x0, vdd_m3.0 + 1000, column.x1, strip.y1), Some("vdd"))?;
         }
     }
-    let mut substrate_taps = vec![
-        Rect::new(clamp.activ.x0 - TAP_GAP - TAP, clamp.activ.y0, clamp.activ.x0 - TAP_GAP, clamp.activ.y1),
-        Rect::new(clamp.activ.x1 + TAP_GAP, clamp.activ.y0, clamp.activ.x1 + TAP_GAP + TAP, clamp.activ.y1),
-    ];
     if substrate_taps[0].x0 < SUPPLY_STRAP.1 + 2000 {
         return Err("the clamp's left tap meets the supply strap".to_string());
     }
-    block.add(THICK_OXIDE, Rect::new(substrate_taps[0].x0, clamp.bar.y0, substrate_taps[1].x1, clamp.activ.y1 + 300).grow(600, 600), None);
+    block.add(THICK_OXIDE, Rect::new(substrate_taps[0].x0, clamp_bar.y0, substrate_taps[last + 1].x1, clamp_span.y1 + 300).grow(600, 600), None);
+    let clamp_taps = substrate_taps.len();
 
     // gate driver, NMOS under vss and PMOS under vdd
     let driver_n = transistor(&mut block, rules, roles.driver_n, file, (DRIVER_N.0, DRIVER_N.1, Side::Above), trigger, ("vss", gate))?;
@@ -397,8 +441,11 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     let riser = Rect::new(n_drain.x0, n_drain.y0, n_drain.x1, drain_bar.y1);
     block.add(metal(1), riser, Some(gate));
     via_array(&mut block, &cuts, 0, Rect::new(riser.x0, drain_bar.y0, riser.x1, drain_bar.y1), Some(gate))?;
-    block.add(metal(0), Rect::new(clamp.bar.x0, clamp.bar.y0, n_drain.x1, clamp.bar.y1), Some(gate));
-    block.add(metal(0), Rect::new(n_drain.x0, clamp.bar.y0, n_drain.x1, n_drain.y1), Some(gate));
+    if substrate_taps[clamp_taps - 1].x1 + 2000 > RC_STRAP.0 {
+        return Err("the clamp device runs into the trigger strap".to_string());
+    }
+    block.add(metal(0), Rect::new(clamp_bar.x0, clamp_bar.y0, n_drain.x1, clamp_bar.y1), Some(gate));
+    block.add(metal(0), Rect::new(n_drain.x0, clamp_bar.y0, n_drain.x1, n_drain.y1), Some(gate));
 
     substrate_taps.push(Rect::new(driver_n.activ.x0 - TAP_GAP - TAP, driver_n.activ.y0, driver_n.activ.x0 - TAP_GAP, driver_n.activ.y1));
     substrate_taps.push(Rect::new(driver_n.activ.x1 + TAP_GAP, driver_n.activ.y0, driver_n.activ.x1 + TAP_GAP + TAP, driver_n.activ.y1));
@@ -420,8 +467,24 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     }
     let well = Rect::new(well_taps[0].x0, driver_p.activ.y0, well_taps[1].x1, driver_p.bar.y1).grow(1000, 1000);
     block.add(NWELL, well, None);
+
+    // trigger reset diode in the driver's well, left of its ThickGateOx
+    let diode = &devices[resistor_count + 1];
+    for (layer, rect) in &diode.boxes {
+        block.add(*layer, shift(*rect, DIODE.0, DIODE.1), None);
+    }
+    let anode = diode.on(super::CONT).first().map(|rect| shift(*rect, DIODE.0, DIODE.1)).ok_or("the dpantenna PCell drew no contact")?;
+    let diode_well = diode.on(NWELL).first().map(|rect| shift(*rect, DIODE.0, DIODE.1)).ok_or("the dpantenna PCell drew no NWell")?;
+    if diode_well.x1 + 2000 > well.x0 || !(RC_STRAP.0 > diode_well.x1 && RC_STRAP.1 < well.x0) {
+        return Err("the reset diode meets the driver's well or the trigger strap".to_string());
+    }
+    block.add(NWELL, Rect::new(diode_well.x0, diode_well.y0, well.x0, diode_well.y1), None);
+    // Metal1 round the contact with its endcap, on to the trigger strap
+    let wire = Rect::new(anode.x0 - 50, anode.y0 - 70, RC_STRAP.1, anode.y1 + 70);
+    block.add(metal(0), wire, Some(trigger));
+    via_array(&mut block, &cuts, 0, Rect::new(RC_STRAP.0, wire.y0, RC_STRAP.1, wire.y1), Some(trigger))?;
     block.add(PSD, driver_p.activ.grow(rules.get("pSD.i1")?, rules.get("pSD.i1")?), None);
-    block.add(THICK_OXIDE, Rect::new(substrate_taps[2].x0, driver_n.activ.y0, substrate_taps[3].x1, driver_n.bar.y1).grow(600, 600), None);
+    block.add(THICK_OXIDE, Rect::new(substrate_taps[clamp_taps].x0, driver_n.activ.y0, substrate_taps[clamp_taps + 1].x1, driver_n.bar.y1).grow(600, 600), None);
     block.add(THICK_OXIDE, well.grow(300, 300), None);
 
     // trigger node to both driver gates
@@ -437,7 +500,7 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     }
 
     // bottom plate to the vss rail
-    let vss_strap = Rect::new(VSS_STRAP.0, low_island.y0, VSS_STRAP.1, clamp.bar.y0 - 1000);
+    let vss_strap = Rect::new(VSS_STRAP.0, low_island.y0, VSS_STRAP.1, clamp_bar.y0 - 1000);
     if !(low_island.x0 <= VSS_STRAP.0 && VSS_STRAP.1 <= low_island.x1) {
         return Err("the vss strap misses the capacitor's bottom-plate exit".to_string());
     }

@@ -8,8 +8,8 @@ use crate::tech::Rules;
 use super::{metal, Block, ACTIV, CONT, GATPOLY, PSD};
 
 /// Width of a diffusion column between two gates, a design choice: a 0.80 um
-/// strip holds two columns of Via1 and carries about 12 mA of the clamp's
-/// fast-edge current on each drain, and stays 0.75 um from the next.
+/// strip holds two columns of Via1, carries up to 19 mA of the clamp's
+/// fast-edge current on each of its 12 drains, and stays 0.75 um from the next.
 pub const COLUMN: i64 = 1100;
 pub const STRIP: i64 = 800;
 /// Gap between the diffusion's edge and the gate bar

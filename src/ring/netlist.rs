@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 /// Models a block may hold, with their terminal counts.
-pub const MODELS: [(&str, usize); 4] = [("sg13_hv_nmos", 4), ("sg13_hv_pmos", 4), ("rppd", 3), ("cap_cmim", 2)];
+pub const MODELS: [(&str, usize); 5] = [("sg13_hv_nmos", 4), ("sg13_hv_pmos", 4), ("rppd", 3), ("cap_cmim", 2), ("dpantenna", 2)];
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Element {

@@ -28,4 +28,7 @@ XMN gate rc vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * Clamp device
 XMC vdd gate vss vss sg13_hv_nmos w=336u l=0.45u ng=24
+
+* Trigger reset: rc follows a collapsing vdd, so that a second edge is clamped too
+XDR rc vdd dpantenna w=0.48u l=0.48u
 .ends

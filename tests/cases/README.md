@@ -190,6 +190,7 @@ The netlist cases and their expected results are listed in the table below.
 | ring_cap_on_vdd.spice   | capacitor bottom plate on vdd                   | refused by the floorplan                     |
 | ring_broken_chain.spice | XR7 ends on r77, so the chain stops at r6       | refused by the floorplan                     |
 | ring_extra_device.spice | a second NMOS from vdd to vss                   | refused by the floorplan                     |
+| ring_no_reset.spice     | no reset diode XDR                              | refused by the floorplan                     |
 | ring_tallest_cap.spice  | capacitor l=51.8u, its Metal5 plate exactly the height of the iovdd bands | built               |
 | ring_tall_cap.spice     | capacitor l=51.805u, 5 nm taller                | refused, taller than the iovdd bands         |
 
