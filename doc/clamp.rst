@@ -112,7 +112,7 @@ the resistor's temperature rise. The drain-probe figures come from a copy of the
 a zero-volt source in the drain of XMC, run under the bench at each corner (a scratch run, not
 kept in the project). The bench's own figure (section 3) reads the clamp gate against the gate
 voltage at which a reference device conducts 1 mA, and lies within 0.1% of the drain probe on the
-schematic (`signoff sim --schematic`, 2026-12-20 12:59 UTC).
+schematic (`signoff sim --schematic` on a copy of the project's files, 2026-12-20 12:37 UTC).
 
 The whole cell current stays above 1 mA 0.04 to 0.23 us longer than the device does. When the
 clamp device falls through 1 mA, rc is still close to Vsw and the inverter's crowbar current keeps
@@ -198,49 +198,55 @@ runs of the design review, section 9 of the design review document).
 A measure that finds nothing voids the run, because later lines of the deck use its result and
 signoff refuses such a run. The run is also voided when the current or the clamp gate is still
 above its 1 mA level at the end of the edge run, because the last fall would then be an earlier
-one. Such cases were run on copies of the deck (a current threshold of 1 A, a current threshold
-and end check of 0.5 uA, a reference current of 10 A, and a gate level of 5 V), and `signoff sim`
-voided every run of each.
+one. Such cases were run on copies of the deck (on its first form a current threshold of 1 A and
+a current threshold and end check of 0.5 uA, on its present form a reference current of 10 A and
+a gate level of 5 V), and `signoff sim` voided every run of each.
 
 Runs of the deck at a ten times finer step (0.5 ns, 0.1 us and a 0.1 mV sweep) moved every figure
-by at most 0.04% at each corner on the schematic (`signoff sim --schematic`, 2026-12-20 12:59
-UTC). The deck's first form, without the gate level and the second edge, moved by at most 0.04%
-on the netlist extracted from the layout built at 12:02 UTC too. All three corners take 3.4 s of
-wall time on the schematic.
+by at most 0.04% at each corner on the schematic (`signoff sim --schematic` on a copy of the
+project's files, 2026-12-20 12:37 UTC). The deck's first form, without the gate level and the
+second edge, moved by at most 0.04% on the netlist extracted from the layout built at 12:02 UTC
+too. The three corners took 3.1 s of wall time on the schematic and 25.7 s with the extraction
+with wire resistance (`signoff sim`, 12:42 UTC, on six cores).
 
 4. Results
 ==========
 
-The following table gives the figures of `signoff run signoff/die.toml` of 2026-12-20 12:21 UTC
-at commit 836bcca (signoff 1.6c, ngspice-45), measured by benches/clamp_ramp.sp on the netlist
-that signoff extracts from the layout with wire resistance and capacitance. Every row of the
-specification holds at every corner. The leakage of each corner is taken at that corner's supply,
-and the ramps go from 0 to 3.3 V at every corner.
+The following table gives the figures of `signoff run signoff/die.toml` of 2026-12-20 12:40 UTC
+at commit 667d131 (signoff 1.6c, ngspice-45), measured by benches/clamp_ramp.sp on the netlist
+that signoff extracts from the layout with wire resistance and capacitance. Every row holds at
+every corner, the specification's four and the project's second-edge row. The leakage of each
+corner is taken at that corner's supply, and the ramps and edges go from 0 to 3.3 V at every
+corner.
 
-=============== ============ ============ =============== ===========
-corner          leakage (nA) slow-ramp    fast-edge       on-time
-                             peak (uA)    current (mA)    (us)
-=============== ============ ============ =============== ===========
-typ_3p30V_25C   0.0266       0.0185       182.9           1.311
-slow_3p00V_125C 2.641        0.0226       141.1           1.521
-fast_3p60V_m40C 0.0228       0.0173       221.6           1.153
-limit           at most 100  at most 1    at least 100    at least 0.5
-=============== ============ ============ =============== ===========
+=============== ============ ============ ============ ============ ============
+corner          leakage (nA) slow-ramp    fast-edge    on-time (us) second edge
+                             peak (uA)    current (mA)              (mA)
+=============== ============ ============ ============ ============ ============
+typ_3p30V_25C   0.0266       0.0185       183.3        1.151        174.6
+slow_3p00V_125C 2.641        0.0226       141.4        1.472        136.0
+fast_3p60V_m40C 0.0227       0.0173       222.3        0.918        210.7
+limit           at most 100  at most 1    at least 100 at least 0.5 at least 100
+=============== ============ ============ ============ ============ ============
 
-The same bench on the source netlist (`signoff sim signoff/die.toml clamp_ramp --schematic -j 2`,
-2026-12-20 12:02 UTC) gave the figures below, which sections 2 and 3 compare with the hand
-values. On the extracted netlist the fast-edge current is 1.4% to 2.0% lower and the on-time
-3.3% to 4.0% longer. A run of 12:14 UTC at commit 61d2b94 that extracted capacitance alone gave
-185.8, 143.0 and 225.5 mA, so 85% to 95% of the drop in current comes with the wire resistance.
+In the same run the cell current stayed above 1 mA for 1.307, 1.517 and 1.149 us (typical, slow,
+fast), and the reference device reached 1 mA at a gate voltage of 0.699, 0.724 and 0.650 V.
 
-=============== ============ ============ =============== ===========
-corner          leakage (nA) slow-ramp    fast-edge       on-time
-                             peak (uA)    current (mA)    (us)
-=============== ============ ============ =============== ===========
-typ_3p30V_25C   0.0311       0.0167       186.1           1.266
-slow_3p00V_125C 2.633        0.0207       143.1           1.473
-fast_3p60V_m40C 0.0713       0.0155       226.2           1.109
-=============== ============ ============ =============== ===========
+The same bench on the source netlist (`signoff sim signoff/die.toml clamp_ramp --schematic`,
+2026-12-20 12:37 UTC on a copy of the project's files, with the reset diode) gave the figures below, which sections 2 and 3 compare
+with the hand values. On the extracted netlist the fast-edge current is 1.2% to 1.7% lower and
+the on-time 3.0% to 4.2% longer. A run of 12:14 UTC at commit 61d2b94, before the diode and the
+split of the clamp device, that extracted capacitance alone gave 185.8, 143.0 and 225.5 mA, so
+most of the drop in current comes with the wire resistance.
+
+=============== ============ ============ ============ ============ ============
+corner          leakage (nA) slow-ramp    fast-edge    on-time (us) second edge
+                             peak (uA)    current (mA)              (mA)
+=============== ============ ============ ============ ============ ============
+typ_3p30V_25C   0.0311       0.0167       186.1        1.111        177.8
+slow_3p00V_125C 2.633        0.0207       143.1        1.429        137.8
+fast_3p60V_m40C 0.0713       0.0155       226.2        0.881        215.4
+=============== ============ ============ ============ ============ ============
 
 5. Layout
 =========
