@@ -13,7 +13,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 
 | command               | what it does |
 |-----------------------|--------------|
-| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv and fo4.csv, and places and routes the test block |
+| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv and fo4.csv, places and routes the test block, and writes the ring sample |
 | `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
