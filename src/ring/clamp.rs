@@ -49,7 +49,8 @@ const RC_STRAP: (i64, i64) = (65500, 66500);
 const VSS_STRAP: (i64, i64) = (33500, 34500);
 
 struct Roles<'a> {
-    resistors: Vec<(&'a Element, bool)>,
+    /// In chain order from vdd
+    resistors: Vec<&'a Element>,
     capacitor: &'a Element,
     clamp: &'a Element,
     driver_n: &'a Element,
@@ -89,9 +90,8 @@ fn roles(netlist: &Netlist) -> Result<Roles<'_>, String> {
         if resistor.nets[2] != "vss" {
             return Err(refuse(netlist, resistor.line, "an rppd body must be on vss"));
         }
-        let forward = resistor.nets[0] == node;
-        node = if forward { resistor.nets[1].clone() } else { resistor.nets[0].clone() };
-        resistors.push((resistor, forward));
+        node = if resistor.nets[0] == node { resistor.nets[1].clone() } else { resistor.nets[0].clone() };
+        resistors.push(resistor);
     }
     if let Some(extra) = remaining.first() {
         return Err(refuse(netlist, extra.line, "an rppd outside the chain from vdd to the trigger node"));
@@ -279,7 +279,7 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     let mut requests: Vec<Request> = roles
         .resistors
         .iter()
-        .map(|(resistor, _)| -> Result<Request, String> {
+        .map(|resistor| -> Result<Request, String> {
             Ok(Request {
                 pcell: "rppd".to_string(),
                 params: vec![
