@@ -8,25 +8,35 @@ use std::process::Command;
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 
 use crate::draw::Cell;
+use crate::geom::Rect;
 
 pub fn write_gds21(cell: &Cell, path: &Path) -> Result<(), String> {
+    let boxes = cell.shapes.iter().map(|shape| (shape.layer.gds(), shape.rect));
+    let texts = cell.labels.iter().map(|label| (label.layer.gds(), label.text.as_str(), label.x, label.y));
+    write_boxes(&cell.name, boxes, texts, path)
+}
+
+/// One GDS structure of rectangles and texts, in nm, through gds21.
+pub fn write_boxes<'a>(
+    name: &str,
+    boxes: impl Iterator<Item = ((i16, i16), Rect)>,
+    texts: impl Iterator<Item = ((i16, i16), &'a str, i64, i64)>,
+    path: &Path,
+) -> Result<(), String> {
     let mut library = GdsLibrary::new("detox");
     library.units = GdsUnits::new(1e-3, 1e-9);
-    let mut structure = GdsStruct::new(cell.name.clone());
-    for shape in &cell.shapes {
-        let (layer, datatype) = shape.layer.gds();
-        let r = shape.rect;
+    let mut structure = GdsStruct::new(name.to_string());
+    for ((layer, datatype), r) in boxes {
         let points = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
         let xy = points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect();
         structure.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }));
     }
-    for label in &cell.labels {
-        let (layer, texttype) = label.layer.gds();
+    for ((layer, texttype), text, x, y) in texts {
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: label.text.clone(),
+            string: text.to_string(),
             layer,
             texttype,
-            xy: GdsPoint::new(label.x as i32, label.y as i32),
+            xy: GdsPoint::new(x as i32, y as i32),
             ..Default::default()
         }));
     }

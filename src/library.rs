@@ -97,21 +97,24 @@ pub fn why(out: &Path, name: &str) -> Result<String, String> {
     Ok(state.report())
 }
 
-fn write(path: &Path, text: &str) -> Result<(), String> {
+/// Writes a file, making its folder first.
+pub(crate) fn write(path: &Path, text: &str) -> Result<(), String> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
     }
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
+/// Name, width, height and area, the first columns of cells.csv.
+pub fn size_columns(name: &str, width: i64, height: i64) -> String {
+    format!("{name},{:.3},{:.3},{:.3}", width as f64 / 1000.0, height as f64 / 1000.0, (width * height) as f64 / 1e6)
+}
+
 pub fn report_line(cell: &Cell) -> String {
     let transistors = cell.transistors > 0;
     format!(
-        "{},{:.3},{:.3},{:.3},{},{},{},{},{},{}",
-        cell.name,
-        cell.width as f64 / 1000.0,
-        cell.height as f64 / 1000.0,
-        (cell.width * cell.height) as f64 / 1e6,
+        "{},{},{},{},{},{},{}",
+        size_columns(&cell.name, cell.width, cell.height),
         cell.transistors,
         if transistors { cell.breaks.to_string() } else { String::new() },
         cell.seed.map(|seed| seed.to_string()).unwrap_or_default(),

@@ -4,23 +4,15 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
 mod common;
 
-use common::{project, python, Scratch};
+use common::{project, run_script, Scratch};
 
 // -----------------------------------------------------------------------------
 // Helpers
 // -----------------------------------------------------------------------------
-
-fn run_script(script: &str, arguments: &[&Path]) -> Output {
-    Command::new(python())
-        .arg(project().join("klayout").join(script))
-        .args(arguments)
-        .output()
-        .unwrap_or_else(|error| panic!("cannot run {} {script}: {error}", python()))
-}
 
 fn stdout(output: &Output) -> String {
     String::from_utf8_lossy(&output.stdout).into_owned()

@@ -2,20 +2,9 @@
 // ring_rails.rs  Ring-net continuity check on the shape cases
 // -----------------------------------------------------------------------------
 
-use std::path::Path;
-use std::process::{Command, Output};
-
 mod common;
 
-use common::{project, python, Scratch};
-
-fn run_script(script: &str, arguments: &[&Path]) -> Output {
-    Command::new(python())
-        .arg(project().join("klayout").join(script))
-        .args(arguments)
-        .output()
-        .unwrap_or_else(|error| panic!("cannot run {} {script}: {error}", python()))
-}
+use common::{project, run_script, Scratch};
 
 /// Writes one shape case to GDS and checks it; the exit code and both streams.
 fn check_case(test: &str, name: &str) -> (Option<i32>, String) {

@@ -10,8 +10,6 @@ pub mod pcell;
 
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
-
 use crate::geom::Rect;
 use crate::tech::Rules;
 
@@ -164,48 +162,23 @@ pub fn build(short: &str, cells_folder: &Path, out: &Path) -> Result<Block, Stri
     if block.ports != netlist.ports {
         return Err(format!("{}: ports {:?} differ from the drawn {:?}", path.display(), netlist.ports, block.ports));
     }
-    std::fs::create_dir_all(out.join("gds")).map_err(|error| error.to_string())?;
-    std::fs::create_dir_all(out.join("lef")).map_err(|error| error.to_string())?;
-    write_gds(&block, &out.join("gds").join(format!("{}.gds", block.name)))?;
-    let lef = out.join("lef").join(format!("{}.lef", block.name));
-    std::fs::write(&lef, block_lef(&block)).map_err(|error| format!("{}: {error}", lef.display()))?;
+    crate::library::write(&out.join("lef").join(format!("{}.lef", block.name)), &block_lef(&block))?;
+    let gds = out.join("gds");
+    std::fs::create_dir_all(&gds).map_err(|error| format!("{}: {error}", gds.display()))?;
+    write_gds(&block, &gds.join(format!("{}.gds", block.name)))?;
     Ok(block)
 }
 
 /// The block's row of cells.csv: size and transistor count, with the
 /// placer's and router's columns empty because the row grid does not draw it.
 pub fn report_line(block: &Block) -> String {
-    format!(
-        "{},{:.3},{:.3},{:.3},{},,,,,",
-        block.name,
-        block.width as f64 / 1000.0,
-        block.height as f64 / 1000.0,
-        (block.width * block.height) as f64 / 1e6,
-        block.transistors
-    )
+    format!("{},{},,,,,", crate::library::size_columns(&block.name, block.width, block.height), block.transistors)
 }
 
 pub fn write_gds(block: &Block, path: &Path) -> Result<(), String> {
-    let mut library = GdsLibrary::new("detox");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    let mut structure = GdsStruct::new(block.name.clone());
-    for shape in &block.shapes {
-        let r = shape.rect;
-        let points = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
-        let xy = points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect();
-        structure.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: shape.layer.0, datatype: shape.layer.1, xy, ..Default::default() }));
-    }
-    for (layer, text, x, y) in &block.labels {
-        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: text.clone(),
-            layer: layer.0,
-            texttype: layer.1,
-            xy: GdsPoint::new(*x as i32, *y as i32),
-            ..Default::default()
-        }));
-    }
-    library.structs.push(structure);
-    library.save(path).map_err(|error| format!("{}: cannot write GDS: {error:?}", path.display()))
+    let boxes = block.shapes.iter().map(|shape| (shape.layer, shape.rect));
+    let texts = block.labels.iter().map(|(layer, text, x, y)| (*layer, text.as_str(), *x, *y));
+    crate::gds::write_boxes(&block.name, boxes, texts, path)
 }
 
 fn um(value: i64) -> String {

@@ -4,7 +4,8 @@
 
 use std::env;
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 #[allow(dead_code)]
 pub fn python() -> String {
@@ -13,6 +14,16 @@ pub fn python() -> String {
 
 pub fn project() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Runs one of the project's KLayout scripts with its arguments.
+#[allow(dead_code)]
+pub fn run_script(script: &str, arguments: &[&Path]) -> Output {
+    Command::new(python())
+        .arg(project().join("klayout").join(script))
+        .args(arguments)
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run {} {script}: {error}", python()))
 }
 
 /// A temporary folder of one test, named after its suite and test.
