@@ -129,11 +129,11 @@ test:
 check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
-# Both configurations run whole, and the target fails when either fails
 # The ring nets of the ring sample, side to side and apart, standing in for its lvs (signoff/pending)
 check-ring: ring-sample
 	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample
 
+# Both configurations run whole, and the target fails when either fails
 signoff: cells char kit-comparison fo4 block ring-sample
 	status=0; \
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \

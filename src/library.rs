@@ -133,9 +133,9 @@ pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writ
     let rules = Rules::from_pdk_root()?;
     let template = Template::derive(&rules)?;
     let sources = sources(cells_folder, &rules)?;
+    let blocks = crate::ring::present(cells_folder);
     for name in only {
-        let block = crate::ring::is_block(short_name(name)) && cells_folder.join(format!("{}.spice", short_name(name))).exists();
-        if !block && !sources.iter().any(|(short, _)| short == short_name(name)) {
+        if !blocks.contains(&short_name(name)) && !sources.iter().any(|(short, _)| short == short_name(name)) {
             return Err(format!("no cell {name} in {}", cells_folder.display()));
         }
     }
@@ -178,9 +178,8 @@ pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writ
 
     // pad-ring blocks, from their own generator
     let mut block_rows = Vec::new();
-    for short in crate::ring::BLOCKS {
-        let listed = if only.is_empty() { cells_folder.join(format!("{short}.spice")).exists() } else { only.iter().any(|name| short_name(name) == short) };
-        if listed {
+    for short in &blocks {
+        if only.is_empty() || only.iter().any(|name| short_name(name) == *short) {
             let block = crate::ring::build(short, cells_folder, out)?;
             let row = crate::ring::report_line(&block);
             println!("{row}");
@@ -192,7 +191,7 @@ pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writ
     write(&out.join("cdl").join("detox.cdl"), &views::cdl(&subckts))?;
     let report_path = out.join("reports").join("cells.csv");
     let mut names: Vec<String> = subckts.iter().map(|subckt| subckt.name.clone()).collect();
-    names.extend(crate::ring::BLOCKS.iter().filter(|short| cells_folder.join(format!("{short}.spice")).exists()).map(|short| full_name(short)));
+    names.extend(blocks.iter().map(|short| full_name(short)));
     let kept = if only.is_empty() { String::new() } else { std::fs::read_to_string(&report_path).unwrap_or_default() };
     write(&report_path, &report(&kept, &built, &block_rows, &names))?;
     Ok(built)
