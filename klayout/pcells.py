@@ -5,7 +5,9 @@
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -27,7 +29,16 @@ def load_library():
         if not os.path.isdir(folder):
             raise RequestError(f"{folder}: the kit's KLayout Python folder is missing")
         sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's loader writes its preprocessed modules under fixed names in the
+    # temporary folder and deletes them, so two runs at once collide. Each run
+    # gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="detox-pcells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

@@ -167,3 +167,21 @@ fn clamp_fingers_split_at_the_tap_distance() {
     assert_eq!(clamp_groups(24, 450, 8000), Ok(3));
     assert!(clamp_groups(2, 450, 1000).unwrap_err().contains("no groups"));
 }
+
+#[test]
+fn pcell_runs_at_once_do_not_collide() {
+    // The kit's loader once shared its temporary files between runs, and one run deleted another's
+    let scratch = Scratch::new("ring", "pcells_at_once");
+    let runs: Vec<_> = (0..4)
+        .map(|index| {
+            let work = scratch.path(&format!("run{index}"));
+            std::thread::spawn(move || {
+                let request = pcell::Request { pcell: "rppd".to_string(), params: vec![("l".to_string(), "4u".to_string())] };
+                pcell::expand(&[request], &work).map(|devices| devices.len())
+            })
+        })
+        .collect();
+    for run in runs {
+        assert_eq!(run.join().unwrap(), Ok(1));
+    }
+}
