@@ -8,7 +8,7 @@ use std::path::Path;
 use crate::tech::{Rules, Template};
 
 pub const MODELS: [&str; 2] = ["sg13_hv_nmos", "sg13_hv_pmos"];
-const PARAMETERS: [&str; 3] = ["w", "l", "ng"];
+const PARAMETERS: [&str; 4] = ["w", "l", "ng", "m"];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Polarity {
@@ -49,6 +49,7 @@ pub struct Subckt {
 }
 
 impl Subckt {
+    /// The reader refuses a port without a direction, so every port has one.
     pub fn direction(&self, port: &str) -> Direction {
         self.directions.get(port).copied().unwrap_or(Direction::Supply)
     }
@@ -152,7 +153,11 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
             if ended {
                 return Err(error(file, number, "device after .ends"));
             }
-            current.devices.push(parse_device(&words, file, number, rules)?);
+            let device = parse_device(&words, file, number, rules)?;
+            if let Some(first) = current.devices.iter().find(|other| other.name.eq_ignore_ascii_case(&device.name)) {
+                return Err(error(file, number, format!("a second device named {}, after line {}", device.name, first.line)));
+            }
+            current.devices.push(device);
         } else {
             return Err(error(file, number, format!("garbled line '{statement}'")));
         }
@@ -161,6 +166,24 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
     let subckt = subckt.ok_or_else(|| format!("{file}: no .subckt"))?;
     if !ended {
         return Err(error(file, subckt.line, format!(".subckt {} has no .ends", subckt.name)));
+    }
+
+    // Pin directions
+    if subckt.directions.is_empty() {
+        return Err(error(file, subckt.line, format!(".subckt {} has no *.PININFO line", subckt.name)));
+    }
+    for port in &subckt.ports {
+        let rail = port == "VDD" || port == "VSS";
+        match subckt.directions.get(port) {
+            None => return Err(error(file, subckt.line, format!("port {port} has no direction in *.PININFO"))),
+            Some(Direction::Supply) if !rail => {
+                return Err(error(file, subckt.line, format!("port {port} is B, which only VDD and VSS may be in a row cell")))
+            }
+            Some(Direction::Input | Direction::Output) if rail => {
+                return Err(error(file, subckt.line, format!("port {port} is a rail and must be B in *.PININFO")))
+            }
+            _ => {}
+        }
     }
     for port in subckt.directions.keys() {
         if !subckt.is_port(port) {
@@ -200,10 +223,17 @@ fn parse_device(words: &[&str], file: &str, number: usize, rules: &Rules) -> Res
         }
         values.insert(key, value.to_string());
     }
+    // A length off the manufacturing grid is refused, never rounded onto it
+    let grid = rules.get("grid")?;
     let length_of = |key: &str| -> Result<i64, String> {
         let text = values.get(key).ok_or_else(|| error(file, number, format!("parameter {key} is missing")))?;
         let metres = parse_metres(text).ok_or_else(|| error(file, number, format!("garbled value {key}={text}")))?;
-        Ok((metres * 1e9).round() as i64)
+        let nanometres = metres * 1e9;
+        let rounded = nanometres.round();
+        if !nanometres.is_finite() || (nanometres - rounded).abs() > 1e-6 || rounded as i64 % grid != 0 {
+            return Err(error(file, number, format!("{key} = {text} is not a length on the {grid} nm grid")));
+        }
+        Ok(rounded as i64)
     };
     let width = length_of("w")?;
     let length = length_of("l")?;
@@ -218,6 +248,26 @@ fn parse_device(words: &[&str], file: &str, number: usize, rules: &Rules) -> Res
     }
     if width <= 0 || fingers == 0 {
         return Err(error(file, number, "w and ng must be positive"));
+    }
+    if let Some(text) = values.get("m") {
+        match text.parse::<u32>() {
+            Ok(1) => {}
+            Ok(count) if count > 1 => {
+                return Err(error(
+                    file,
+                    number,
+                    format!("m = {count} is not drawn; write the parallel devices as fingers (ng) or as devices of their own"),
+                ))
+            }
+            _ => return Err(error(file, number, format!("garbled value m={text}"))),
+        }
+    }
+    let rail = match polarity {
+        Polarity::N => "VSS",
+        Polarity::P => "VDD",
+    };
+    if words[4] != rail {
+        return Err(error(file, number, format!("{} has its body on {}; the body of {model} is the {rail} rail", words[0], words[4])));
     }
     Ok(Device {
         name: words[0].to_string(),

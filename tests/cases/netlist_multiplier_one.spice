@@ -1,0 +1,6 @@
+* netlist_multiplier_one.spice : m=1 on both devices, as the kit writes it
+.subckt detox_case A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+XMP Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1 m=1
+.ends

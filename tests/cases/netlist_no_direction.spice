@@ -1,0 +1,6 @@
+* netlist_no_direction.spice : port Y missing from the pin information
+.subckt detox_case A Y VDD VSS
+*.PININFO A:I VDD:B VSS:B
+XMN Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1
+XMP Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1
+.ends
