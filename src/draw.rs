@@ -126,12 +126,7 @@ pub fn devices(template: &Template, placement: &Placement, stacks: Stacks) -> Ve
     for gate in &placement.gates {
         for finger in [&gate.n, &gate.p].into_iter().flatten() {
             let (y0, y1) = place::activ_span(template, finger.polarity, finger.width);
-            let rect = Rect::new(
-                gate.x - template.gate_length / 2,
-                y0 - template.poly_endcap,
-                gate.x + template.gate_length / 2,
-                y1 + template.poly_endcap,
-            );
+            let rect = Rect::new(gate.x - finger.length / 2, y0 - template.poly_endcap, gate.x + finger.length / 2, y1 + template.poly_endcap);
             shapes.push(Shape { layer: Layer::GatPoly, rect, net: Some(gate.net.clone()) });
         }
     }

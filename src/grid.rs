@@ -38,6 +38,8 @@ pub struct ColumnKind {
     pub gate: bool,
     pub contact: bool,
     pub track: bool,
+    /// Width of routed GatPoly in a gate column, or 0 for the router's own
+    pub poly_width: i64,
 }
 
 /// Columns follow the placement and the site's Metal2 tracks, rows the
@@ -164,8 +166,14 @@ pub fn build(template: &Template, placement: &Placement) -> Grid {
             columns.push((x, kind));
         }
     };
+    // Routed poly is no wider than the shortest gate of its column, so that it never lengthens a gate
     for gate in &placement.gates {
-        add(gate.x, &|kind| kind.gate = true);
+        let shortest = [&gate.n, &gate.p].into_iter().flatten().map(|finger| finger.length).min().unwrap_or(template.gate_length);
+        let width = shortest.min(template.gate_length);
+        add(gate.x, &|kind| {
+            kind.gate = true;
+            kind.poly_width = width;
+        });
     }
     for contact in &placement.contacts {
         add(contact.x, &|kind| kind.contact = true);

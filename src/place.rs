@@ -115,6 +115,17 @@ pub fn fingers(subckt: &Subckt, template: &Template) -> Result<Vec<Finger>, Stri
                 subckt.file, device.line, device.width, template.grid
             ));
         }
+        // Gates are centred on the grid, so a length must split into two halves on it
+        if device.length % (2 * template.grid) != 0 {
+            return Err(format!(
+                "{}:{}: l = {} nm cannot be drawn; a gate centred on the {} nm grid needs a length in steps of {} nm",
+                subckt.file,
+                device.line,
+                device.length,
+                template.grid,
+                2 * template.grid
+            ));
+        }
         let width = device.width / count;
         let band = match device.polarity {
             Polarity::N => template.nmos_band,
@@ -549,22 +560,32 @@ pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Res
         })
         .collect();
 
+    // A column longer than the template's gate pushes its neighbours and its contacts out by half the excess
+    let grow: Vec<i64> = columns
+        .iter()
+        .map(|(pair, _, _)| {
+            let longest = [&pair.n, &pair.p].into_iter().flatten().map(|finger| finger.length).max().unwrap_or(template.gate_length);
+            (longest - template.gate_length).max(0) / 2
+        })
+        .collect();
+
     // Gate positions from the pitch of every gap
     let mut gaps: Vec<(Gap, Gap)> = Vec::new();
     let mut pitches_used = Vec::new();
     let mut xs = vec![0];
-    for window in columns.windows(2) {
+    for (index, window) in columns.windows(2).enumerate() {
         let gap_n = gap(window[0].1, window[1].1, &problem.internal);
         let gap_p = gap(window[0].2, window[1].2, &problem.internal);
-        let pitch = gap_pitch(gap_n, &pitches).max(gap_pitch(gap_p, &pitches)).max(pitches.poly);
+        let pitch = gap_pitch(gap_n, &pitches).max(gap_pitch(gap_p, &pitches)).max(pitches.poly) + grow[index] + grow[index + 1];
         gaps.push((gap_n, gap_p));
         pitches_used.push(pitch);
         xs.push(xs.last().unwrap() + pitch);
     }
-    let extent = xs.last().unwrap() + 2 * pitches.end;
+    let last = columns.len() - 1;
+    let extent = xs.last().unwrap() + 2 * pitches.end + grow[0] + grow[last];
     let width = round_up(extent + 2 * template.margin_activ, template.site_width);
     let left = ((width - extent) / 2).div_euclid(template.grid) * template.grid;
-    let shift = left + pitches.end;
+    let shift = left + pitches.end + grow[0];
     for x in &mut xs {
         *x += shift;
     }
@@ -595,7 +616,7 @@ pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Res
             if !joined {
                 start = Some(index);
                 contacts.push(Contact {
-                    x: gates[index].x - pitches.contacted / 2,
+                    x: gates[index].x - pitches.contacted / 2 - grow[index],
                     polarity,
                     net: current.source.clone(),
                     activ: activ_span(template, polarity, current.width),
@@ -604,7 +625,7 @@ pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Res
             let continues = index + 1 < gates.len() && matches!(side_gap(&gaps, index, polarity), Gap::Shared { .. });
             if continues {
                 if let Gap::Shared { contacted: true } = side_gap(&gaps, index, polarity) {
-                    let middle = (gates[index].x + gates[index + 1].x) / 2;
+                    let middle = (gates[index].x + grow[index] + gates[index + 1].x - grow[index + 1]) / 2;
                     contacts.push(Contact {
                         x: middle.div_euclid(grid) * grid,
                         polarity,
@@ -614,14 +635,14 @@ pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Res
                 }
             } else {
                 contacts.push(Contact {
-                    x: gates[index].x + pitches.contacted / 2,
+                    x: gates[index].x + pitches.contacted / 2 + grow[index],
                     polarity,
                     net: current.drain.clone(),
                     activ: activ_span(template, polarity, current.width),
                 });
                 let first = start.take().expect("a run start");
                 let (y0, y1) = activ_span(template, polarity, current.width);
-                runs.push(Run { polarity, x0: gates[first].x - pitches.end, x1: gates[index].x + pitches.end, y0, y1 });
+                runs.push(Run { polarity, x0: gates[first].x - pitches.end - grow[first], x1: gates[index].x + pitches.end + grow[index], y0, y1 });
             }
         }
     }

@@ -236,7 +236,9 @@ pub fn step_shapes(grid: &Grid, rules: &RouteRules, from: Node, to: Node, via: b
     let (xb, yb) = grid.xy(to);
     if !via {
         let plane = grid.plane(from);
-        let half = rules.width[plane.index()] / 2;
+        let column_width = grid.kinds[grid.coords(from).2].poly_width;
+        let width = if plane == Plane::Poly && column_width > 0 { column_width } else { rules.width[plane.index()] };
+        let half = width / 2;
         let rect = Rect::new(xa.min(xb) - half, ya.min(yb) - half, xa.max(xb) + half, ya.max(yb) + half);
         return vec![Footprint { layer: plane_layer(plane), rect, kind: Kind::Wire, nodes: vec![from, to] }];
     }
