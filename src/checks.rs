@@ -82,6 +82,7 @@ pub fn poly_gates(grid: &Grid, nets: &[NetSpec], routing: &Routing) -> Result<()
 mod tests {
     use super::*;
     use crate::grid::ColumnKind;
+    use crate::route::NetRoute;
 
     /// One poly column of six nodes; gates sit on nodes 0, 2 and 4.
     fn column() -> (Grid, Vec<Node>) {
@@ -91,6 +92,66 @@ mod tests {
         }
         let nodes = (0..6).map(|row| grid.node(Plane::Poly, row, 0).unwrap()).collect();
         (grid, nodes)
+    }
+
+    /// A routed net whose terminals are the gates on the given rows, joined
+    /// by poly from the first gate to the last.
+    fn routed_net(grid: &Grid, name: &str, column: usize, gate_rows: &[usize]) -> (NetSpec, NetRoute) {
+        let node = |row: usize| grid.node(Plane::Poly, row, column).unwrap();
+        let terminals = gate_rows.iter().map(|&row| Terminal::AnyOf(vec![node(row)])).collect();
+        let low = *gate_rows.iter().min().unwrap();
+        let high = *gate_rows.iter().max().unwrap();
+        let edges = (low..high).map(|row| (node(row), node(row + 1))).collect();
+        let spec = NetSpec { name: name.to_string(), clock: false, terminals, fixed: Vec::new() };
+        (spec, NetRoute { edges, ..NetRoute::default() })
+    }
+
+    /// Two poly columns of six nodes each.
+    fn two_columns() -> Grid {
+        let mut grid = Grid::new(vec![0, 1000], vec![ColumnKind::default(); 2], (0..6).map(|row| row * 1000).collect());
+        for column in 0..2 {
+            for row in 0..6 {
+                grid.set(Plane::Poly, row, column);
+            }
+        }
+        grid
+    }
+
+    fn check(grid: &Grid, nets: Vec<(NetSpec, NetRoute)>) -> Result<(), String> {
+        let (specs, routes): (Vec<NetSpec>, Vec<NetRoute>) = nets.into_iter().unzip();
+        poly_gates(grid, &specs, &Routing { nets: routes, iterations: 1 })
+    }
+
+    #[test]
+    fn routed_net_of_two_gates_passes_the_check() {
+        let grid = two_columns();
+        assert_eq!(check(&grid, vec![routed_net(&grid, "A", 0, &[0, 5])]), Ok(()));
+    }
+
+    #[test]
+    fn routed_net_of_three_gates_is_refused() {
+        let grid = two_columns();
+        let error = check(&grid, vec![routed_net(&grid, "A", 0, &[0, 2, 5])]).unwrap_err();
+        assert_eq!(error, "poly net A connects 3 gates, over the limit of 2");
+    }
+
+    #[test]
+    fn net_over_the_limit_is_found_in_either_order() {
+        let grid = two_columns();
+        let nets = || (routed_net(&grid, "A", 0, &[0, 5]), routed_net(&grid, "B", 1, &[0, 2, 4]));
+        let (two, three) = nets();
+        assert!(check(&grid, vec![two, three]).unwrap_err().contains("poly net B connects 3 gates"));
+        let (two, three) = nets();
+        assert!(check(&grid, vec![three, two]).unwrap_err().contains("poly net B connects 3 gates"));
+    }
+
+    #[test]
+    fn three_gates_in_two_poly_pieces_pass() {
+        // Gates on rows 0 and 2 are joined in poly; the gate on row 5 reaches them through metal
+        let grid = two_columns();
+        let (spec, mut route) = routed_net(&grid, "A", 0, &[0, 2, 5]);
+        route.edges.truncate(2);
+        assert_eq!(check(&grid, vec![(spec, route)]), Ok(()));
     }
 
     #[test]
