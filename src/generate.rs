@@ -11,7 +11,7 @@ use crate::netlist::{Direction, Subckt};
 use crate::place::{self, Placement};
 use crate::route::{self, NetSpec, RouteRules, Routing, Slot, Terminal};
 use crate::tech::Template;
-use crate::why::Refused;
+use crate::why::{Attempt, Refused};
 
 fn pin_slots(grid: &Grid, template: &Template) -> Vec<Slot> {
     let mut slots = Vec::new();
@@ -52,13 +52,17 @@ pub struct Generated {
     pub grid: Grid,
     pub nets: Vec<NetSpec>,
     pub routing: Routing,
+    /// Every attempt that the generator made, the routed one last
+    pub attempts: Vec<Attempt>,
 }
 
 pub fn generate(subckt: &Subckt, template: &Template) -> Result<Generated, Refused> {
     generate_with(subckt, template, route::ITERATIONS)
 }
 
-/// The same, with the router's pass count set.
+/// The same, with the router's pass count set. Each placement of the
+/// placer's order is routed with each contact-stack policy in turn, and the
+/// cell is refused only when none of them routes.
 pub fn generate_with(subckt: &Subckt, template: &Template, iterations: usize) -> Result<Generated, Refused> {
     for rail in ["VDD", "VSS"] {
         if !subckt.is_port(rail) {
@@ -66,16 +70,67 @@ pub fn generate_with(subckt: &Subckt, template: &Template, iterations: usize) ->
         }
     }
     let clocks = clock_nets(subckt);
-    let placement = place::place(subckt, template, &clocks)?;
-    let grid = grid::build(template, &placement);
-    let mut failure = Refused::from(String::new());
-    for stacks in draw::STACKS {
-        match attempt(subckt, template, &placement, &grid, &clocks, stacks, iterations) {
-            Ok(generated) => return Ok(generated),
-            Err(refused) => failure = refused,
+    let placements = place::placements(subckt, template, &clocks, place::PLACEMENTS)?;
+    let mut attempts: Vec<Attempt> = Vec::new();
+    let mut failures: Vec<Refused> = Vec::new();
+    for (rank, placement) in placements.iter().enumerate() {
+        let grid = grid::build(template, placement);
+        for stacks in draw::STACKS {
+            let order = placement.gates.iter().map(|gate| gate.net.as_str()).collect::<Vec<_>>().join(" ");
+            let mut record = Attempt { placement: rank + 1, order, stacks: stacks.name().to_string(), passes: 0, outcome: String::new() };
+            match attempt(subckt, template, placement, &grid, &clocks, stacks, iterations) {
+                Ok(mut generated) => {
+                    record.passes = generated.routing.iterations;
+                    record.outcome = "routed".to_string();
+                    attempts.push(record);
+                    generated.attempts = attempts;
+                    return Ok(generated);
+                }
+                Err(refused) => {
+                    record.passes = refused.state.as_ref().map_or(0, |state| state.iterations);
+                    record.outcome = refused.message.strip_prefix(&format!("{}: ", subckt.name)).unwrap_or(&refused.message).to_string();
+                    attempts.push(record);
+                    failures.push(refused);
+                }
+            }
         }
     }
-    Err(failure)
+    Err(refusal(&subckt.name, placements.len(), attempts, failures))
+}
+
+/// The refusal after every attempt failed. Its routing state is that of the
+/// closest attempt: fewest terminals without a node, then fewest contested
+/// nodes, the earlier attempt on a tie.
+pub fn refusal(cell: &str, placements: usize, attempts: Vec<Attempt>, failures: Vec<Refused>) -> Refused {
+    let closest = failures
+        .iter()
+        .enumerate()
+        .filter_map(|(index, refused)| refused.state.as_ref().map(|state| (index, state.unreached.len(), state.contests.len())))
+        .min_by_key(|&(index, unreached, contests)| (unreached, contests, index))
+        .map(|(index, _, _)| index);
+    let index = closest.unwrap_or(0);
+    let passes: usize = attempts.iter().map(|attempt| attempt.passes).sum();
+    let plural = |count: usize, word: &str| format!("{count} {word}{}", if count == 1 { "" } else if word.ends_with('s') { "es" } else { "s" });
+    let Some(chosen) = attempts.get(index) else {
+        return Refused::from(format!("{cell}: no placement to route"));
+    };
+    let message = format!(
+        "{cell}: no placement routed ({}, {}, {} in all); closest: placement {}, {} stacks: {}",
+        plural(placements, "placement"),
+        plural(attempts.len(), "attempt"),
+        plural(passes, "pass"),
+        chosen.placement,
+        chosen.stacks,
+        chosen.outcome
+    );
+    let state = closest.and_then(|index| failures[index].state.clone()).map(|mut state| {
+        state.message = message.strip_prefix(&format!("{cell}: ")).unwrap_or(&message).to_string();
+        state.iterations = passes;
+        state.closest = index + 1;
+        state.attempts = attempts;
+        state
+    });
+    Refused { message, state }
 }
 
 /// Routes and draws one cell with one contact-stack policy.
@@ -176,7 +231,7 @@ fn attempt(
     draw::merge_runs(&mut cell);
     draw::trim(&mut cell, template);
     draw::add_pins(&mut cell);
-    Ok(Generated { cell, placement, grid, nets, routing })
+    Ok(Generated { cell, placement, grid, nets, routing, attempts: Vec::new() })
 }
 
 /// Clock ports (names beginning with CLK) and the outputs of the inverters
@@ -200,5 +255,75 @@ pub fn clock_nets(subckt: &Subckt) -> Vec<String> {
                 clocks.push(net);
             }
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::Plane;
+    use crate::route::Unreached;
+    use crate::why::{Claim, Contested, State};
+
+    fn attempt(placement: usize, stacks: &str, passes: usize) -> Attempt {
+        Attempt { placement, order: "A B".to_string(), stacks: stacks.to_string(), passes, outcome: format!("failure {placement} {stacks}") }
+    }
+
+    /// A failed attempt's state with some unreached terminals and contested nodes.
+    fn failed(unreached: usize, contests: usize) -> Refused {
+        let claim = |net: &str| Claim { net: net.to_string(), mechanism: crate::route::Mechanism::Wire };
+        let state = State {
+            cell: "detox_case".to_string(),
+            routed: false,
+            iterations: 60,
+            message: "routing did not converge".to_string(),
+            unreached: (0..unreached).map(|terminal| Unreached { net: "VDD".to_string(), terminal, pin: false }).collect(),
+            contests: (0..contests)
+                .map(|index| Contested { plane: Plane::Metal1, layer: "Metal1".to_string(), x: index as i64, y: 0, claims: vec![claim("A"), claim("B")] })
+                .collect(),
+            attempts: Vec::new(),
+            closest: 0,
+        };
+        Refused { message: "detox_case: routing did not converge".to_string(), state: Some(Box::new(state)) }
+    }
+
+    fn closest(failures: Vec<Refused>) -> (usize, String) {
+        let attempts: Vec<Attempt> = (0..failures.len()).map(|index| attempt(index / 3 + 1, ["full", "rails short", "all short"][index % 3], 60)).collect();
+        let refused = refusal("detox_case", 2, attempts, failures);
+        (refused.state.expect("a routing state").closest, refused.message)
+    }
+
+    #[test]
+    fn fewest_contested_nodes_is_closest_in_either_order() {
+        assert_eq!(closest(vec![failed(0, 5), failed(0, 4)]).0, 2);
+        assert_eq!(closest(vec![failed(0, 4), failed(0, 5)]).0, 1);
+    }
+
+    #[test]
+    fn fewer_unreached_terminals_outweigh_contests() {
+        assert_eq!(closest(vec![failed(1, 0), failed(0, 9)]).0, 2);
+        assert_eq!(closest(vec![failed(0, 9), failed(1, 0)]).0, 1);
+    }
+
+    #[test]
+    fn a_tie_keeps_the_earlier_attempt() {
+        assert_eq!(closest(vec![failed(0, 3), failed(0, 3), failed(0, 3)]).0, 1);
+    }
+
+    #[test]
+    fn refusal_counts_every_attempt_and_pass() {
+        let failures = vec![failed(0, 7), failed(0, 2), failed(0, 6), failed(0, 8)];
+        let (_, message) = closest(failures);
+        assert_eq!(
+            message,
+            "detox_case: no placement routed (2 placements, 4 attempts, 240 passes in all); closest: placement 1, rails short stacks: failure 1 rails short"
+        );
+    }
+
+    #[test]
+    fn refusal_without_a_routing_state_keeps_the_first_reason() {
+        let refused = refusal("detox_case", 1, vec![attempt(1, "full", 0)], vec![Refused::from("detox_case: no pin slot".to_string())]);
+        assert!(refused.state.is_none());
+        assert!(refused.message.contains("(1 placement, 1 attempt, 0 passes in all)"), "{}", refused.message);
     }
 }

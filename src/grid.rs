@@ -244,7 +244,7 @@ mod tests {
     use crate::tech::Rules;
 
     fn placement(runs: Vec<Run>) -> Placement {
-        Placement { width: 4800, gates: Vec::new(), contacts: Vec::new(), runs, pitches: Vec::new(), breaks: 0, search: Search::Exhaustive }
+        Placement { width: 4800, gates: Vec::new(), contacts: Vec::new(), runs, pitches: Vec::new(), breaks: 0, search: Search::Exhaustive, pairing: 1 }
     }
 
     fn run(polarity: Polarity, x0: i64, x1: i64, y0: i64, y1: i64) -> Run {

@@ -62,7 +62,7 @@ pub fn state_path(out: &Path, cell: &str) -> PathBuf {
 fn generate_cell(short: &str, subckt: &Subckt, template: &Template, iterations: usize) -> Result<(Cell, Option<State>), Refused> {
     let (cell, state) = if !subckt.devices.is_empty() {
         let generated = generate::generate_with(subckt, template, iterations)?;
-        let state = State::routed(&generated.cell.name, &generated.routing);
+        let state = State::routed(&generated.cell.name, &generated.routing).with_attempts(&generated.attempts);
         (generated.cell, Some(state))
     } else {
         let cell = match short {

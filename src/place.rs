@@ -11,6 +11,8 @@ use crate::tech::Template;
 pub const EXHAUSTIVE_PAIRS: usize = 8;
 pub const SEED: u64 = 1;
 pub const RESTARTS: usize = 64;
+/// Placements that the generator routes, best first, before it refuses a cell.
+pub const PLACEMENTS: usize = 6;
 
 /// One finger of a device, drawn as one gate over its own width.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -86,6 +88,8 @@ pub struct Placement {
     pub pitches: Vec<i64>,
     pub breaks: usize,
     pub search: Search,
+    /// 1 for the fingers paired in netlist order, 2 for the other pairing
+    pub pairing: usize,
 }
 
 /// A finger's active sits at the rail side of its band, so that narrow
@@ -177,6 +181,33 @@ pub fn pairs(fingers: &[Finger]) -> Vec<Pair> {
             Polarity::P => (partner, Some(finger.clone())),
         };
         result.push(Pair { gate: finger.gate.clone(), n, p });
+    }
+    result
+}
+
+/// The other pairing: each N finger takes the last unused P finger of its
+/// gate net, so that gates with several fingers meet other partners.
+pub fn pairs_reversed(fingers: &[Finger]) -> Vec<Pair> {
+    let mut used = vec![false; fingers.len()];
+    let mut result = Vec::new();
+    for (index, finger) in fingers.iter().enumerate() {
+        if used[index] || finger.polarity != Polarity::N {
+            continue;
+        }
+        used[index] = true;
+        let partner = (0..fingers.len())
+            .rev()
+            .find(|&other| !used[other] && fingers[other].polarity == Polarity::P && fingers[other].gate == finger.gate);
+        let partner = partner.map(|other| {
+            used[other] = true;
+            fingers[other].clone()
+        });
+        result.push(Pair { gate: finger.gate.clone(), n: Some(finger.clone()), p: partner });
+    }
+    for (index, finger) in fingers.iter().enumerate() {
+        if !used[index] {
+            result.push(Pair { gate: finger.gate.clone(), n: None, p: Some(finger.clone()) });
+        }
     }
     result
 }
@@ -460,26 +491,28 @@ fn next_permutation(order: &mut [usize]) -> bool {
     true
 }
 
-fn exhaustive(problem: &Problem, count: usize) -> Arrangement {
+/// Every order but mirrored ones, best first.
+fn exhaustive(problem: &Problem, count: usize) -> Vec<Arrangement> {
     let mut order: Vec<usize> = (0..count).collect();
-    let mut best: Option<Arrangement> = None;
+    let mut candidates = Vec::new();
     loop {
         // A reversed order is the same row mirrored, so only one of the two is tried
         if count < 2 || order[0] < order[count - 1] {
-            let candidate = evaluate(problem, &order);
-            best = choose(best.into_iter().chain([candidate]).collect());
+            candidates.push(evaluate(problem, &order));
         }
         if !next_permutation(&mut order) {
             break;
         }
     }
-    best.expect("at least one order")
+    candidates.sort_by(|a, b| a.key().cmp(&b.key()));
+    candidates
 }
 
-/// Random orders improved by moving one pair at a time, best kept.
-fn restarts(problem: &Problem, count: usize, seed: u64, restarts: usize) -> Arrangement {
+/// Random orders improved by moving one pair at a time; the end point of
+/// every restart, best first.
+fn restarts(problem: &Problem, count: usize, seed: u64, restarts: usize) -> Vec<Arrangement> {
     let mut random = Random(seed);
-    let mut best: Option<Arrangement> = None;
+    let mut candidates: Vec<Arrangement> = Vec::new();
     for _ in 0..restarts {
         let mut order: Vec<usize> = (0..count).collect();
         for i in (1..count).rev() {
@@ -507,9 +540,10 @@ fn restarts(problem: &Problem, count: usize, seed: u64, restarts: usize) -> Arra
                 break;
             }
         }
-        best = choose(best.into_iter().chain([current]).collect());
+        candidates.push(current);
     }
-    best.expect("at least one restart")
+    candidates.sort_by(|a, b| a.key().cmp(&b.key()));
+    candidates
 }
 
 /// The best flips and the cost of one given order.
@@ -517,27 +551,88 @@ pub fn score(pairs: &[Pair], subckt: &Subckt, pitches: Pitches, order: &[usize])
     evaluate(&Problem::new(pairs, subckt, pitches), order)
 }
 
+/// Orders of the pairs, best first: exhaustive up to EXHAUSTIVE_PAIRS, else restarts.
+fn ranked(problem: &Problem, count: usize) -> (Vec<Arrangement>, Search) {
+    if count <= EXHAUSTIVE_PAIRS {
+        (exhaustive(problem, count), Search::Exhaustive)
+    } else {
+        (restarts(problem, count, SEED, RESTARTS), Search::Restarts { seed: SEED, restarts: RESTARTS })
+    }
+}
+
 /// The order of the pairs: exhaustive up to EXHAUSTIVE_PAIRS, else restarts.
 pub fn arrange(pairs: &[Pair], subckt: &Subckt, pitches: Pitches) -> (Arrangement, Search) {
-    let problem = Problem::new(pairs, subckt, pitches);
-    if pairs.len() <= EXHAUSTIVE_PAIRS {
-        (exhaustive(&problem, pairs.len()), Search::Exhaustive)
-    } else {
-        (restarts(&problem, pairs.len(), SEED, RESTARTS), Search::Restarts { seed: SEED, restarts: RESTARTS })
-    }
+    let (candidates, search) = ranked(&Problem::new(pairs, subckt, pitches), pairs.len());
+    (candidates.into_iter().next().expect("at least one order"), search)
 }
 
 // ---------------------------------------------------------------- placement
 
+/// The best placement of the search.
 pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Result<Placement, String> {
+    Ok(placements(subckt, template, clock_nets, 1)?.remove(0))
+}
+
+/// Up to `limit` placements in the placer's order: both pairings of the
+/// fingers ranked together by breaks, extent, crossing nets and wiring,
+/// the netlist's pairing first on a tie. Placements that draw the same
+/// columns, or their mirror image, count once.
+pub fn placements(subckt: &Subckt, template: &Template, clock_nets: &[String], limit: usize) -> Result<Vec<Placement>, String> {
     let fingers = fingers(subckt, template)?;
     if fingers.is_empty() {
         return Err(format!("{}: {} has no devices to place", subckt.file, subckt.name));
     }
-    let pairs = pairs(&fingers);
     let pitches = Pitches::from_template(template);
-    let (arrangement, search) = arrange(&pairs, subckt, pitches);
-    let problem = Problem::new(&pairs, subckt, pitches);
+    let pairings = [pairs(&fingers), pairs_reversed(&fingers)];
+    let mut candidates: Vec<(usize, Arrangement, Search)> = Vec::new();
+    for (pairing, pairs) in pairings.iter().enumerate() {
+        let (ranked, search) = ranked(&Problem::new(pairs, subckt, pitches), pairs.len());
+        candidates.extend(ranked.into_iter().map(|arrangement| (pairing, arrangement, search.clone())));
+    }
+    candidates.sort_by(|a, b| {
+        let key = |(pairing, arrangement, _): &(usize, Arrangement, Search)| (arrangement.breaks, arrangement.extent, arrangement.cut, arrangement.wire, *pairing);
+        key(a).cmp(&key(b))
+    });
+
+    let mut result: Vec<Placement> = Vec::new();
+    let mut seen = std::collections::BTreeSet::new();
+    for (pairing, arrangement, search) in candidates {
+        let placement = build(&pairings[pairing], subckt, template, clock_nets, pitches, &arrangement, search, pairing + 1);
+        if seen.insert(signature(&placement)) {
+            result.push(placement);
+            if result.len() == limit {
+                break;
+            }
+        }
+    }
+    Ok(result)
+}
+
+/// The columns of a placement as text, the same for its mirror image.
+pub fn signature(placement: &Placement) -> Vec<String> {
+    let side = |finger: &Option<Finger>, flip: bool| match finger {
+        Some(f) if flip => format!("{}|{}|{}|{}", f.drain, f.source, f.width, f.length),
+        Some(f) => format!("{}|{}|{}|{}", f.source, f.drain, f.width, f.length),
+        None => "-".to_string(),
+    };
+    let column = |gate: &GateColumn, flip: bool| format!("{} {} {}", gate.net, side(&gate.n, flip), side(&gate.p, flip));
+    let forward: Vec<String> = placement.gates.iter().map(|gate| column(gate, false)).collect();
+    let mirrored: Vec<String> = placement.gates.iter().rev().map(|gate| column(gate, true)).collect();
+    forward.min(mirrored)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn build(
+    pairs: &[Pair],
+    subckt: &Subckt,
+    template: &Template,
+    clock_nets: &[String],
+    pitches: Pitches,
+    arrangement: &Arrangement,
+    search: Search,
+    pairing: usize,
+) -> Placement {
+    let problem = Problem::new(pairs, subckt, pitches);
 
     // Oriented sides, in column order
     let columns: Vec<(Pair, Option<Side>, Option<Side>)> = arrangement
@@ -647,7 +742,7 @@ pub fn place(subckt: &Subckt, template: &Template, clock_nets: &[String]) -> Res
         }
     }
 
-    Ok(Placement { width, gates, contacts, runs, pitches: pitches_used, breaks: arrangement.breaks, search })
+    Placement { width, gates, contacts, runs, pitches: pitches_used, breaks: arrangement.breaks, search, pairing }
 }
 
 fn side_gap(gaps: &[(Gap, Gap)], index: usize, polarity: Polarity) -> Gap {

@@ -43,6 +43,19 @@ pub struct Contested {
     pub claims: Vec<Claim>,
 }
 
+/// One placement routed with one contact-stack policy.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Attempt {
+    /// Rank in the placer's order, from 1
+    pub placement: usize,
+    /// Gate nets in column order
+    pub order: String,
+    pub stacks: String,
+    pub passes: usize,
+    /// "routed", or why the attempt failed
+    pub outcome: String,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct State {
     pub cell: String,
@@ -51,6 +64,10 @@ pub struct State {
     pub message: String,
     pub unreached: Vec<Unreached>,
     pub contests: Vec<Contested>,
+    /// Every attempt of the generator, where it made more than one
+    pub attempts: Vec<Attempt>,
+    /// The attempt, from 1, whose terminals and contests are listed, or 0
+    pub closest: usize,
 }
 
 /// A cell that the generator refused, with the router's state where it ran.
@@ -172,6 +189,20 @@ fn read_unreached(value: &Value) -> Result<Unreached, String> {
     Ok(Unreached { net: text(value, "net")?, terminal: count(value, "terminal")?, pin })
 }
 
+fn read_attempt(value: &Value) -> Result<Attempt, String> {
+    let placement = count(value, "placement")?;
+    if placement == 0 {
+        return Err("placements count from 1".to_string());
+    }
+    Ok(Attempt {
+        placement,
+        order: text(value, "order")?,
+        stacks: text(value, "stacks")?,
+        passes: count(value, "passes")?,
+        outcome: text(value, "outcome")?,
+    })
+}
+
 // ---------------------------------------------------------------- table
 /// Columns padded to their widest entry; numbers are right-aligned.
 fn table(header: &[&str], rows: &[Vec<String>], right: &[bool]) -> String {
@@ -207,7 +238,17 @@ impl State {
             message: String::new(),
             unreached: Vec::new(),
             contests: Vec::new(),
+            attempts: Vec::new(),
+            closest: 0,
         }
+    }
+
+    /// Keeps the attempts only where there was more than one.
+    pub fn with_attempts(mut self, attempts: &[Attempt]) -> State {
+        if attempts.len() > 1 {
+            self.attempts = attempts.to_vec();
+        }
+        self
     }
 
     pub fn failed(cell: &str, grid: &Grid, failure: &Failure) -> State {
@@ -218,6 +259,8 @@ impl State {
             message: failure.message.clone(),
             unreached: failure.unreached.clone(),
             contests: contested(grid, &failure.contests),
+            attempts: Vec::new(),
+            closest: 0,
         }
     }
 
@@ -247,13 +290,29 @@ impl State {
                 )
             })
             .collect();
+        let attempts: Vec<String> = self
+            .attempts
+            .iter()
+            .map(|attempt| {
+                format!(
+                    "  {{\"placement\": {}, \"order\": {}, \"stacks\": {}, \"passes\": {}, \"outcome\": {}}}",
+                    attempt.placement,
+                    quoted(&attempt.order),
+                    quoted(&attempt.stacks),
+                    attempt.passes,
+                    quoted(&attempt.outcome)
+                )
+            })
+            .collect();
         let block = |entries: Vec<String>| if entries.is_empty() { "[]".to_string() } else { format!("[\n{}\n ]", entries.join(",\n")) };
         format!(
-            "{{\"generated\": \"by detox cells, the router's last iteration, read by detox why\",\n \"cell\": {},\n \"routed\": {},\n \"iterations\": {},\n \"message\": {},\n \"unreached\": {},\n \"contests\": {}}}\n",
+            "{{\"generated\": \"by detox cells, the router's last iteration, read by detox why\",\n \"cell\": {},\n \"routed\": {},\n \"iterations\": {},\n \"message\": {},\n \"attempts\": {},\n \"closest\": {},\n \"unreached\": {},\n \"contests\": {}}}\n",
             quoted(&self.cell),
             self.routed,
             self.iterations,
             quoted(&self.message),
+            block(attempts),
+            self.closest,
             block(unreached),
             block(contests)
         )
@@ -269,7 +328,12 @@ impl State {
             message: text(&value, "message")?,
             unreached: list(&value, "unreached")?.iter().map(read_unreached).collect::<Result<_, _>>()?,
             contests: list(&value, "contests")?.iter().map(read_contested).collect::<Result<_, _>>()?,
+            attempts: list(&value, "attempts")?.iter().map(read_attempt).collect::<Result<_, _>>()?,
+            closest: count(&value, "closest")?,
         };
+        if state.closest > state.attempts.len() {
+            return Err(format!("closest attempt {} of {}", state.closest, state.attempts.len()));
+        }
         if state.routed && (!state.unreached.is_empty() || !state.contests.is_empty()) {
             return Err("a routed cell lists contested nodes or unreached terminals".to_string());
         }
@@ -282,14 +346,35 @@ impl State {
     /// What `detox why` prints.
     pub fn report(&self) -> String {
         let plural = |count: usize, word: &str| format!("{count} {word}{}", if count == 1 { "" } else { "s" });
+        let tried = if self.attempts.is_empty() {
+            String::new()
+        } else {
+            let rows: Vec<Vec<String>> = self
+                .attempts
+                .iter()
+                .map(|attempt| {
+                    vec![attempt.placement.to_string(), attempt.stacks.clone(), attempt.passes.to_string(), attempt.order.clone(), attempt.outcome.clone()]
+                })
+                .collect();
+            let table = table(&["placement", "stacks", "passes", "gate order", "outcome"], &rows, &[true, false, true, false, false]);
+            format!("\n{} tried:\n\n{table}", plural(self.attempts.len(), "attempt"))
+        };
         if self.routed {
-            return format!("{} routed in {}, with no node over capacity.\n", self.cell, plural(self.iterations, "iteration"));
+            return format!("{} routed in {}, with no node over capacity.\n{tried}", self.cell, plural(self.iterations, "iteration"));
         }
-        let mut text = if self.iterations == 0 {
+        let mut text = if !self.attempts.is_empty() {
+            let placements = self.attempts.iter().map(|attempt| attempt.placement).max().unwrap_or(0);
+            let passes = if self.iterations == 1 { "1 pass".to_string() } else { format!("{} passes", self.iterations) };
+            format!("{} did not route in {}, {}.\n{}\n{tried}", self.cell, plural(placements, "placement"), passes, self.message)
+        } else if self.iterations == 0 {
             format!("{} was refused before routing.\n{}\n", self.cell, self.message)
         } else {
             format!("{} did not route after {}.\n{}\n", self.cell, plural(self.iterations, "iteration"), self.message)
         };
+        if self.closest > 0 && (!self.unreached.is_empty() || !self.contests.is_empty()) {
+            let attempt = &self.attempts[self.closest - 1];
+            text += &format!("\nThe closest attempt, number {} (placement {}, {} stacks), left:\n", self.closest, attempt.placement, attempt.stacks);
+        }
         if !self.unreached.is_empty() {
             text += &format!("\n{} with nothing to route to:\n\n", plural(self.unreached.len(), "terminal"));
             let rows: Vec<Vec<String>> = self
@@ -386,6 +471,62 @@ mod tests {
         assert!(report.contains("B    via-pad keep-out"), "{report}");
         assert!(report.contains("C    own wire"), "{report}");
         assert!(report.contains("VDD         2  has no grid node"), "{report}");
+    }
+
+    fn attempts() -> Vec<Attempt> {
+        ["full", "rails short"]
+            .iter()
+            .enumerate()
+            .map(|(index, stacks)| Attempt {
+                placement: 1,
+                order: "A B".to_string(),
+                stacks: stacks.to_string(),
+                passes: 40 + index,
+                outcome: format!("outcome \"{index}\""),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn attempts_survive_the_file_and_are_listed() {
+        let grid = grid();
+        let mut state = State::failed("detox_case", &grid, &failure(&grid));
+        state.attempts = attempts();
+        state.closest = 2;
+        state.iterations = 81;
+        assert_eq!(State::from_json(&state.to_json()).unwrap(), state);
+        let report = state.report();
+        assert!(report.starts_with("detox_case did not route in 1 placement, 81 passes.\n"), "{report}");
+        assert!(report.contains("        1  rails short      41  A B         outcome \"1\""), "{report}");
+        assert!(report.contains("The closest attempt, number 2 (placement 1, rails short stacks), left:"), "{report}");
+    }
+
+    #[test]
+    fn one_routed_attempt_is_not_listed() {
+        let routing = Routing { nets: Vec::new(), iterations: 2 };
+        let one = State::routed("detox_inv_1", &routing).with_attempts(&attempts()[..1]);
+        assert!(one.attempts.is_empty());
+        let two = State::routed("detox_inv_1", &routing).with_attempts(&attempts());
+        assert!(two.report().contains("2 attempts tried:"), "{}", two.report());
+    }
+
+    #[test]
+    fn garbled_attempts_are_refused() {
+        let grid = grid();
+        let mut state = State::failed("detox_case", &grid, &failure(&grid));
+        state.attempts = attempts();
+        state.closest = 2;
+        let good = state.to_json();
+        let cases = [
+            (good.replace("\"closest\": 2", "\"closest\": 3"), "closest attempt 3 of 2"),
+            (good.replace("\"placement\": 1,", "\"placement\": 0,"), "placements count from 1"),
+            (good.replace("\"passes\": 41", "\"passes\": -41"), "field passes is not a count"),
+            (good.replace(" \"closest\": 2,\n", ""), "no field closest"),
+        ];
+        for (text, expected) in cases {
+            let error = State::from_json(&text).expect_err(expected);
+            assert!(error.contains(expected), "{error}");
+        }
     }
 
     #[test]

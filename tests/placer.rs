@@ -136,3 +136,62 @@ fn c_element_gates_sit_at_the_uncontacted_pitch() {
     assert_eq!(template.shared_pitch, 700);
     assert!(placement.contacts.iter().all(|contact| contact.net != "nx" && contact.net != "px"));
 }
+
+// ---------------------------------------------------------------- placements after the first
+
+#[test]
+fn placements_come_best_first_and_each_once() {
+    let (template, subckt) = setup("tests/cases/route_wide_stack.spice");
+    let all = place::placements(&subckt, &template, &[], place::PLACEMENTS).unwrap();
+    assert_eq!(all.len(), place::PLACEMENTS);
+    assert_eq!(place::describe(&all[0]), place::describe(&place::place(&subckt, &template, &[]).unwrap()));
+    let signatures: std::collections::BTreeSet<Vec<String>> = all.iter().map(place::signature).collect();
+    assert_eq!(signatures.len(), all.len());
+    let breaks: Vec<usize> = all.iter().map(|placement| placement.breaks).collect();
+    assert!(breaks.windows(2).all(|pair| pair[0] <= pair[1]), "{breaks:?}");
+}
+
+#[test]
+fn a_limit_of_two_gives_the_first_two() {
+    let (template, subckt) = setup("tests/cases/route_wide_stack.spice");
+    let all = place::placements(&subckt, &template, &[], place::PLACEMENTS).unwrap();
+    let two = place::placements(&subckt, &template, &[], 2).unwrap();
+    assert_eq!(two.iter().map(place::describe).collect::<Vec<_>>(), all[..2].iter().map(place::describe).collect::<Vec<_>>());
+}
+
+#[test]
+fn a_lone_inverter_has_one_placement() {
+    let (template, subckt) = setup("cells/inv_1.spice");
+    assert_eq!(place::placements(&subckt, &template, &[], place::PLACEMENTS).unwrap().len(), 1);
+}
+
+#[test]
+fn a_mirror_image_has_the_same_signature() {
+    let (_, placement) = placed("cells/nand2_1.spice");
+    let mut mirrored = placement.clone();
+    mirrored.gates.reverse();
+    for gate in &mut mirrored.gates {
+        for finger in [&mut gate.n, &mut gate.p].into_iter().flatten() {
+            std::mem::swap(&mut finger.source, &mut finger.drain);
+        }
+    }
+    assert_eq!(place::signature(&mirrored), place::signature(&placement));
+    mirrored.gates.swap(0, 1);
+    assert_ne!(place::signature(&mirrored), place::signature(&placement));
+}
+
+#[test]
+fn the_other_pairing_gives_reset_b_other_partners() {
+    let (template, subckt) = setup("cells/dfrbp_1.spice");
+    let fingers = place::fingers(&subckt, &template).unwrap();
+    let partners = |pairs: Vec<place::Pair>| -> Vec<(String, String)> {
+        pairs
+            .into_iter()
+            .filter(|pair| pair.gate == "RESET_B")
+            .filter_map(|pair| Some((pair.n?.device, pair.p?.device)))
+            .collect()
+    };
+    assert_eq!(partners(place::pairs(&fingers)), [("XMN5".to_string(), "XMP5".to_string()), ("XMN12".to_string(), "XMP11".to_string())]);
+    assert_eq!(partners(place::pairs_reversed(&fingers)), [("XMN5".to_string(), "XMP11".to_string()), ("XMN12".to_string(), "XMP5".to_string())]);
+    assert_eq!(place::pairs_reversed(&fingers).len(), place::pairs(&fingers).len());
+}

@@ -32,24 +32,39 @@ fn case_folder(test: &str, case: &str) -> (PathBuf, PathBuf) {
 
 #[test]
 fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
+    // Fifteen passes an attempt keep the eighteen attempts of this refusal short
     let (cells, out) = case_folder("wall", "route_wall");
+    let placements = detox::place::PLACEMENTS;
+    let attempts = 3 * placements;
 
-    // Refused, with a pointer to detox why
-    let built = detox(&["cells", "--cells", cells.to_str().unwrap()], &out);
+    // Refused after every placement, with a pointer to detox why
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "15"], &out);
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
-    let passes = detox::route::ITERATIONS;
-    assert!(error.contains(&format!("detox_route_wall: routing did not converge after {passes} iterations")), "{error}");
+    let summary = format!("detox_route_wall: no placement routed ({placements} placements, {attempts} attempts, {} passes in all)", 15 * attempts);
+    assert!(error.contains(&summary), "{error}");
+    assert!(error.contains("routing did not converge after 15 iterations"), "{error}");
     assert!(error.contains(&format!("`detox why detox_route_wall --out {}`", out.display())), "{error}");
     assert!(!out.join("gds/detox_route_wall.gds").exists());
 
-    // The table holds every contested node of the state file
+    // Every attempt is listed with its placement, stacks and passes
     let why = detox(&["why", "route_wall"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with(&format!("detox_route_wall did not route after {passes} iterations.\n")), "{report}");
+    assert!(report.starts_with(&format!("detox_route_wall did not route in {placements} placements, {} passes.\n", 15 * attempts)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wall.json")).unwrap()).unwrap();
     assert!(!state.routed);
+    assert_eq!(state.attempts.len(), attempts);
+    for (index, attempt) in state.attempts.iter().enumerate() {
+        assert_eq!(attempt.placement, index / 3 + 1);
+        assert_eq!(attempt.passes, 15);
+        let row = format!("{:>9}  {:<11}  {:>6}  {}", attempt.placement, attempt.stacks, attempt.passes, attempt.order);
+        assert!(report.contains(&row), "{row} missing from\n{report}");
+    }
+
+    // The table holds every contested node of the closest attempt
+    assert!(state.closest >= 1 && state.closest <= attempts);
+    assert!(report.contains(&format!("The closest attempt, number {}", state.closest)), "{report}");
     assert!(report.contains(&format!("{} nodes still over capacity", state.contests.len())), "{report}");
     assert!(state.contests.iter().any(|contest| contest.claims.len() >= 2), "no node is contested by two nets");
     for contest in &state.contests {
@@ -59,7 +74,43 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
             assert!(["a", "b", "e", "VDD", "VSS"].iter().any(|start| claim.net.starts_with(start)), "{} is no net of the case", claim.net);
         }
     }
-    assert!(report.contains("own wire") && report.contains("spacing to its wire"), "{report}");
+}
+
+#[test]
+fn wide_pmos_stack_routes_at_a_later_placement() {
+    // The first two placements do not route with any contact stack; the third does
+    let (cells, out) = case_folder("wide", "route_wide_stack");
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap()], &out);
+    assert!(built.status.success(), "{}", text(&built.stderr));
+    assert!(out.join("gds/detox_route_wide_stack.gds").exists());
+    let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wide_stack.json")).unwrap()).unwrap();
+    assert!(state.routed);
+    let outcomes: Vec<(usize, &str, bool)> =
+        state.attempts.iter().map(|attempt| (attempt.placement, attempt.stacks.as_str(), attempt.outcome == "routed")).collect();
+    assert_eq!(
+        outcomes,
+        [
+            (1, "full", false),
+            (1, "rails short", false),
+            (1, "all short", false),
+            (2, "full", false),
+            (2, "rails short", false),
+            (2, "all short", false),
+            (3, "full", true)
+        ]
+    );
+    let why = text(&detox(&["why", "route_wide_stack"], &out).stdout);
+    assert!(why.contains("7 attempts tried:"), "{why}");
+    assert!(why.contains("routing did not converge after 60 iterations"), "{why}");
+}
+
+#[test]
+fn narrow_pmos_stack_routes_at_its_first_placement() {
+    let (cells, out) = case_folder("narrow", "route_narrow_stack");
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap()], &out);
+    assert!(built.status.success(), "{}", text(&built.stderr));
+    let why = text(&detox(&["why", "route_narrow_stack"], &out).stdout);
+    assert!(why.starts_with("detox_route_narrow_stack routed in ") && !why.contains("attempts tried"), "{why}");
 }
 
 #[test]
@@ -122,16 +173,18 @@ fn a_state_file_of_another_cell_fails() {
 
 #[test]
 fn dfrbp_1_congested_by_a_low_pass_count_names_its_contests() {
-    // Three passes leave the flip-flop congested; the default count routes it
+    // Three passes leave the flip-flop congested in every placement; the default count routes it
     let out = scratch("dfrbp_1");
     let built = detox(&["cells", "--only", "dfrbp_1", "--iterations", "3"], &out);
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
-    assert!(error.contains("detox_dfrbp_1: routing did not converge after 3 iterations"), "{error}");
+    let attempts = 3 * detox::place::PLACEMENTS;
+    assert!(error.contains(&format!("detox_dfrbp_1: no placement routed ({} placements, {attempts} attempts, {} passes in all)", detox::place::PLACEMENTS, 3 * attempts)), "{error}");
+    assert!(error.contains("routing did not converge after 3 iterations"), "{error}");
     let why = detox(&["why", "dfrbp_1"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with("detox_dfrbp_1 did not route after 3 iterations.\n"), "{report}");
+    assert!(report.starts_with(&format!("detox_dfrbp_1 did not route in {} placements, {} passes.\n", detox::place::PLACEMENTS, 3 * attempts)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_dfrbp_1.json")).unwrap()).unwrap();
     assert!(!state.contests.is_empty());
     assert!(state.contests.iter().any(|contest| contest.claims.len() >= 2), "no node is contested by two nets\n{report}");

@@ -1,0 +1,10 @@
+* route_narrow_stack.spice : route_wide_stack.spice with PMOS fingers of 2.2 um
+.subckt detox_route_narrow_stack A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+XMNA Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1
+XMNB Y B VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1
+XMNC Y C VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1
+XMPA p1 A VDD VDD sg13_hv_pmos w=4.4u l=0.45u ng=2
+XMPB p2 B p1 VDD sg13_hv_pmos w=4.4u l=0.45u ng=2
+XMPC Y C p2 VDD sg13_hv_pmos w=4.4u l=0.45u ng=2
+.ends
