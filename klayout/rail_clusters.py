@@ -187,7 +187,24 @@ def source_drains(layout, top):
     # Sources and drains
     nsd_fet = nactiv & ((nactiv - nwell).interacting(ngate) - ngate).not_interacting(res_mark)
     psd_fet = pactiv & ((pactiv & nwell).interacting(pgate) - pgate).not_interacting(res_mark)
-    return nsd_fet.interacting(ngate_hv) + psd_fet.interacting(pgate_hv)
+    return divided_diffusions(ngate_hv, nsd_fet) + divided_diffusions(pgate_hv, psd_fet)
+
+
+def divided_diffusions(gates, diffusion):
+    """Source and drain pairs of the gates that divide their diffusion in two."""
+    diffusion = diffusion.merged()
+    pairs = db.Region()
+    for gate in gates.merged().each():
+        gate_region = db.Region(gate)
+        sides = diffusion.interacting(gate_region)
+        if sides.count() != 2:
+            continue
+
+        # KLayout's MOS extractor also drops a gate that meets one of its two sides only at a
+        # corner, so each side must share an edge with the gate.
+        if all((gate_region.edges() & db.Edges(side)).length() > 0 for side in sides.each()):
+            pairs += sides
+    return pairs
 
 
 # -----------------------------------------------------------------------------

@@ -88,6 +88,25 @@ fn assert_cdl_rejected(scratch: &Scratch, netlist: &Path, reason: &str) {
     assert_eq!(last_line(&report), "rail clusters: 0 passed, 1 failed");
 }
 
+fn assert_failures(name: &str, failures: &[&str]) -> String {
+    let scratch = Scratch::new("rail-clusters", name);
+    let gds = write_case(&scratch, name);
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(1), "report:\n{report}");
+    let found: Vec<&str> = report
+        .lines()
+        .filter(|line| line.starts_with("RAIL CLUSTER FAIL:"))
+        .collect();
+    let expected: Vec<String> = failures
+        .iter()
+        .map(|failure| format!("RAIL CLUSTER FAIL: {name} {failure}"))
+        .collect();
+    assert_eq!(found, expected, "report:\n{report}");
+    assert_eq!(last_line(&report), "rail clusters: 0 passed, 1 failed");
+    report
+}
+
 fn last_line(report: &str) -> &str {
     report.lines().last().unwrap_or("")
 }
@@ -207,6 +226,36 @@ fn deleted_nwell_fails_vdd() {
 #[test]
 fn thin_oxide_gates_fail_both_rails() {
     assert_fails_on("rails_no_thick_oxide", &["VDD", "VSS"]);
+}
+
+#[test]
+fn gate_ending_on_activ_edge_passes() {
+    let scratch = Scratch::new("rail-clusters", "gate_ending_on_activ_edge_passes");
+    let gds = write_case(&scratch, "rails_gate_at_edge");
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(0), "report:\n{report}");
+    assert_line(
+        &report,
+        "rails_gate_at_edge VDD: cluster reaches 1 source/drain regions",
+    );
+    assert_line(
+        &report,
+        "rails_gate_at_edge VSS: cluster reaches 1 source/drain regions",
+    );
+    assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+}
+
+#[test]
+fn drain_on_gate_corner_fails_vss() {
+    let report = assert_failures(
+        "rails_corner_gate",
+        &["VSS cluster reaches no transistor source or drain"],
+    );
+    assert_line(
+        &report,
+        "rails_corner_gate VDD: cluster reaches 1 source/drain regions",
+    );
 }
 
 #[test]
