@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# rail_clusters.py  Rail cluster reach to transistor sources and drains
+# rail_clusters.py  Rail cluster reach to transistors, and rail shorts
 # -----------------------------------------------------------------------------
 
 import os
@@ -239,11 +239,21 @@ def extract(layout, top):
     return l2n, metal1, diffusion
 
 
-def rail_labels(layout, top, rail):
+def metal1_labels(layout, top):
     labels = db.Texts()
     for layer in (METAL1_TEXT, METAL1_PIN):
         labels += db.Texts(top.begin_shapes_rec(layout.layer(*layer)))
-    return [text for text in labels.each() if text.string == rail]
+    return list(labels.each())
+
+
+def label_clusters(l2n, metal1_layer, labels):
+    """Cluster ids under the labels, by label string."""
+    clusters = {}
+    for text in labels:
+        net = l2n.probe_net(metal1_layer, text.position())
+        if net is not None:
+            clusters.setdefault(text.string, set()).add(net.cluster_id)
+    return clusters
 
 
 # -----------------------------------------------------------------------------
@@ -264,9 +274,10 @@ def check_cell(path, layout, top, cdl_path, devices):
     source_drain = source_drains(layout, top)
     l2n, metal1_layer, diffusion_layer = extract(layout, top)
 
+    all_labels = metal1_labels(layout, top)
     passed = True
     for rail in RAILS:
-        labels = rail_labels(layout, top, rail)
+        labels = [text for text in all_labels if text.string == rail]
         if not labels:
             passed = fail(f"{name} in {path}: no {rail} label on Metal1 text or pin")
             continue
@@ -293,6 +304,14 @@ def check_cell(path, layout, top, cdl_path, devices):
             passed = fail(f"{name} {rail} cluster reaches no transistor source or drain")
         else:
             print(f"{name} {rail}: cluster reaches {sum(counts)} source/drain regions")
+
+    # Shorts
+    clusters = label_clusters(l2n, metal1_layer, all_labels)
+    signals = tuple(sorted(string for string in clusters if string not in RAILS))
+    for index, rail in enumerate(RAILS):
+        for other in RAILS[index + 1:] + signals:
+            if clusters.get(rail, set()) & clusters.get(other, set()):
+                passed = fail(f"{name} {rail} and {other} are one cluster")
     return passed
 
 

@@ -209,8 +209,17 @@ fn cell_without_devices_does_not_apply() {
 // -----------------------------------------------------------------------------
 
 #[test]
-fn deleted_gate_fails_both_rails() {
-    assert_fails_on("rails_no_gate", &["VDD", "VSS"]);
+fn deleted_gate_fails_both_rails_and_joins_them() {
+    assert_failures(
+        "rails_no_gate",
+        &[
+            "VDD cluster reaches no transistor source or drain",
+            "VSS cluster reaches no transistor source or drain",
+            "VDD and VSS are one cluster",
+            "VDD and Y are one cluster",
+            "VSS and Y are one cluster",
+        ],
+    );
 }
 
 #[test]
@@ -226,6 +235,38 @@ fn deleted_nwell_fails_vdd() {
 #[test]
 fn thin_oxide_gates_fail_both_rails() {
     assert_fails_on("rails_no_thick_oxide", &["VDD", "VSS"]);
+}
+
+#[test]
+fn short_gate_fails_both_rails_and_joins_them() {
+    assert_failures(
+        "rails_short_gate",
+        &[
+            "VDD cluster reaches no transistor source or drain",
+            "VSS cluster reaches no transistor source or drain",
+            "VDD and VSS are one cluster",
+            "VDD and Y are one cluster",
+            "VSS and Y are one cluster",
+        ],
+    );
+}
+
+#[test]
+fn pmos_stub_fails_vdd() {
+    let report = assert_failures("rails_stub_pmos", &["VDD and Y are one cluster"]);
+    assert_line(
+        &report,
+        "rails_stub_pmos VSS: cluster reaches 1 source/drain regions",
+    );
+}
+
+#[test]
+fn nmos_stub_fails_vss() {
+    let report = assert_failures("rails_stub_nmos", &["VSS and Y are one cluster"]);
+    assert_line(
+        &report,
+        "rails_stub_nmos VDD: cluster reaches 1 source/drain regions",
+    );
 }
 
 #[test]
@@ -270,6 +311,23 @@ fn vdd_on_nmos_source_passes() {
         "rails_vdd_nmos VDD: cluster reaches 1 source/drain regions",
     );
     assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+}
+
+// -----------------------------------------------------------------------------
+// Shorts
+// -----------------------------------------------------------------------------
+
+#[test]
+fn strap_between_rails_fails() {
+    let report = assert_failures("rails_strap", &["VDD and VSS are one cluster"]);
+    assert_line(
+        &report,
+        "rails_strap VDD: cluster reaches 2 source/drain regions",
+    );
+    assert_line(
+        &report,
+        "rails_strap VSS: cluster reaches 2 source/drain regions",
+    );
 }
 
 // -----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ The rail cases are shape files in the generator's JSON format, with coordinates 
 
 The check counts a source or drain only beside a gate of sg13_hv_nmos (Activ outside pSD and NWell) or sg13_hv_pmos (Activ in pSD and NWell) under ThickGateOx, as the kit's LVS derives them. The cases that delete one shape of the inverter each remove a device that way. A rail may reach a source or drain of either type, because the rule asks for a transistor and the planned rail clamp holds an NMOS from VDD to VSS, so rails_vdd_nmos passes.
 
-A gate makes a transistor only where it divides its diffusion in two, as in KLayout's MOS extractor that the kit's LVS runs. Exactly two merged source and drain polygons must touch the gate, and each must share an edge with it. A GatPoly end inside the Activ leaves one diffusion around it, so that gate is no transistor and its diffusion joins the contacts on both sides. rails_gate_at_edge is the limit that passes, with the GatPoly end on the Activ edge and no diffusion left around it.
+A gate makes a transistor only where it divides its diffusion in two, as in KLayout's MOS extractor that the kit's LVS runs. Exactly two merged source and drain polygons must touch the gate, and each must share an edge with it. A GatPoly end inside the Activ leaves one diffusion around it, so that gate is no transistor and its diffusion joins the contacts on both sides. The check also fails a cell in which the VDD and VSS labels, or a rail label and a signal label, sit on one cluster. The stub cases need that second rule. In rails_stub_pmos the VDD cluster runs through the undivided PMOS diffusion and the output wire to the drain of the real NMOS, so it still reaches a source or drain, and only the short from VDD to Y fails it. rails_gate_at_edge is the limit that passes, with the GatPoly end on the Activ edge and no diffusion left around it.
 
 The shape cases and their expected results are listed in the table below.
 
@@ -15,13 +15,17 @@ The shape cases and their expected results are listed in the table below.
 | rails_inverter.json       | inverter with both source straps on their rails                         | both rails reach one source, pass                       |
 | rails_cut_vdd.json        | inverter with the PMOS source strap cut from VDD                        | VDD fails, VSS passes, run fails                        |
 | rails_no_label.json       | inverter without the VDD text                                           | missing VDD label, run fails                            |
-| rails_no_gate.json        | inverter with its only GatPoly box deleted                              | VDD and VSS fail, run fails                             |
+| rails_no_gate.json        | inverter with its only GatPoly box deleted                              | VDD and VSS fail, VDD, VSS and Y one cluster, run fails |
+| rails_short_gate.json     | inverter with GatPoly from y = 1.00 to 5.00 um, inside both Activ boxes | VDD and VSS fail, VDD, VSS and Y one cluster, run fails |
+| rails_stub_pmos.json      | inverter with GatPoly ending 5 nm below the top of the PMOS Activ       | VDD and Y one cluster, VSS passes, run fails            |
+| rails_stub_nmos.json      | inverter with GatPoly starting 5 nm above the bottom of the NMOS Activ  | VSS and Y one cluster, VDD passes, run fails            |
 | rails_gate_at_edge.json   | inverter with GatPoly ending on the top edge of the PMOS Activ          | both rails reach one source, pass                       |
-| rails_corner_gate.json    | inverter with the NMOS drain moved up to touch the gate's corner       | VSS fails, VDD passes, run fails                        |
+| rails_corner_gate.json    | inverter with the NMOS drain moved up to touch the gate's corner        | VSS fails, VDD passes, run fails                        |
 | rails_no_psd.json         | inverter without pSD, so VDD reaches NMOS-type Activ in NWell           | VDD fails, VSS passes, run fails                        |
 | rails_no_nwell.json       | inverter without NWell, so the pSD Activ lies outside NWell             | VDD fails, VSS passes, run fails                        |
 | rails_no_thick_oxide.json | inverter without ThickGateOx, so both gates are thin oxide              | VDD and VSS fail, run fails                             |
 | rails_vdd_nmos.json       | inverter without pSD and NWell, so VDD reaches a second NMOS            | both rails reach one source, pass                       |
+| rails_strap.json          | inverter with a Metal1 strap from the VSS to the VDD source strap       | VDD and VSS one cluster, run fails                      |
 | rails_unlisted.json       | inverter under a name that rails.cdl does not list                      | cell missing from the CDL, run fails                    |
 | rails_no_transistor.json  | rails and tie diffusion, no GatPoly, no device in rails.cdl             | rail check does not apply, pass                         |
 | rails_garbled.json        | shape file truncated in the middle of a box                             | write_gds.py rejects it with exit code 1                |
