@@ -214,7 +214,10 @@ and arcs passed at the typical and slow corners on the Liberty and Verilog of `d
 
 The rail-cluster check of klayout/rail_clusters.py counts a source or drain only beside a gate
 that the kit's LVS would extract as sg13_hv_nmos or sg13_hv_pmos, and it takes the cells it
-applies to from the library CDL, so a deleted gate cannot switch it off. It passes on the six
+applies to from the library CDL, so a deleted gate cannot switch it off. As in KLayout's MOS
+extractor, a gate is a transistor only where it divides its diffusion into exactly two source
+and drain polygons, so a GatPoly that ends inside the Activ makes none. The check also fails a
+cell whose VDD and VSS, or a rail and a signal pin, share one cluster. It passes on the six
 cells with transistors and does not apply to the tap and the filler, whose subcircuits hold no
 device.
 
