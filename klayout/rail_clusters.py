@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# rail_clusters.py  Rail cluster reach to transistor sources and drains
+# rail_clusters.py  Rail cluster reach to transistors, and rail shorts
 # -----------------------------------------------------------------------------
 
 import os
@@ -187,7 +187,24 @@ def source_drains(layout, top):
     # Sources and drains
     nsd_fet = nactiv & ((nactiv - nwell).interacting(ngate) - ngate).not_interacting(res_mark)
     psd_fet = pactiv & ((pactiv & nwell).interacting(pgate) - pgate).not_interacting(res_mark)
-    return nsd_fet.interacting(ngate_hv) + psd_fet.interacting(pgate_hv)
+    return divided_diffusions(ngate_hv, nsd_fet) + divided_diffusions(pgate_hv, psd_fet)
+
+
+def divided_diffusions(gates, diffusion):
+    """Source and drain pairs of the gates that divide their diffusion in two."""
+    diffusion = diffusion.merged()
+    pairs = db.Region()
+    for gate in gates.merged().each():
+        gate_region = db.Region(gate)
+        sides = diffusion.interacting(gate_region)
+        if sides.count() != 2:
+            continue
+
+        # KLayout's MOS extractor also drops a gate that meets one of its two sides only at a
+        # corner, so each side must share an edge with the gate.
+        if all((gate_region.edges() & db.Edges(side)).length() > 0 for side in sides.each()):
+            pairs += sides
+    return pairs
 
 
 # -----------------------------------------------------------------------------
@@ -222,11 +239,21 @@ def extract(layout, top):
     return l2n, metal1, diffusion
 
 
-def rail_labels(layout, top, rail):
+def metal1_labels(layout, top):
     labels = db.Texts()
     for layer in (METAL1_TEXT, METAL1_PIN):
         labels += db.Texts(top.begin_shapes_rec(layout.layer(*layer)))
-    return [text for text in labels.each() if text.string == rail]
+    return list(labels.each())
+
+
+def label_clusters(l2n, metal1_layer, labels):
+    """Cluster ids under the labels, by label string."""
+    clusters = {}
+    for text in labels:
+        net = l2n.probe_net(metal1_layer, text.position())
+        if net is not None:
+            clusters.setdefault(text.string, set()).add(net.cluster_id)
+    return clusters
 
 
 # -----------------------------------------------------------------------------
@@ -247,9 +274,10 @@ def check_cell(path, layout, top, cdl_path, devices):
     source_drain = source_drains(layout, top)
     l2n, metal1_layer, diffusion_layer = extract(layout, top)
 
+    all_labels = metal1_labels(layout, top)
     passed = True
     for rail in RAILS:
-        labels = rail_labels(layout, top, rail)
+        labels = [text for text in all_labels if text.string == rail]
         if not labels:
             passed = fail(f"{name} in {path}: no {rail} label on Metal1 text or pin")
             continue
@@ -276,6 +304,14 @@ def check_cell(path, layout, top, cdl_path, devices):
             passed = fail(f"{name} {rail} cluster reaches no transistor source or drain")
         else:
             print(f"{name} {rail}: cluster reaches {sum(counts)} source/drain regions")
+
+    # Shorts
+    clusters = label_clusters(l2n, metal1_layer, all_labels)
+    signals = tuple(sorted(string for string in clusters if string not in RAILS))
+    for index, rail in enumerate(RAILS):
+        for other in RAILS[index + 1:] + signals:
+            if clusters.get(rail, set()) & clusters.get(other, set()):
+                passed = fail(f"{name} {rail} and {other} are one cluster")
     return passed
 
 

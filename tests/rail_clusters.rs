@@ -88,6 +88,25 @@ fn assert_cdl_rejected(scratch: &Scratch, netlist: &Path, reason: &str) {
     assert_eq!(last_line(&report), "rail clusters: 0 passed, 1 failed");
 }
 
+fn assert_failures(name: &str, failures: &[&str]) -> String {
+    let scratch = Scratch::new("rail-clusters", name);
+    let gds = write_case(&scratch, name);
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(1), "report:\n{report}");
+    let found: Vec<&str> = report
+        .lines()
+        .filter(|line| line.starts_with("RAIL CLUSTER FAIL:"))
+        .collect();
+    let expected: Vec<String> = failures
+        .iter()
+        .map(|failure| format!("RAIL CLUSTER FAIL: {name} {failure}"))
+        .collect();
+    assert_eq!(found, expected, "report:\n{report}");
+    assert_eq!(last_line(&report), "rail clusters: 0 passed, 1 failed");
+    report
+}
+
 fn last_line(report: &str) -> &str {
     report.lines().last().unwrap_or("")
 }
@@ -190,8 +209,17 @@ fn cell_without_devices_does_not_apply() {
 // -----------------------------------------------------------------------------
 
 #[test]
-fn deleted_gate_fails_both_rails() {
-    assert_fails_on("rails_no_gate", &["VDD", "VSS"]);
+fn deleted_gate_fails_both_rails_and_joins_them() {
+    assert_failures(
+        "rails_no_gate",
+        &[
+            "VDD cluster reaches no transistor source or drain",
+            "VSS cluster reaches no transistor source or drain",
+            "VDD and VSS are one cluster",
+            "VDD and Y are one cluster",
+            "VSS and Y are one cluster",
+        ],
+    );
 }
 
 #[test]
@@ -210,6 +238,68 @@ fn thin_oxide_gates_fail_both_rails() {
 }
 
 #[test]
+fn short_gate_fails_both_rails_and_joins_them() {
+    assert_failures(
+        "rails_short_gate",
+        &[
+            "VDD cluster reaches no transistor source or drain",
+            "VSS cluster reaches no transistor source or drain",
+            "VDD and VSS are one cluster",
+            "VDD and Y are one cluster",
+            "VSS and Y are one cluster",
+        ],
+    );
+}
+
+#[test]
+fn pmos_stub_fails_vdd() {
+    let report = assert_failures("rails_stub_pmos", &["VDD and Y are one cluster"]);
+    assert_line(
+        &report,
+        "rails_stub_pmos VSS: cluster reaches 1 source/drain regions",
+    );
+}
+
+#[test]
+fn nmos_stub_fails_vss() {
+    let report = assert_failures("rails_stub_nmos", &["VSS and Y are one cluster"]);
+    assert_line(
+        &report,
+        "rails_stub_nmos VDD: cluster reaches 1 source/drain regions",
+    );
+}
+
+#[test]
+fn gate_ending_on_activ_edge_passes() {
+    let scratch = Scratch::new("rail-clusters", "gate_ending_on_activ_edge_passes");
+    let gds = write_case(&scratch, "rails_gate_at_edge");
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(0), "report:\n{report}");
+    assert_line(
+        &report,
+        "rails_gate_at_edge VDD: cluster reaches 1 source/drain regions",
+    );
+    assert_line(
+        &report,
+        "rails_gate_at_edge VSS: cluster reaches 1 source/drain regions",
+    );
+    assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+}
+
+#[test]
+fn drain_on_gate_corner_fails_vss() {
+    let report = assert_failures(
+        "rails_corner_gate",
+        &["VSS cluster reaches no transistor source or drain"],
+    );
+    assert_line(
+        &report,
+        "rails_corner_gate VDD: cluster reaches 1 source/drain regions",
+    );
+}
+
+#[test]
 fn vdd_on_nmos_source_passes() {
     let scratch = Scratch::new("rail-clusters", "vdd_on_nmos_source_passes");
     let gds = write_case(&scratch, "rails_vdd_nmos");
@@ -221,6 +311,23 @@ fn vdd_on_nmos_source_passes() {
         "rails_vdd_nmos VDD: cluster reaches 1 source/drain regions",
     );
     assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+}
+
+// -----------------------------------------------------------------------------
+// Shorts
+// -----------------------------------------------------------------------------
+
+#[test]
+fn strap_between_rails_fails() {
+    let report = assert_failures("rails_strap", &["VDD and VSS are one cluster"]);
+    assert_line(
+        &report,
+        "rails_strap VDD: cluster reaches 2 source/drain regions",
+    );
+    assert_line(
+        &report,
+        "rails_strap VSS: cluster reaches 2 source/drain regions",
+    );
 }
 
 // -----------------------------------------------------------------------------
