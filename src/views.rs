@@ -110,39 +110,47 @@ fn metres(nm: i64) -> String {
     format!("{}u", nm as f64 / 1000.0)
 }
 
+pub const CDL_TITLE: &str = "* detox.cdl : written by `detox cells` from cells/*.spice\n";
+
 pub fn cdl(subckts: &[Subckt]) -> String {
-    let mut text = String::from("* detox.cdl : written by `detox cells` from cells/*.spice\n");
+    let mut text = String::from(CDL_TITLE);
     for subckt in subckts {
-        text.push_str(&format!("\n.SUBCKT {} {}\n", subckt.name, subckt.ports.join(" ")));
-        let info: Vec<String> = subckt
-            .ports
-            .iter()
-            .map(|port| {
-                let kind = match subckt.direction(port) {
-                    Direction::Input => "I",
-                    Direction::Output => "O",
-                    Direction::Supply => "B",
-                };
-                format!("{port}:{kind}")
-            })
-            .collect();
-        text.push_str(&format!("*.PININFO {}\n", info.join(" ")));
-        for device in &subckt.devices {
-            let name = device.name.trim_start_matches(['X', 'x']);
-            let prefix = if name.starts_with(['M', 'm']) { "" } else { "M" };
-            text.push_str(&format!(
-                "{prefix}{name} {} {} {} {} {} w={} l={} ng={} m=1\n",
-                device.drain,
-                device.gate,
-                device.source,
-                device.body,
-                device.model,
-                metres(device.width),
-                metres(device.length),
-                device.fingers
-            ));
-        }
-        text.push_str(".ENDS\n");
+        text.push_str(&subckt_cdl(subckt));
     }
+    text
+}
+
+/// One subcircuit of the library CDL, opening with its blank line.
+pub fn subckt_cdl(subckt: &Subckt) -> String {
+    let mut text = format!("\n.SUBCKT {} {}\n", subckt.name, subckt.ports.join(" "));
+    let info: Vec<String> = subckt
+        .ports
+        .iter()
+        .map(|port| {
+            let kind = match subckt.direction(port) {
+                Direction::Input => "I",
+                Direction::Output => "O",
+                Direction::Supply => "B",
+            };
+            format!("{port}:{kind}")
+        })
+        .collect();
+    text.push_str(&format!("*.PININFO {}\n", info.join(" ")));
+    for device in &subckt.devices {
+        let name = device.name.trim_start_matches(['X', 'x']);
+        let prefix = if name.starts_with(['M', 'm']) { "" } else { "M" };
+        text.push_str(&format!(
+            "{prefix}{name} {} {} {} {} {} w={} l={} ng={} m=1\n",
+            device.drain,
+            device.gate,
+            device.source,
+            device.body,
+            device.model,
+            metres(device.width),
+            metres(device.length),
+            device.fingers
+        ));
+    }
+    text.push_str(".ENDS\n");
     text
 }
