@@ -19,26 +19,38 @@ pub enum Writer {
     Klayout,
 }
 
-/// Every row cell's source netlist under cells/, by short name. The pad-ring
-/// blocks are read by their own generator.
-pub fn sources(folder: &Path, rules: &Rules) -> Result<Vec<(String, Subckt)>, String> {
+/// Short names of every netlist in the cells folder, row cells and pad-ring
+/// blocks alike, in the order of their file names. Nothing is read.
+pub fn netlists(folder: &Path) -> Result<Vec<String>, String> {
     let entries = std::fs::read_dir(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     let mut paths: Vec<PathBuf> = entries
         .filter_map(|entry| entry.ok().map(|entry| entry.path()))
         .filter(|path| path.extension().is_some_and(|extension| extension == "spice"))
         .collect();
     paths.sort();
+    Ok(paths.iter().map(|path| path.file_stem().unwrap().to_string_lossy().to_string()).collect())
+}
+
+/// One row cell's source netlist, whose subcircuit carries the prefixed name.
+pub fn source(folder: &Path, short: &str, rules: &Rules) -> Result<Subckt, String> {
+    let path = folder.join(format!("{short}.spice"));
+    let subckt = netlist::read(&path, rules)?;
+    if subckt.name != format!("{PREFIX}{short}") {
+        return Err(format!("{}: the subcircuit must be named {PREFIX}{short}", path.display()));
+    }
+    Ok(subckt)
+}
+
+/// Every row cell's source netlist under cells/, by short name, failing at
+/// the first that does not read. The pad-ring blocks are read by their own
+/// generator.
+pub fn sources(folder: &Path, rules: &Rules) -> Result<Vec<(String, Subckt)>, String> {
     let mut result = Vec::new();
-    for path in paths {
-        let short = path.file_stem().unwrap().to_string_lossy().to_string();
-        if crate::ring::is_block(&short) {
-            continue;
+    for short in netlists(folder)? {
+        if !crate::ring::is_block(&short) {
+            let subckt = source(folder, &short, rules)?;
+            result.push((short, subckt));
         }
-        let subckt = netlist::read(&path, rules)?;
-        if subckt.name != format!("{PREFIX}{short}") {
-            return Err(format!("{}: the subcircuit must be named {PREFIX}{short}", path.display()));
-        }
-        result.push((short, subckt));
     }
     Ok(result)
 }
@@ -124,77 +136,159 @@ pub fn report_line(cell: &Cell) -> String {
     )
 }
 
-pub fn build(cells_folder: &Path, out: &Path, only: &[String], writer: Writer) -> Result<Vec<Cell>, String> {
+// ---------------------------------------------------------------- build
+/// The cells that one run of `detox cells` wrote, and the cells it refused
+/// by full name with the reason.
+#[derive(Debug, Default)]
+pub struct Outcome {
+    pub built: Vec<Cell>,
+    pub refused: Vec<(String, String)>,
+}
+
+pub fn build(cells_folder: &Path, out: &Path, only: &[String], writer: Writer) -> Result<Outcome, String> {
     build_with(cells_folder, out, only, writer, crate::route::ITERATIONS)
 }
 
-/// The same, with the router's pass count set.
-pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writer, iterations: usize) -> Result<Vec<Cell>, String> {
+/// The same, with the router's pass count set. Each listed cell is read,
+/// generated and written on its own, and a refused one loses the views that
+/// an earlier run left. A missing cells folder or an unknown name in `only`
+/// stops the run before any cell.
+pub fn build_with(cells_folder: &Path, out: &Path, only: &[String], writer: Writer, iterations: usize) -> Result<Outcome, String> {
     let rules = Rules::from_pdk_root()?;
     let template = Template::derive(&rules)?;
-    let sources = sources(cells_folder, &rules)?;
-    let blocks = crate::ring::present(cells_folder);
+    let names = netlists(cells_folder)?;
     for name in only {
-        if !blocks.contains(&short_name(name)) && !sources.iter().any(|(short, _)| short == short_name(name)) {
+        if !names.iter().any(|short| short == short_name(name)) {
             return Err(format!("no cell {name} in {}", cells_folder.display()));
         }
     }
-    let mut built = Vec::new();
-    for (short, subckt) in &sources {
-        if !only.is_empty() && !only.iter().any(|name| short_name(name) == short) {
-            continue;
+    let listed: Vec<&str> = names.iter().map(String::as_str).filter(|short| only.is_empty() || only.iter().any(|name| short_name(name) == *short)).collect();
+    let mut outcome = Outcome::default();
+
+    // row cells
+    for short in listed.iter().filter(|short| !crate::ring::is_block(short)) {
+        match row_cell(cells_folder, out, short, &rules, &template, writer, iterations) {
+            Ok(cell) => outcome.built.push(cell),
+            Err(reason) => refuse(out, short, reason, &mut outcome)?,
         }
-        // A state left from an earlier build must not outlive this one
-        let state_file = state_path(out, &subckt.name);
-        match std::fs::remove_file(&state_file) {
-            Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(format!("{}: {error}", state_file.display())),
-            _ => {}
-        }
-        let (cell, state) = match generate_cell(short, subckt, &template, iterations) {
-            Ok(result) => result,
-            Err(Refused { message, state: None }) => return Err(message),
-            Err(Refused { message, state: Some(state) }) => {
-                write(&state_file, &state.to_json())?;
-                let folder = if out == Path::new("build") { String::new() } else { format!(" --out {}", out.display()) };
-                return Err(format!("{message}; `detox why {}{folder}` lists what the router left unresolved", subckt.name));
-            }
-        };
-        if let Some(state) = &state {
-            write(&state_file, &state.to_json())?;
-        }
-        let gds_path = out.join("gds").join(format!("{}.gds", cell.name));
-        std::fs::create_dir_all(out.join("gds")).map_err(|error| error.to_string())?;
-        match writer {
-            Writer::Gds21 => gds::write_gds21(&cell, &gds_path)?,
-            Writer::Klayout => {
-                std::fs::create_dir_all(out.join("shapes")).map_err(|error| error.to_string())?;
-                gds::write_klayout(&cell, &out.join("shapes").join(format!("{}.json", cell.name)), &gds_path)?
-            }
-        }
-        write(&out.join("lef").join(format!("{}.lef", cell.name)), &views::cell_lef(&cell)?)?;
-        built.push(cell);
     }
     write(&out.join("lef").join(format!("{}.lef", views::SITE)), &views::site_lef(&template))?;
 
     // pad-ring blocks, from their own generator
     let mut block_rows = Vec::new();
-    for short in &blocks {
-        if only.is_empty() || only.iter().any(|name| short_name(name) == *short) {
-            let block = crate::ring::build(short, cells_folder, out)?;
-            let row = crate::ring::report_line(&block);
-            println!("{row}");
-            block_rows.push(row);
+    for short in listed.iter().filter(|short| crate::ring::is_block(short)) {
+        match crate::ring::build(short, cells_folder, out) {
+            Ok(block) => {
+                let row = crate::ring::report_line(&block);
+                println!("{row}");
+                block_rows.push(row);
+            }
+            Err(reason) => refuse(out, short, reason, &mut outcome)?,
         }
     }
     write(&out.join("doc").join("template.rst"), &crate::tech::table_rst(&template))?;
-    let subckts: Vec<Subckt> = sources.into_iter().map(|(_, subckt)| subckt).collect();
-    write(&out.join("cdl").join("detox.cdl"), &views::cdl(&subckts))?;
+
+    // library CDL and cells.csv
+    let mut cdl = String::from(views::CDL_TITLE);
+    for short in names.iter().filter(|short| !crate::ring::is_block(short)) {
+        let path = cdl_path(out, &full_name(short));
+        if path.exists() {
+            let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+            cdl.push_str(cdl_entry(&text, &full_name(short)).map_err(|error| format!("{}: {error}", path.display()))?);
+        }
+    }
+    write(&out.join("cdl").join("detox.cdl"), &cdl)?;
     let report_path = out.join("reports").join("cells.csv");
-    let mut names: Vec<String> = subckts.iter().map(|subckt| subckt.name.clone()).collect();
-    names.extend(blocks.iter().map(|short| full_name(short)));
+    let kept_names: Vec<String> =
+        names.iter().map(|short| full_name(short)).filter(|name| !outcome.refused.iter().any(|(refused, _)| refused == name)).collect();
     let kept = if only.is_empty() { String::new() } else { std::fs::read_to_string(&report_path).unwrap_or_default() };
-    write(&report_path, &report(&kept, &built, &block_rows, &names))?;
-    Ok(built)
+    write(&report_path, &report(&kept, &outcome.built, &block_rows, &kept_names))?;
+    Ok(outcome)
+}
+
+/// Reads, generates and writes one row cell, or gives the reason it was
+/// refused. Its routing state is written last, so that after a refusal the
+/// state file exists only when the router ran and failed.
+fn row_cell(cells_folder: &Path, out: &Path, short: &str, rules: &Rules, template: &Template, writer: Writer, iterations: usize) -> Result<Cell, String> {
+    let name = full_name(short);
+    let state_file = state_path(out, &name);
+    remove(&state_file)?;
+    let subckt = source(cells_folder, short, rules)?;
+    let (cell, state) = match generate_cell(short, &subckt, template, iterations) {
+        Ok(result) => result,
+        Err(Refused { message, state: None }) => return Err(message),
+        Err(Refused { message, state: Some(state) }) => {
+            write(&state_file, &state.to_json())?;
+            let folder = if out == Path::new("build") { String::new() } else { format!(" --out {}", out.display()) };
+            return Err(format!("{message}; `detox why {name}{folder}` lists what the router left unresolved"));
+        }
+    };
+
+    // views
+    let gds_path = out.join("gds").join(format!("{name}.gds"));
+    std::fs::create_dir_all(out.join("gds")).map_err(|error| error.to_string())?;
+    match writer {
+        Writer::Gds21 => gds::write_gds21(&cell, &gds_path)?,
+        Writer::Klayout => {
+            std::fs::create_dir_all(out.join("shapes")).map_err(|error| error.to_string())?;
+            gds::write_klayout(&cell, &shapes_path(out, &name), &gds_path)?
+        }
+    }
+    write(&out.join("lef").join(format!("{name}.lef")), &views::cell_lef(&cell)?)?;
+    write(&cdl_path(out, &name), &cell_cdl(&subckt))?;
+    if let Some(state) = &state {
+        write(&state_file, &state.to_json())?;
+    }
+    Ok(cell)
+}
+
+/// Records a refused cell under its full name and removes the views that
+/// an earlier run left of it. The routing state is left to the row cell.
+fn refuse(out: &Path, short: &str, reason: String, outcome: &mut Outcome) -> Result<(), String> {
+    let name = full_name(short);
+    for path in [out.join("gds").join(format!("{name}.gds")), out.join("lef").join(format!("{name}.lef")), shapes_path(out, &name), cdl_path(out, &name)] {
+        remove(&path)?;
+    }
+    let reason = if reason.starts_with(&format!("{name}:")) { reason } else { format!("{name}: {reason}") };
+    outcome.refused.push((name, reason));
+    Ok(())
+}
+
+fn remove(path: &Path) -> Result<(), String> {
+    match std::fs::remove_file(path) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(format!("{}: {error}", path.display())),
+        _ => Ok(()),
+    }
+}
+
+fn shapes_path(out: &Path, cell: &str) -> PathBuf {
+    out.join("shapes").join(format!("{cell}.json"))
+}
+
+// ---------------------------------------------------------------- cdl
+/// One cell's CDL, from which the library CDL is assembled.
+pub fn cdl_path(out: &Path, cell: &str) -> PathBuf {
+    out.join("cdl").join(format!("{cell}.cdl"))
+}
+
+pub fn cell_cdl(subckt: &Subckt) -> String {
+    format!("* {}.cdl : written by `detox cells` from {}\n{}", subckt.name, subckt.file, views::subckt_cdl(subckt))
+}
+
+/// The subcircuit of one cell's CDL, which must hold the cell's title and
+/// its one whole subcircuit. The library CDL joins these under its title.
+pub fn cdl_entry<'a>(text: &'a str, cell: &str) -> Result<&'a str, String> {
+    let (title, body) = text.split_once('\n').unwrap_or((text, ""));
+    if !title.starts_with(&format!("* {cell}.cdl : ")) {
+        return Err(format!("opens with {title:?}, not with the title of {cell}"));
+    }
+    if !body.starts_with(&format!("\n.SUBCKT {cell} ")) {
+        return Err(format!("does not open with the subcircuit {cell}"));
+    }
+    if body.matches(".SUBCKT ").count() != 1 || body.matches(".ENDS").count() != 1 || !body.ends_with("\n.ENDS\n") {
+        return Err(format!("holds no single whole subcircuit {cell}"));
+    }
+    Ok(body)
 }
 
 pub const REPORT_HEADER: &str = "cell,width_um,height_um,area_um2,transistors,breaks,seed,restarts,stacks,route_iterations";
@@ -266,5 +360,48 @@ mod tests {
         let text = report("", &[cell("detox_inv_1", 1440)], &[], &names);
         assert_eq!(text.lines().count(), 3);
         assert!(text.lines().nth(1) == Some(REPORT_HEADER));
+    }
+
+    #[test]
+    fn a_refused_cell_loses_its_earlier_row() {
+        let names = ["detox_fill_1", "detox_old_1"].map(str::to_string);
+        let text = report(EARLIER, &[], &[], &names);
+        let rows: Vec<&str> = text.lines().skip(2).collect();
+        assert_eq!(rows, ["detox_fill_1,0.480,6.300,3.024,0,,,,,0", "detox_old_1,0.960,6.300,6.048,2,0,,,full,1"]);
+    }
+
+    // ---------------------------------------------------------------- cell CDL
+    const INV_1: &str = "* detox_inv_1.cdl : written by `detox cells` from cells/inv_1.spice\n\
+        \n\
+        .SUBCKT detox_inv_1 A Y VDD VSS\n\
+        *.PININFO A:I Y:O VDD:B VSS:B\n\
+        MN Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1\n\
+        MP Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1 m=1\n\
+        .ENDS\n";
+
+    #[test]
+    fn a_cell_cdl_gives_its_subcircuit_without_the_title() {
+        let body = cdl_entry(INV_1, "detox_inv_1").unwrap();
+        assert!(body.starts_with("\n.SUBCKT detox_inv_1 A Y VDD VSS\n"), "{body}");
+        assert!(body.ends_with("m=1\n.ENDS\n"), "{body}");
+    }
+
+    #[test]
+    fn a_cell_cdl_under_another_name_fails() {
+        let error = cdl_entry(INV_1, "detox_nand2_1").unwrap_err();
+        assert!(error.contains("not with the title of detox_nand2_1"), "{error}");
+        let retitled = INV_1.replacen("* detox_inv_1.cdl", "* detox_nand2_1.cdl", 1);
+        let error = cdl_entry(&retitled, "detox_nand2_1").unwrap_err();
+        assert!(error.contains("does not open with the subcircuit detox_nand2_1"), "{error}");
+    }
+
+    #[test]
+    fn a_cut_or_doubled_cell_cdl_fails() {
+        let cut = &INV_1[..INV_1.len() - ".ENDS\n".len()];
+        let doubled = format!("{INV_1}{}", &INV_1[INV_1.find('\n').unwrap() + 1..]);
+        let trailing = format!("{INV_1}MX Y A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1\n");
+        for text in [cut, doubled.as_str(), trailing.as_str(), "", "* detox_inv_1.cdl : written by `detox cells`\n"] {
+            assert!(cdl_entry(text, "detox_inv_1").is_err(), "{text:?} was read");
+        }
     }
 }

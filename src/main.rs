@@ -89,9 +89,17 @@ fn run(arguments: Arguments) -> Result<(), String> {
             if iterations == 0 {
                 return Err("--iterations must be at least 1".to_string());
             }
-            let built = library::build_with(&cells, &out, &only, writer, iterations)?;
-            for cell in &built {
+            let outcome = library::build_with(&cells, &out, &only, writer, iterations)?;
+            for cell in &outcome.built {
                 println!("{}", library::report_line(cell));
+            }
+            if !outcome.refused.is_empty() {
+                for (_, reason) in &outcome.refused {
+                    eprintln!("detox: {reason}");
+                }
+                let names: Vec<&str> = outcome.refused.iter().map(|(name, _)| name.as_str()).collect();
+                let count = if names.len() == 1 { "1 cell".to_string() } else { format!("{} cells", names.len()) };
+                return Err(format!("{count} refused: {}", names.join(", ")));
             }
         }
         Command::Char { corner, only, out, cells, limits } => {

@@ -376,8 +376,8 @@ fn fractional_coordinate_is_rejected() {
 #[test]
 fn generated_cells_against_their_cdl() {
     let scratch = Scratch::new("rail-clusters", "generated_cells");
-    detox::library::build(&project().join("cells"), &scratch.folder, &[], detox::library::Writer::Gds21)
-        .expect("cells build");
+    let outcome = detox::library::build(&project().join("cells"), &scratch.folder, &[], detox::library::Writer::Gds21).expect("cells build");
+    assert!(outcome.refused.is_empty(), "{:?}", outcome.refused);
     let inv_1 = scratch.path("gds/detox_inv_1.gds");
     let tap = scratch.path("gds/detox_tap.gds");
     let fill_1 = scratch.path("gds/detox_fill_1.gds");

@@ -27,8 +27,10 @@ fn both_writers_give_the_same_inv_1() {
     let first = scratch("gds21");
     let second = scratch("klayout");
     let only = vec!["inv_1".to_string()];
-    library::build(Path::new("cells"), &first, &only, Writer::Gds21).unwrap();
-    library::build(Path::new("cells"), &second, &only, Writer::Klayout).unwrap();
+    for (folder, writer) in [(&first, Writer::Gds21), (&second, Writer::Klayout)] {
+        let outcome = library::build(Path::new("cells"), folder, &only, writer).unwrap();
+        assert!(outcome.refused.is_empty(), "{:?}", outcome.refused);
+    }
     let output = xor(&first.join("gds/detox_inv_1.gds"), &second.join("gds/detox_inv_1.gds"));
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{text}");
@@ -39,7 +41,8 @@ fn both_writers_give_the_same_inv_1() {
 fn xor_finds_a_dropped_shape() {
     let folder = scratch("dropped");
     let only = vec!["inv_1".to_string()];
-    library::build(Path::new("cells"), &folder, &only, Writer::Gds21).unwrap();
+    let outcome = library::build(Path::new("cells"), &folder, &only, Writer::Gds21).unwrap();
+    assert!(outcome.refused.is_empty(), "{:?}", outcome.refused);
     let rules = detox::tech::Rules::from_pdk_root().unwrap();
     let template = detox::tech::Template::derive(&rules).unwrap();
     let subckt = detox::netlist::read(Path::new("cells/inv_1.spice"), &rules).unwrap();

@@ -20,11 +20,6 @@ pub fn is_block(short: &str) -> bool {
     BLOCKS.contains(&short)
 }
 
-/// The pad-ring blocks whose netlist is in the cells folder.
-pub fn present(cells_folder: &Path) -> Vec<&'static str> {
-    BLOCKS.iter().copied().filter(|short| cells_folder.join(format!("{short}.spice")).exists()).collect()
-}
-
 // ---------------------------------------------------------------- layers
 pub type Layer = (i16, i16);
 
