@@ -226,3 +226,15 @@ The ring-net cases are shape files for tests/ring_rails.rs, which writes each to
 | ring_rails_split.json       | a second iovss bar with its own label             | fails, two separate nets                 |
 
 The tests also run the check on a GDS that does not exist and on a file that holds text, and both runs fail.
+
+## 12. Verdict cases
+
+The verdict cases are read by tests/verdicts.rs, which runs `detox cells` on a scratch cells folder of copies of the real cells, with one case copied in beside them or over one of them. verdict_cut_inv_1.spice is cells/inv_1.spice cut off inside its PMOS line, after `l=`, and ring_unknown_model.spice is the pad-ring case of section 9. The cases and their expected results are listed in the table below.
+
+| File                     | Copied as                       | Expected result                                                                 |
+|--------------------------|---------------------------------|---------------------------------------------------------------------------------|
+| verdict_cut_inv_1.spice  | broken.spice beside inv_1       | `--only inv_1` builds inv_1, a full run refuses detox_broken alone at line 7    |
+| verdict_cut_inv_1.spice  | inv_1.spice after a good run    | refused, its GDS, LEF, routing state, CDL and cells.csv row gone, others kept   |
+| ring_unknown_model.spice | clamp_rc.spice after a good run | refused at line 14, its GDS, LEF and cells.csv row gone, inv_1 kept             |
+
+The tests also build the real row cells, then run `--only nand2_1,detox_tap` and hold the library CDL equal to that of the full build, which equals `views::cdl` of the source netlists. They run dfrbp_1 with three router passes after a good run, which refuses it and writes a fresh routing state for `detox why`, and they cut the last line off the CDL of detox_tap before an `--only inv_1` run, which fails and names that file. A cells folder that does not exist and the unknown name nokit_1 in `--only` fail before anything is written.
