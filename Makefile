@@ -106,8 +106,10 @@ block-comparison:
 bench: tool
 	scripts/generator_bench.sh $(DETOX) reports/generator_bench.csv
 
-# Pictures for the designer, not committed and not part of CI
-pictures: cells
+# Pictures for the designer, not committed and not part of CI. A refused cell is still
+# printed, but its error is ignored here so that the cells that were built are drawn
+pictures: tool
+	-$(DETOX) cells
 	$(PYTHON) klayout/render_cells.py build/gds build/pictures
 
 # Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal,

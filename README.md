@@ -21,7 +21,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 | `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, which die.toml judges against die/ring_sample.spice |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
 | `make block-comparison` | runs the block's core through the flow's own ihp-sg13g2 platform with the kit's 1.2 V cells and writes reports/block_comparison.csv beside the block that `make block` left (not part of CI) |
-| `make pictures`       | renders every cell's GDS with the kit's layer colours into build/pictures/CELL.png (not committed) |
+| `make pictures`       | renders the GDS of every cell that was built, even when another cell was refused, with the kit's layer colours into build/pictures/CELL.png (not committed) |
 | `make bench`          | generates each cell alone and writes its wall time, peak memory and route iterations to reports/generator_bench.csv (not part of CI) |
 
 The tool itself is `build/target/release/detox`:
@@ -30,6 +30,13 @@ The tool itself is `build/target/release/detox`:
     detox cells [--only inv_1,tap,fill_1,clamp_rc] [--writer gds21|klayout] [--iterations 60]
     detox why CELL [--out build]                        why a cell did not route, from build/route/CELL.json
     detox char --corner typ,slow [--only ...]           Liberty and Verilog from build/extracted (doc/char.rst)
+
+`detox cells` reads each netlist in cells/ on its own, or only those that `--only` names, and
+gives each cell its own verdict. A cell is refused when its netlist does not read, when it cannot
+be placed or routed, or when its ports differ from the drawn ones. A refused cell is named with the
+reason on stderr and loses the views that an earlier run left of it. Every other cell is still
+written, and the command exits non-zero at the end. The library CDL, build/cdl/detox.cdl, is joined from the CDL of each built cell in build/cdl,
+so an `--only` run leaves the entries of the other cells in place.
 
 After a change that moves a committed view (lef/, lib/, verilog/, doc/template.rst,
 reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/block.csv), `make views` copies the fresh
