@@ -28,6 +28,8 @@ pub struct Cell {
     pub breaks: usize,
     pub seed: Option<u64>,
     pub restarts: usize,
+    /// Rank of the routed placement in the placer's order, from 1
+    pub placement: usize,
     pub stacks: Stacks,
 }
 
@@ -68,6 +70,7 @@ impl Cell {
             breaks: 0,
             seed: None,
             restarts: 0,
+            placement: 0,
             stacks: Stacks::Full,
         }
     }

@@ -80,6 +80,7 @@ pub fn generate_with(subckt: &Subckt, template: &Template, iterations: usize) ->
             let mut record = Attempt { placement: rank + 1, order, stacks: stacks.name().to_string(), passes: 0, outcome: String::new() };
             match attempt(subckt, template, placement, &grid, &clocks, stacks, iterations) {
                 Ok(mut generated) => {
+                    generated.cell.placement = rank + 1;
                     record.passes = generated.routing.iterations;
                     record.outcome = "routed".to_string();
                     attempts.push(record);

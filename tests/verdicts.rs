@@ -137,7 +137,8 @@ fn a_routing_refusal_writes_its_fresh_state() {
     let error = stderr(&second);
     assert_eq!(second.status.code(), Some(1), "{error}");
     let first_line = error.lines().next().unwrap();
-    assert!(first_line.starts_with("detox: detox_dfrbp_1: routing did not converge after 3 iterations"), "{error}");
+    assert!(first_line.starts_with("detox: detox_dfrbp_1: no placement routed ("), "{error}");
+    assert!(first_line.contains("routing did not converge after 3 iterations"), "{error}");
     let pointer = format!("; `detox why detox_dfrbp_1 --out {}` lists what the router left unresolved", out.display());
     assert!(first_line.ends_with(&pointer), "{error}");
     let [gds, lef, route, cdl] = views(&out, "detox_dfrbp_1");
@@ -145,7 +146,7 @@ fn a_routing_refusal_writes_its_fresh_state() {
         assert!(!path.exists(), "{} outlived the refusal", path.display());
     }
     let state = State::from_json(&read(&route)).unwrap();
-    assert!(!state.routed && state.iterations == 3, "{state:?}");
+    assert!(!state.routed && state.iterations == 3 * state.attempts.len(), "{state:?}");
     assert_eq!(report_cells(&out), ["detox_inv_1"]);
     assert_eq!(cdl_cells(&out), ["detox_inv_1"]);
 }

@@ -99,6 +99,8 @@ fn wide_pmos_stack_routes_at_a_later_placement() {
             (3, "full", true)
         ]
     );
+    let report = std::fs::read_to_string(out.join("reports/cells.csv")).unwrap();
+    assert!(report.lines().any(|line| line.starts_with("detox_route_wide_stack,") && line.contains(",3,full,")), "{report}");
     let why = text(&detox(&["why", "route_wide_stack"], &out).stdout);
     assert!(why.contains("7 attempts tried:"), "{why}");
     assert!(why.contains("routing did not converge after 60 iterations"), "{why}");

@@ -172,7 +172,7 @@ pub fn build(short: &str, cells_folder: &Path, out: &Path) -> Result<Block, Stri
 /// The block's row of cells.csv: size and transistor count, with the
 /// placer's and router's columns empty because the row grid does not draw it.
 pub fn report_line(block: &Block) -> String {
-    format!("{},{},,,,,", crate::library::size_columns(&block.name, block.width, block.height), block.transistors)
+    format!("{},{},,,,,,", crate::library::size_columns(&block.name, block.width, block.height), block.transistors)
 }
 
 pub fn write_gds(block: &Block, path: &Path) -> Result<(), String> {
