@@ -116,6 +116,16 @@ breaks wins, then the narrowest, then the one with the fewest nets across its bu
 the shortest wiring. The breaks, and for a restarted search the seed and the restart count, are
 recorded in reports/cells.csv.
 
+When a placement does not route with any of the three contact-stack policies of section 4.2,
+the next placement in the placer's order is routed, up to six placements. The order ranks the
+orders of two pairings of the fingers together by the same keys: the pairing in netlist order,
+and one in which each N finger takes the last unused P finger of its gate net (in dfrbp_1 the two
+RESET_B fingers of each side meet the other partner). A placement that draws the same columns as
+an earlier one, or their mirror image, is skipped. The rank of the placement that routed is
+recorded in reports/cells.csv, and every cell of this release routes at its first placement. A
+series stack of three PMOS in 2.7 um fingers over three parallel NMOS of 0.75 um
+(tests/cases/route_wide_stack.spice) routes at its third placement.
+
 Two neighbouring fingers share a diffusion when they meet on the same net with the same width.
 Fingers of unequal width are separated by a break, because a width step next to a gate would need
 rules of its own. A shared diffusion whose net is no port, drives no gate and has no other source
@@ -124,6 +134,13 @@ contacted diffusion takes the contacted pitch of 0.83 um. N and P gates of a col
 so a gap takes the larger pitch of its two sides. A break takes 1.34 um (two contacted ends and
 Act.b), and a side with a device facing one without takes 0.86 um, which keeps Gat.d between the
 neighbouring active and the poly of the other column.
+
+Every gate is drawn at the length of its device in the netlist. A column whose longest gate
+exceeds the template's 0.45 um moves its neighbours, its contacts and its diffusion ends out by
+half the excess on each side, and routed GatPoly in a column is no wider than its shortest gate,
+so that it never widens a gate of that column (a 0.40 um PMOS under a 0.45 um NMOS). Gates are
+centred on the 5 nm grid, so a length must be a multiple of 10 nm, and another length (0.455 um)
+is refused with the netlist's file and line.
 
 Each finger's active sits at the rail side of its band, the N active from 0.31 um above VSS and
 the P active up to 0.31 um below VDD. A narrow device therefore leaves the middle of the row free
@@ -154,9 +171,13 @@ at the cost of at most one contact each (design review D5). The stack policy tha
 recorded in reports/cells.csv, and every cell of this release routes with full stacks.
 
 A terminal with no grid node, or a node still over capacity after the router's 60 iterations
-(`detox cells --iterations N` sets another count), refuses the cell, and no GDS is written for it. The router's last state is kept in
-build/route/CELL.json, and `detox why CELL` lists each contested node with the nets that claim it
-and the mechanism of each (its own wire, the spacing to its wire or a via-pad keep-out).
+(`detox cells --iterations N` sets another count), fails an attempt. A cell is refused when every
+attempt has failed, and no GDS is written for it. The refusal counts the placements, attempts and
+passes in all. The router's state is kept in build/route/CELL.json, and `detox why CELL` lists
+every attempt with its placement, stack policy, passes and outcome, and each node that the
+closest attempt left contested with the nets that claim it and the mechanism of each (its own
+wire, the spacing to its wire or a via-pad keep-out). The closest attempt is the one with the
+fewest terminals without a node, then the fewest contested nodes, then the earliest.
 
 After routing, the generator counts the gates that each connected piece of routed GatPoly joins
 and refuses a cell where one piece joins more than two. Shapes on Activ, GatPoly, Cont, Via1 and

@@ -152,6 +152,7 @@ mod tests {
             breaks: 0,
             seed: None,
             restarts: 0,
+            placement: 1,
             stacks: Stacks::Full,
         }
     }

@@ -35,8 +35,16 @@ The tool itself is `build/target/release/detox`:
 gives each cell its own verdict. A cell is refused when its netlist does not read, when it cannot
 be placed or routed, or when its ports differ from the drawn ones. A refused cell is named with the
 reason on stderr and loses the views that an earlier run left of it. Every other cell is still
-written, and the command exits non-zero at the end. The library CDL, build/cdl/detox.cdl, is joined from the CDL of each built cell in build/cdl,
-so an `--only` run leaves the entries of the other cells in place.
+written, and the command exits non-zero at the end. The library CDL, build/cdl/detox.cdl, is
+joined from the CDL of each built cell in build/cdl, so an `--only` run leaves the entries of the
+other cells in place.
+
+The netlist reader refuses, with the file and line, a subcircuit without `*.PININFO`, a port
+without a direction, a signal port given as B or a rail not given as B, a body off its device's
+rail (VSS for sg13_hv_nmos, VDD for sg13_hv_pmos), two devices of one name, `m` above 1 and a
+length or width off the 5 nm grid. Gates are drawn at their netlist length. A cell that does not
+route at its first placement is routed at the next ones of the placer's order, up to six, before
+it is refused, and `detox why` lists every attempt (doc/cells.rst, section 4).
 
 After a change that moves a committed view (lef/, lib/, verilog/, doc/template.rst,
 reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/block.csv), `make views` copies the fresh

@@ -64,14 +64,16 @@ The tests also write variants of these files: a load axis that ends exactly at 0
 
 ## 3. Routing cases
 
-The routing cases are source netlists run through `detox cells` in a temporary cells folder by tests/why.rs.
+The routing cases are source netlists run through `detox cells` in a temporary cells folder by tests/why.rs, and route_wide_stack.spice is also placed by tests/placer.rs.
 
-| File                 | Contents                                                                                   | Expected result                                          |
-|----------------------|--------------------------------------------------------------------------------------------|----------------------------------------------------------|
-| route_wall.spice     | six columns in the only order of their Euler paths, nine nets across the middle rail column | refused; `detox why` lists contested nodes, nets, mechanisms |
-| route_crossing.spice | five columns joined by ten nets, each from the N side of one column to the P side of another | routes with every contact stack short                    |
+| File                     | Contents                                                                                     | Expected result                                                              |
+|--------------------------|----------------------------------------------------------------------------------------------|------------------------------------------------------------------------------|
+| route_wall.spice         | six columns in the only order of their Euler paths, nine nets across the middle rail column  | refused after six placements; `detox why` lists 18 attempts and the contests |
+| route_crossing.spice     | five columns joined by ten nets, each from the N side of one column to the P side of another | routes with every contact stack short                                        |
+| route_wide_stack.spice   | three parallel NMOS of 0.75 um under a series stack of three PMOS in 2.7 um fingers (w = 5.4 um, ng = 2) | placements 1 and 2 fail with every stack, placement 3 routes with full stacks |
+| route_narrow_stack.spice | route_wide_stack.spice with 2.2 um PMOS fingers                                              | routes at its first placement                                                |
 
-route_wall.spice has one Euler path on each side, so its columns keep their order, and its middle diffusion is VSS on the N side and VDD on the P side. Nine nets join the three columns on the left to the three on the right across that column, more than the Metal1 tracks that pass it. route_crossing.spice did not route before the Euler placer, the notch fills and the short contact stacks of this landing.
+route_wall.spice has one Euler path on each side, so only its first placement has no break, and its middle diffusion is VSS on the N side and VDD on the P side. Nine nets join the three columns on the left to the three on the right across that column, more than the Metal1 tracks that pass it. Its test runs the router with 15 passes an attempt, which keeps the 18 attempts of the refusal to a few seconds. route_crossing.spice did not route before the Euler placer, the notch fills and the short contact stacks of an earlier landing. route_wide_stack.spice was refused by the generator of that landing, which tried one placement, and 1,000 passes did not route it there.
 
 ## 4. Placement cases
 
@@ -246,3 +248,40 @@ The verdict cases are read by tests/verdicts.rs, which runs `detox cells` on a s
 | ring_unknown_model.spice | clamp_rc.spice after a good run | refused at line 14, its GDS, LEF and cells.csv row gone, inv_1 kept             |
 
 The tests also build the real row cells, then run `--only nand2_1,detox_tap` and hold the library CDL equal to that of the full build, which equals `views::cdl` of the source netlists. They run dfrbp_1 with three router passes after a good run, which refuses it and writes a fresh routing state for `detox why`, and they cut the last line off the CDL of detox_tap before an `--only inv_1` run, which fails and names that file. A cells folder that does not exist and the unknown name nokit_1 in `--only` fail before anything is written.
+
+## 13. Netlist reader cases
+
+The netlist cases are read by tests/netlist.rs through the reader of the row cells. Each holds one fault in an inverter or a NAND that is otherwise legal, and each refusal must name the file and the line given below.
+
+| File                            | Contents                                                   | Expected result                                       |
+|---------------------------------|------------------------------------------------------------|-------------------------------------------------------|
+| netlist_good.spice              | inverter at the minimum lengths, PMOS line continued       | read, PMOS l = 400 nm                                 |
+| netlist_multiplier_one.spice    | m=1 on both devices, as the kit's netlists write it        | read                                                  |
+| netlist_multiplier_two.spice    | m=2 on the PMOS                                            | refused at line 5                                     |
+| netlist_off_grid_length.spice   | NMOS at l = 449.6n                                         | refused at line 4, not rounded to 450 nm              |
+| netlist_off_grid_width.spice    | PMOS at w = 1.8004u                                        | refused at line 5                                     |
+| netlist_short_nmos.spice        | NMOS at 0.445 um, 5 nm under Gat.a3                        | refused at line 3                                     |
+| netlist_short_pmos.spice        | PMOS at 0.395 um, 5 nm under Gat.a4                        | refused at line 4                                     |
+| netlist_no_pininfo.spice        | no `*.PININFO` line                                        | refused at the .subckt line                           |
+| netlist_no_direction.spice      | Y missing from `*.PININFO`                                 | refused at the .subckt line                           |
+| netlist_signal_supply.spice     | Y given as B                                               | refused at the .subckt line                           |
+| netlist_rail_input.spice        | VDD given as I                                             | refused at the .subckt line                           |
+| netlist_nmos_body.spice         | an NMOS with its body on its own source n1                 | refused at line 4                                     |
+| netlist_pmos_body.spice         | the PMOS with its body on VSS                              | refused at line 5                                     |
+| netlist_duplicate_device.spice  | XMN and Xmn, one name in SPICE                             | refused at line 6, naming line 4                      |
+| netlist_untouched_net.spice     | port B reaches no device                                   | refused at the .subckt line                           |
+| netlist_unknown_model.spice     | the model nokit_nmos                                       | refused at line 3                                     |
+| netlist_unknown_parameter.spice | as=1p on the PMOS                                          | refused at line 4                                     |
+| netlist_garbled.spice           | a resistor line                                            | refused at line 4                                     |
+
+## 14. Gate length cases
+
+The gate length cases are generated by tests/gate_length.rs, which reads the drawn cell as an extractor would: the GatPoly over each Activ box must be the same x intervals over the whole height of the box, and each interval gives one gate of that length and of the box's height. The gates so read must equal the fingers of the netlist. The test also widens a drawn gate with a poly piece over half its active and shortens another by 5 nm, and both must be seen. The cases were also run through signoff's drc, lvs and lef on a scratch configuration with detox_tap, where all four passed, and where the generator before this landing failed lvs on each with L = 0.45 in the layout.
+
+| File                   | Contents                                                                     | Expected result                                         |
+|------------------------|------------------------------------------------------------------------------|---------------------------------------------------------|
+| length_long_nmos.spice | inverter with a 0.9 um NMOS                                                  | drawn at 0.9 um, cell 1.92 um wide                      |
+| length_long_pmos.spice | inverter with a 0.9 um PMOS                                                  | drawn at 0.9 um                                         |
+| length_long_both.spice | buffer with a 1.0 um NMOS and a 0.6 um PMOS in one column, then 0.45 um NMOS and 0.40 um PMOS fingers | every gate at its own length                 |
+| length_short_pmos.spice| inverter with its PMOS at 0.40 um, the Gat.a4 minimum                        | drawn at 0.40 um, routed poly no wider, cell 1.44 um    |
+| length_odd_step.spice  | NMOS at 0.455 um, on the grid but without a centre on it                     | refused at line 4                                       |
