@@ -110,6 +110,7 @@ bench: tool
 # printed, but its error is ignored here so that the cells that were built are drawn
 pictures: tool
 	-$(DETOX) cells
+	rm -rf build/pictures
 	$(PYTHON) klayout/render_cells.py build/gds build/pictures
 
 # Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal,

@@ -184,6 +184,19 @@ and refuses a cell where one piece joins more than two. Shapes on Activ, GatPoly
 non-rail metal are trimmed to half their spacing rule from the cell edge. NWell, pSD and the
 rails run to the sides, so that abutted cells share one well, one implant and one rail.
 
+The trimmed shapes of each net on GatPoly, Metal1 and Metal2 are then held to the width and
+area rules of their layer (Gat.a, M1.a, Mn.a, Gat.e, M1.d, Mn.d). A place that no square of the
+rule width inside the net's shapes covers, such as a notch fill that overlaps its two shapes by
+less than the width, or a piece under the least area, fails the attempt as a routing failure
+does, so that such a layout is never written. A piece under its least area is lengthened during
+routing until its whole union holds the area, also where a wider pad of the same piece already
+stands past the lengthened wire.
+
+A placement wider than the tap distance (37.92 um) is skipped, because its middle would lie
+farther than LU.a and LU.b allow from the taps beside it, and a cell with no narrower placement is
+refused with the file and line of its longest gate. A gate longer than the tap distance is
+refused before placement.
+
 4.3 LEF abstract
 ----------------
 

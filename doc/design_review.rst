@@ -570,3 +570,163 @@ InOut30mA cells), a 10 V pulse of 100 ns through 50 ohm and 2 nH onto 20 pF (vdd
 3.23 V, no ringing), a slow ramp followed by a step to 3.6 V (peak 24.5 uA at the slow corner),
 and a normal power-up. A 10 us ramp partly triggers the clamp at the slow corner (5.24 mA), which
 no row of the specification covers.
+
+10. Review of the generator with unseen netlists
+================================================
+
+Netlists that no cell of the library uses were fed to `detox cells`, and the project's own checks
+were run on seeded mutations and bad inputs. The row library held, but the generator wrote wrong
+layout without a word in several cases, one refused cell stopped the whole library, and two of
+the own checks had a case that they could not catch. The following table lists each fault, its
+fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - G1
+     - high
+     - An inv_1 whose NMOS has l=0.9u was generated with every gate at 0.45 um, and only
+       signoff's lvs found L=0.9 in the schematic against L=0.45 in the layout. A PMOS at l=0.4u
+       was drawn at 0.45 um too, and l=449.6n was rounded to 450 nm.
+     - Every gate is drawn at its netlist length. A column's pitch, contacts and diffusion ends
+       move out by half the excess of its longest gate, and routed GatPoly is no wider than the
+       column's shortest gate. A length off the 5 nm grid, or one without a centre on it
+       (0.455 um), is refused with file and line.
+     - tests/gate_length.rs (long NMOS, long PMOS, both in one cell, a 0.40 um PMOS, the odd
+       step); tests/netlist.rs (449.6n); signoff drc, lvs and lef on a scratch configuration of
+       the four cases passed, and failed lvs on each with the earlier generator
+     - built
+   * - G2
+     - medium
+     - A port missing from ``*.PININFO`` became a supply pin with an empty PORT in the LEF. A
+       subcircuit with no pin information, a body terminal off its device's rail and two devices
+       of one name were accepted, and both devices went into the CDL.
+     - The reader refuses each with file and line, as it does a signal port given as B, a rail
+       not given as B, m above 1 and a width off the grid. m=1, as the kit writes it, is
+       accepted.
+     - tests/netlist.rs with a case file for each
+     - built
+   * - G3
+     - medium
+     - `detox cells --only X` parsed every netlist in cells/, so a broken file elsewhere stopped
+       X, and the first refused cell stopped the library with its stale views left in build/.
+     - Each netlist is read on its own, only those listed with ``--only``. A refused cell is
+       named with its reason and loses its GDS, LEF, CDL, routing state and cells.csv row, the
+       other cells are written, and the command exits non-zero at the end. The library CDL is
+       joined from one CDL a cell. `make pictures` draws the cells that were built.
+     - tests/verdicts.rs
+     - built
+   * - G4
+     - medium
+     - A series stack of three PMOS in 2.7 um fingers over three parallel NMOS of 0.75 um was
+       refused after one placement and three stack policies, with a message that counted 60
+       passes where 180 ran, and 1,000 passes did not route it. The same stack in 2.2 um
+       fingers routed.
+     - A refused attempt leads to the next placement of the placer's order, which ranks the
+       orders of two pairings of the fingers, up to six placements. The refusal counts
+       placements, attempts and passes, and `detox why` lists every attempt. The case routes
+       at its third placement, with full stacks.
+     - tests/why.rs (the wide stack routes at placement 3, the narrow one at placement 1,
+       route_wall lists its 18 attempts), tests/placer.rs, unit tests of the closest attempt in
+       both orders
+     - built
+   * - G5
+     - medium
+     - klayout/rail_clusters.py took Activ less gate, touching a gate, for a source or drain. An
+       inv_1 whose GatPoly was shortened to cross neither diffusion has no transistor in the
+       kit's LVS extraction (VDD, Y and VSS one net), yet both rails passed.
+     - A gate is a transistor only where it divides its diffusion into exactly two source and
+       drain polygons, each along an edge, as KLayout's MOS extractor requires. A cell whose VDD
+       and VSS, or a rail and a signal pin, share one cluster fails.
+     - tests/rail_clusters.rs (short gate, strap, stubs on each side, a gate ending on the
+       Activ edge, a corner contact)
+     - built
+   * - G6
+     - low
+     - The poly-gates check could not fire through a netlist, and its test counted three gates
+       without calling the check, so a limit raised to 3 passed every test.
+     - Tests hand the check routed nets of two and three gates, built in the test, in both
+       orders of two nets. With the limit raised to 3, two of them fail.
+     - src/checks.rs unit tests
+     - built
+
+11. Review of the generator repairs
+===================================
+
+The repairs of section 10 were given, with their requirements, to a reviewer who had no part in
+them. The reviewer generated about 110 unseen cells (mixed gate lengths, long and short gates in
+shared and contacted diffusions, several pairings, low pass counts) and ran signoff's drc, lvs and
+lef on scratch configurations of them, the rail-cluster check on them and on altered GDS, and the
+netlist reader on inputs in the kit's own style and on broken ones. The following table lists the
+five faults found and their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - H1
+     - high
+     - Cells with drawn lengths failed the kit's DRC while `detox cells` exited 0: a notch fill
+       between a pin strip and a poly contact pad that overlap by 65 nm left Metal1 65 nm wide
+       (M1.a), and a contact strip with a Via1 pad stayed at 0.078 um2 (M1.d), because the
+       lengthening of a short piece started from a wire that the pad already covered.
+       tests/cases/route_crossing.spice broke M1.d with the earlier generator too.
+     - Every attempt holds each net's trimmed GatPoly, Metal1 and Metal2 to the width and area
+       rules and fails where they break, so no such layout is written. A short piece grows
+       until its whole union holds the area. The committed cells are unchanged.
+     - tests/generator.rs (route_pad_area routes and holds the rules, route_narrow_neck is
+       refused, every library cell passes); unit tests of the width and area checks and of the
+       lengthening; signoff drc of route_pad_area, route_crossing and two more cases on a
+       scratch configuration passed
+     - built; route_narrow_neck is refused, not routed (listed miss)
+   * - H2
+     - medium
+     - No length was too long: l=39u gave a 40.32 um inv_1 that broke LU.a, and l=1000000u ran
+       for over a minute with no output.
+     - A gate longer than the tap distance is refused before placement, and a placement wider
+       than the tap distance is skipped, the cell refused when none is narrower, with file and
+       line.
+     - tests/gate_length.rs (37.03 um placed at 37.92 um, 37.04 um refused, 37.93 um refused)
+     - built
+   * - H3
+     - low
+     - `make pictures` kept the picture of a refused cell from an earlier run.
+     - The pictures folder is emptied before rendering.
+     - the Makefile target
+     - built
+   * - H4
+     - low
+     - XMN and MN were read as two devices and both became MN in the CDL.
+     - Device names are compared as the CDL writes them.
+     - tests/netlist.rs (netlist_duplicate_cdl_name.spice)
+     - built
+   * - H5
+     - low
+     - `detox why` listed two placements of an inverter with ng=2 PMOS under one gate order
+       (A A), and the refusal gave totals only.
+     - Each placement is listed with its pairing and the nets of every column, and the
+       refusal gives the passes of each placement.
+     - tests/why.rs, why.rs unit tests
+     - built
+
+The cases that closed include gates from 0.40 um to 37 um in shared and contacted diffusions,
+N and P gates of different lengths in one column, refused netlist inputs (off-grid lengths, m=2,
+a missing or empty pin list, bodies off their rail, repeated names in any case), accepted inputs
+in the kit's style (m=1, lower-case names, continuation lines), stale views of refused cells and
+pad-ring blocks, cells routed at placements 2 to 5 and with the second pairing, all clean in
+drc, lvs and lef, and the rail-cluster check against KLayout's own MOS extractor. The reviewer
+noted that refusing a cell of the size of dfrbp_1 after every placement at 60 passes would take
+about 8 minutes.

@@ -76,8 +76,14 @@ pub fn generate_with(subckt: &Subckt, template: &Template, iterations: usize) ->
     for (rank, placement) in placements.iter().enumerate() {
         let grid = grid::build(template, placement);
         for stacks in draw::STACKS {
-            let order = placement.gates.iter().map(|gate| gate.net.as_str()).collect::<Vec<_>>().join(" ");
-            let mut record = Attempt { placement: rank + 1, order, stacks: stacks.name().to_string(), passes: 0, outcome: String::new() };
+            let mut record = Attempt {
+                placement: rank + 1,
+                pairing: placement.pairing,
+                order: place::columns(placement),
+                stacks: stacks.name().to_string(),
+                passes: 0,
+                outcome: String::new(),
+            };
             match attempt(subckt, template, placement, &grid, &clocks, stacks, iterations) {
                 Ok(mut generated) => {
                     generated.cell.placement = rank + 1;
@@ -115,9 +121,16 @@ pub fn refusal(cell: &str, placements: usize, attempts: Vec<Attempt>, failures: 
     let Some(chosen) = attempts.get(index) else {
         return Refused::from(format!("{cell}: no placement to route"));
     };
+    let by_placement: Vec<String> = (1..=placements)
+        .map(|rank| {
+            let passes: usize = attempts.iter().filter(|attempt| attempt.placement == rank).map(|attempt| attempt.passes).sum();
+            format!("{rank} with {}", plural(passes, "pass"))
+        })
+        .collect();
     let message = format!(
-        "{cell}: no placement routed ({}, {}, {} in all); closest: placement {}, {} stacks: {}",
+        "{cell}: every placement failed ({}: {}; {}, {} in all); closest: placement {}, {} stacks: {}",
         plural(placements, "placement"),
+        by_placement.join(", "),
         plural(attempts.len(), "attempt"),
         plural(passes, "pass"),
         chosen.placement,
@@ -227,10 +240,18 @@ fn attempt(
             cell.labels.push(Label { layer: Layer::Metal1Text, text: spec.name.clone(), x, y });
         }
     }
-    crate::checks::poly_gates(&grid, &nets, &routing).map_err(|message| format!("{}: {message}", subckt.name))?;
+    // A check after routing fails the attempt with the passes that the routing took
+    let after_routing = |message: String| -> Refused {
+        let mut state = crate::why::State::routed(&subckt.name, &routing);
+        state.routed = false;
+        state.message = message.clone();
+        Refused { message: format!("{}: {message}", subckt.name), state: Some(Box::new(state)) }
+    };
+    crate::checks::poly_gates(&grid, &nets, &routing).map_err(after_routing)?;
 
     draw::merge_runs(&mut cell);
     draw::trim(&mut cell, template);
+    crate::checks::drawn_shapes(&cell, template).map_err(after_routing)?;
     draw::add_pins(&mut cell);
     Ok(Generated { cell, placement, grid, nets, routing, attempts: Vec::new() })
 }
@@ -267,7 +288,7 @@ mod tests {
     use crate::why::{Claim, Contested, State};
 
     fn attempt(placement: usize, stacks: &str, passes: usize) -> Attempt {
-        Attempt { placement, order: "A B".to_string(), stacks: stacks.to_string(), passes, outcome: format!("failure {placement} {stacks}") }
+        Attempt { placement, pairing: 1, order: "A B".to_string(), stacks: stacks.to_string(), passes, outcome: format!("failure {placement} {stacks}") }
     }
 
     /// A failed attempt's state with some unreached terminals and contested nodes.
@@ -317,7 +338,7 @@ mod tests {
         let (_, message) = closest(failures);
         assert_eq!(
             message,
-            "detox_case: no placement routed (2 placements, 4 attempts, 240 passes in all); closest: placement 1, rails short stacks: failure 1 rails short"
+            "detox_case: every placement failed (2 placements: 1 with 180 passes, 2 with 60 passes; 4 attempts, 240 passes in all); closest: placement 1, rails short stacks: failure 1 rails short"
         );
     }
 
@@ -325,6 +346,6 @@ mod tests {
     fn refusal_without_a_routing_state_keeps_the_first_reason() {
         let refused = refusal("detox_case", 1, vec![attempt(1, "full", 0)], vec![Refused::from("detox_case: no pin slot".to_string())]);
         assert!(refused.state.is_none());
-        assert!(refused.message.contains("(1 placement, 1 attempt, 0 passes in all)"), "{}", refused.message);
+        assert!(refused.message.contains("(1 placement: 1 with 0 passes; 1 attempt, 0 passes in all)"), "{}", refused.message);
     }
 }

@@ -38,6 +38,18 @@ pub struct Device {
     pub line: usize,
 }
 
+impl Device {
+    /// The name that the CDL gives the device: leading X dropped, M added where missing.
+    pub fn cdl_name(&self) -> String {
+        let name = self.name.trim_start_matches(['X', 'x']);
+        if name.starts_with(['M', 'm']) {
+            name.to_string()
+        } else {
+            format!("M{name}")
+        }
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Subckt {
     pub name: String,
@@ -154,8 +166,9 @@ pub fn parse(text: &str, file: &str, rules: &Rules) -> Result<Subckt, String> {
                 return Err(error(file, number, "device after .ends"));
             }
             let device = parse_device(&words, file, number, rules)?;
-            if let Some(first) = current.devices.iter().find(|other| other.name.eq_ignore_ascii_case(&device.name)) {
-                return Err(error(file, number, format!("a second device named {}, after line {}", device.name, first.line)));
+            // The CDL drops the X of a subcircuit call, so XMN and MN are one name there
+            if let Some(first) = current.devices.iter().find(|other| other.cdl_name().eq_ignore_ascii_case(&device.cdl_name())) {
+                return Err(error(file, number, format!("a second device named {} in the CDL, after line {}", device.cdl_name(), first.line)));
             }
             current.devices.push(device);
         } else {

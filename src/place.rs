@@ -119,6 +119,14 @@ pub fn fingers(subckt: &Subckt, template: &Template) -> Result<Vec<Finger>, Stri
                 subckt.file, device.line, device.width, template.grid
             ));
         }
+        // A gate longer than the tap distance fits in no row cell, and is refused before a grid is built for it
+        if device.length > template.tap_distance {
+            return Err(format!(
+                "{}:{}: l = {} nm is longer than the tap distance of {} nm, so no row cell can hold it",
+                subckt.file, device.line, device.length, template.tap_distance
+            ));
+        }
+
         // Gates are centred on the grid, so a length must split into two halves on it
         if device.length % (2 * template.grid) != 0 {
             return Err(format!(
@@ -594,18 +602,35 @@ pub fn placements(subckt: &Subckt, template: &Template, clock_nets: &[String], l
         key(a).cmp(&key(b))
     });
 
+    // A placement wider than the tap distance would leave its middle too far from the ties of LU.a and LU.b
     let mut result: Vec<Placement> = Vec::new();
     let mut seen = std::collections::BTreeSet::new();
+    let mut narrowest = i64::MAX;
     for (pairing, arrangement, search) in candidates {
         let placement = build(&pairings[pairing], subckt, template, clock_nets, pitches, &arrangement, search, pairing + 1);
-        if seen.insert(signature(&placement)) {
+        narrowest = narrowest.min(placement.width);
+        if placement.width <= template.tap_distance && seen.insert(signature(&placement)) {
             result.push(placement);
             if result.len() == limit {
                 break;
             }
         }
     }
+    if result.is_empty() {
+        let longest = subckt.devices.iter().max_by_key(|device| (device.length, std::cmp::Reverse(device.line))).expect("devices to place");
+        return Err(format!(
+            "{}:{}: the narrowest placement is {} nm wide, over the tap distance of {} nm; the longest gate is {} at l = {} nm",
+            subckt.file, longest.line, narrowest, template.tap_distance, longest.name, longest.length
+        ));
+    }
     Ok(result)
+}
+
+/// Each column as its gate net and the source and drain of its N and P
+/// sides, as `detox why` lists a placement: A(Y|VSS,VDD|Y).
+pub fn columns(placement: &Placement) -> String {
+    let side = |finger: &Option<Finger>| finger.as_ref().map_or("-".to_string(), |f| format!("{}|{}", f.source, f.drain));
+    placement.gates.iter().map(|gate| format!("{}({},{})", gate.net, side(&gate.n), side(&gate.p))).collect::<Vec<_>>().join(" ")
 }
 
 /// The columns of a placement as text, the same for its mirror image.

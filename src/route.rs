@@ -623,11 +623,27 @@ fn fix_areas(context: &Context, net: usize, footprints: &mut Vec<Footprint>, fix
                     continue;
                 }
                 let shape = &footprints[owner];
-                let grow = (minimum - area + shape.rect.width() - 1) / shape.rect.width();
-                let grow = (grow + rules.grid - 1) / rules.grid * rules.grid;
+                let estimate = (minimum - area + shape.rect.width() - 1) / shape.rect.width();
+                let estimate = (estimate + rules.grid - 1) / rules.grid * rules.grid;
+
+                // The piece may already cover the first steps past the shape's edge, so each
+                // extension grows until the piece holds the least area
+                let piece_rects: Vec<Rect> = piece.iter().map(|&index| rects[index]).collect();
+                let extend = |make: &dyn Fn(i64) -> Rect| -> Rect {
+                    let mut grow = estimate;
+                    loop {
+                        let rect = make(grow);
+                        let mut with = piece_rects.clone();
+                        with.push(rect);
+                        if union_area(&with) >= minimum || grow >= 8 * estimate {
+                            return rect;
+                        }
+                        grow += rules.grid;
+                    }
+                };
                 let candidates = [
-                    Rect::new(shape.rect.x0, shape.rect.y1, shape.rect.x1, shape.rect.y1 + grow),
-                    Rect::new(shape.rect.x0, shape.rect.y0 - grow, shape.rect.x1, shape.rect.y0),
+                    extend(&|grow| Rect::new(shape.rect.x0, shape.rect.y1, shape.rect.x1, shape.rect.y1 + grow)),
+                    extend(&|grow| Rect::new(shape.rect.x0, shape.rect.y0 - grow, shape.rect.x1, shape.rect.y0)),
                 ];
                 let cost = |rect: &Rect| {
                     let probe = [Footprint { layer, rect: *rect, kind: Kind::Wire, nodes: Vec::new() }];
@@ -982,6 +998,24 @@ mod tests {
         fix_areas(&context, 0, &mut under, &[]);
         assert_eq!(under.len(), 2);
         assert_eq!(under[1].rect, Rect::new(0, 100, 100, 105));
+    }
+
+    #[test]
+    fn growth_past_what_the_piece_already_covers_reaches_the_area() {
+        // A wide pad covers the owner wire and stands 55 nm past its ends, as a Via1 pad past a
+        // contact strip does, so growth from the wire's own edge first adds nothing
+        let grid = small_grid();
+        let history = vec![0.0; grid.len()];
+        let fixed = ShapeIndex::new(Vec::new());
+        let mut rules = rules(4);
+        rules.min_area = [0, 50_000, 0];
+        let context = area_context(&grid, &rules, &fixed, &history);
+        let wire = Footprint { kind: Kind::Wire, ..pad(Rect::new(0, 55, 100, 155)) };
+        let mut shapes = vec![wire, pad(Rect::new(-50, 0, 150, 210))];
+        fix_areas(&context, 0, &mut shapes, &[]);
+        let area = |shapes: &[Footprint]| union_area(&shapes.iter().map(|shape| shape.rect).collect::<Vec<_>>());
+        assert_eq!(shapes[2].rect, Rect::new(0, 155, 100, 290));
+        assert_eq!(area(&shapes), 50_000);
     }
 
     #[test]

@@ -155,6 +155,8 @@ pub struct Template {
     pub m2_enclosure: i64,
     pub m2_endcap: i64,
     pub poly_space: i64,
+    /// Least width of GatPoly (Gat.a)
+    pub poly_min_width: i64,
     pub poly_endcap: i64,
     /// Least areas of GatPoly, Metal1 and Metal2, in nm2
     pub min_area: [i64; 3],
@@ -351,6 +353,7 @@ impl Template {
             m2_enclosure: r("Vn.c")?,
             m2_endcap: r("Vn.c1")?,
             poly_space: r("Gat.b")?,
+            poly_min_width: r("Gat.a")?,
             min_area: [rules.area("Gat.e")?, rules.area("M1.d")?, rules.area("Mn.d")?],
             poly_endcap: r("Gat.c")?,
             poly_to_activ: r("Gat.d")?,

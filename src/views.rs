@@ -137,10 +137,9 @@ pub fn subckt_cdl(subckt: &Subckt) -> String {
         .collect();
     text.push_str(&format!("*.PININFO {}\n", info.join(" ")));
     for device in &subckt.devices {
-        let name = device.name.trim_start_matches(['X', 'x']);
-        let prefix = if name.starts_with(['M', 'm']) { "" } else { "M" };
         text.push_str(&format!(
-            "{prefix}{name} {} {} {} {} {} w={} l={} ng={} m=1\n",
+            "{} {} {} {} {} {} w={} l={} ng={} m=1\n",
+            device.cdl_name(),
             device.drain,
             device.gate,
             device.source,

@@ -48,7 +48,9 @@ pub struct Contested {
 pub struct Attempt {
     /// Rank in the placer's order, from 1
     pub placement: usize,
-    /// Gate nets in column order
+    /// 1 for the fingers paired in netlist order, 2 for the other pairing
+    pub pairing: usize,
+    /// Columns in order, each as its gate and the nets of its N and P sides
     pub order: String,
     pub stacks: String,
     pub passes: usize,
@@ -194,8 +196,13 @@ fn read_attempt(value: &Value) -> Result<Attempt, String> {
     if placement == 0 {
         return Err("placements count from 1".to_string());
     }
+    let pairing = count(value, "pairing")?;
+    if !(1..=2).contains(&pairing) {
+        return Err(format!("pairing {pairing} is neither 1 nor 2"));
+    }
     Ok(Attempt {
         placement,
+        pairing,
         order: text(value, "order")?,
         stacks: text(value, "stacks")?,
         passes: count(value, "passes")?,
@@ -295,8 +302,9 @@ impl State {
             .iter()
             .map(|attempt| {
                 format!(
-                    "  {{\"placement\": {}, \"order\": {}, \"stacks\": {}, \"passes\": {}, \"outcome\": {}}}",
+                    "  {{\"placement\": {}, \"pairing\": {}, \"order\": {}, \"stacks\": {}, \"passes\": {}, \"outcome\": {}}}",
                     attempt.placement,
+                    attempt.pairing,
                     quoted(&attempt.order),
                     quoted(&attempt.stacks),
                     attempt.passes,
@@ -352,12 +360,17 @@ impl State {
             let rows: Vec<Vec<String>> = self
                 .attempts
                 .iter()
-                .map(|attempt| {
-                    vec![attempt.placement.to_string(), attempt.stacks.clone(), attempt.passes.to_string(), attempt.order.clone(), attempt.outcome.clone()]
-                })
+                .map(|attempt| vec![attempt.placement.to_string(), attempt.stacks.clone(), attempt.passes.to_string(), attempt.outcome.clone()])
                 .collect();
-            let table = table(&["placement", "stacks", "passes", "gate order", "outcome"], &rows, &[true, false, true, false, false]);
-            format!("\n{} tried:\n\n{table}", plural(self.attempts.len(), "attempt"))
+            let attempts = table(&["placement", "stacks", "passes", "outcome"], &rows, &[true, false, true, false]);
+            let mut placements: Vec<Vec<String>> = Vec::new();
+            for attempt in &self.attempts {
+                if placements.last().is_none_or(|row| row[0] != attempt.placement.to_string()) {
+                    placements.push(vec![attempt.placement.to_string(), attempt.pairing.to_string(), attempt.order.clone()]);
+                }
+            }
+            let placements = table(&["placement", "pairing", "columns: gate(N source|drain,P source|drain)"], &placements, &[true, true, false]);
+            format!("\n{} tried:\n\n{attempts}\nTheir placements:\n\n{placements}", plural(self.attempts.len(), "attempt"))
         };
         if self.routed {
             return format!("{} routed in {}, with no node over capacity.\n{tried}", self.cell, plural(self.iterations, "iteration"));
@@ -365,7 +378,7 @@ impl State {
         let mut text = if !self.attempts.is_empty() {
             let placements = self.attempts.iter().map(|attempt| attempt.placement).max().unwrap_or(0);
             let passes = if self.iterations == 1 { "1 pass".to_string() } else { format!("{} passes", self.iterations) };
-            format!("{} did not route in {}, {}.\n{}\n{tried}", self.cell, plural(placements, "placement"), passes, self.message)
+            format!("{} was refused after {}, {}.\n{}\n{tried}", self.cell, plural(placements, "placement"), passes, self.message)
         } else if self.iterations == 0 {
             format!("{} was refused before routing.\n{}\n", self.cell, self.message)
         } else {
@@ -479,6 +492,7 @@ mod tests {
             .enumerate()
             .map(|(index, stacks)| Attempt {
                 placement: 1,
+                pairing: 1,
                 order: "A B".to_string(),
                 stacks: stacks.to_string(),
                 passes: 40 + index,
@@ -496,8 +510,9 @@ mod tests {
         state.iterations = 81;
         assert_eq!(State::from_json(&state.to_json()).unwrap(), state);
         let report = state.report();
-        assert!(report.starts_with("detox_case did not route in 1 placement, 81 passes.\n"), "{report}");
-        assert!(report.contains("        1  rails short      41  A B         outcome \"1\""), "{report}");
+        assert!(report.starts_with("detox_case was refused after 1 placement, 81 passes.\n"), "{report}");
+        assert!(report.contains("        1  rails short      41  outcome \"1\""), "{report}");
+        assert!(report.contains("        1        1  A B"), "{report}");
         assert!(report.contains("The closest attempt, number 2 (placement 1, rails short stacks), left:"), "{report}");
     }
 
@@ -520,6 +535,7 @@ mod tests {
         let cases = [
             (good.replace("\"closest\": 2", "\"closest\": 3"), "closest attempt 3 of 2"),
             (good.replace("\"placement\": 1,", "\"placement\": 0,"), "placements count from 1"),
+            (good.replace("\"pairing\": 1,", "\"pairing\": 3,"), "pairing 3 is neither 1 nor 2"),
             (good.replace("\"passes\": 41", "\"passes\": -41"), "field passes is not a count"),
             (good.replace(" \"closest\": 2,\n", ""), "no field closest"),
         ];

@@ -147,3 +147,28 @@ fn a_gate_drawn_at_another_length_differs_from_the_netlist() {
     }
     assert_ne!(drawn(&cell, &template).unwrap(), expected(&subckt));
 }
+
+// ---------------------------------------------------------------- lengths that no row cell holds
+
+#[test]
+fn a_cell_of_the_tap_distance_is_placed_and_one_site_more_is_refused() {
+    let (template, subckt) = read("tests/cases/length_widest.spice");
+    let placements = detox::place::placements(&subckt, &template, &[], 1).unwrap();
+    assert_eq!(placements[0].width, template.tap_distance);
+
+    let (template, subckt) = read("tests/cases/length_too_wide.spice");
+    let message = detox::place::placements(&subckt, &template, &[], 1).unwrap_err();
+    let expected = format!(
+        "length_too_wide.spice:4: the narrowest placement is {} nm wide, over the tap distance of {} nm; the longest gate is XMN at l = 37040 nm",
+        template.tap_distance + template.site_width,
+        template.tap_distance
+    );
+    assert!(message.ends_with(&expected), "{message}");
+}
+
+#[test]
+fn a_gate_longer_than_the_tap_distance_is_refused_before_placement() {
+    let (template, subckt) = read("tests/cases/length_over_tap.spice");
+    let message = detox::place::fingers(&subckt, &template).unwrap_err();
+    assert!(message.ends_with("length_over_tap.spice:4: l = 37930 nm is longer than the tap distance of 37920 nm, so no row cell can hold it"), "{message}");
+}

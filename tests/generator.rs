@@ -161,3 +161,44 @@ fn metal2_stays_on_the_site_tracks_and_under_obs() {
     assert!(!lef[..obs].contains("LAYER Metal2"), "a pin holds Metal2");
     assert!(lef[obs..].contains("LAYER Metal2"), "Metal2 is missing from OBS");
 }
+
+// ---------------------------------------------------------------- drawn widths and areas
+
+fn generated_case(name: &str) -> (Template, Result<generate::Generated, detox::why::Refused>) {
+    let rules = Rules::from_pdk_root().unwrap();
+    let template = Template::derive(&rules).unwrap();
+    let subckt = netlist::read(Path::new(&format!("tests/cases/{name}.spice")), &rules).unwrap();
+    let generated = generate::generate(&subckt, &template);
+    (template, generated)
+}
+
+#[test]
+fn a_pad_piece_under_its_area_is_grown_until_it_holds_it() {
+    let (template, generated) = generated_case("route_pad_area");
+    let generated = generated.expect("the case routes");
+    assert_eq!(detox::checks::drawn_shapes(&generated.cell, &template), Ok(()));
+}
+
+#[test]
+fn a_fill_that_leaves_a_narrow_metal1_neck_refuses_every_attempt() {
+    // A listed limit: the router has no way around this neck yet, so the cell is refused, never written
+    let (_, generated) = generated_case("route_narrow_neck");
+    let refused = generated.err().expect("the case is refused");
+    assert!(refused.message.starts_with("detox_route_narrow_neck: every placement failed (1 placement: "), "{}", refused.message);
+    assert!(refused.message.contains("Metal1 of net A is narrower than 0.16 um"), "{}", refused.message);
+    let state = refused.state.expect("a routing state");
+    assert_eq!(state.attempts.len(), 3);
+    assert!(state.attempts.iter().all(|attempt| attempt.outcome.starts_with("Metal1 of net A is narrower")), "{:?}", state.attempts);
+}
+
+#[test]
+fn every_library_cell_passes_the_drawn_width_and_area_check() {
+    let rules = Rules::from_pdk_root().unwrap();
+    let template = Template::derive(&rules).unwrap();
+    for short in ["inv_1", "nand2_1", "buf_2", "tiehi", "tielo", "dfrbp_1"] {
+        let subckt = netlist::read(Path::new(&format!("cells/{short}.spice")), &rules).unwrap();
+        let generated = generate::generate(&subckt, &template).unwrap();
+        assert_eq!(detox::checks::drawn_shapes(&generated.cell, &template), Ok(()), "{short}");
+        assert_eq!(generated.cell.placement, 1, "{short}");
+    }
+}

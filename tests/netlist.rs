@@ -144,7 +144,14 @@ fn pmos_body_off_its_rail_is_refused() {
 fn second_device_of_one_name_is_refused() {
     let message = read_error("netlist_duplicate_device.spice");
     assert!(message.contains("netlist_duplicate_device.spice:6:"), "{message}");
-    assert!(message.contains("a second device named Xmn, after line 4"), "{message}");
+    assert!(message.contains("a second device named mn in the CDL, after line 4"), "{message}");
+}
+
+#[test]
+fn names_that_meet_in_the_cdl_are_refused() {
+    let message = read_error("netlist_duplicate_cdl_name.spice");
+    assert!(message.contains("netlist_duplicate_cdl_name.spice:5:"), "{message}");
+    assert!(message.contains("a second device named MN in the CDL, after line 4"), "{message}");
 }
 
 #[test]

@@ -137,7 +137,7 @@ fn a_routing_refusal_writes_its_fresh_state() {
     let error = stderr(&second);
     assert_eq!(second.status.code(), Some(1), "{error}");
     let first_line = error.lines().next().unwrap();
-    assert!(first_line.starts_with("detox: detox_dfrbp_1: no placement routed ("), "{error}");
+    assert!(first_line.starts_with("detox: detox_dfrbp_1: every placement failed ("), "{error}");
     assert!(first_line.contains("routing did not converge after 3 iterations"), "{error}");
     let pointer = format!("; `detox why detox_dfrbp_1 --out {}` lists what the router left unresolved", out.display());
     assert!(first_line.ends_with(&pointer), "{error}");

@@ -41,7 +41,12 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
     let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "15"], &out);
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
-    let summary = format!("detox_route_wall: no placement routed ({placements} placements, {attempts} attempts, {} passes in all)", 15 * attempts);
+    let each: Vec<String> = (1..=placements).map(|rank| format!("{rank} with 45 passes")).collect();
+    let summary = format!(
+        "detox_route_wall: every placement failed ({placements} placements: {}; {attempts} attempts, {} passes in all)",
+        each.join(", "),
+        15 * attempts
+    );
     assert!(error.contains(&summary), "{error}");
     assert!(error.contains("routing did not converge after 15 iterations"), "{error}");
     assert!(error.contains(&format!("`detox why detox_route_wall --out {}`", out.display())), "{error}");
@@ -51,15 +56,17 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
     let why = detox(&["why", "route_wall"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with(&format!("detox_route_wall did not route in {placements} placements, {} passes.\n", 15 * attempts)), "{report}");
+    assert!(report.starts_with(&format!("detox_route_wall was refused after {placements} placements, {} passes.\n", 15 * attempts)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wall.json")).unwrap()).unwrap();
     assert!(!state.routed);
     assert_eq!(state.attempts.len(), attempts);
     for (index, attempt) in state.attempts.iter().enumerate() {
         assert_eq!(attempt.placement, index / 3 + 1);
         assert_eq!(attempt.passes, 15);
-        let row = format!("{:>9}  {:<11}  {:>6}  {}", attempt.placement, attempt.stacks, attempt.passes, attempt.order);
+        let row = format!("{:>9}  {:<11}  {:>6}  {}", attempt.placement, attempt.stacks, attempt.passes, attempt.outcome);
         assert!(report.contains(&row), "{row} missing from\n{report}");
+        let placement = format!("{:>9}  {:>7}  {}", attempt.placement, attempt.pairing, attempt.order);
+        assert!(report.contains(&placement), "{placement} missing from\n{report}");
     }
 
     // The table holds every contested node of the closest attempt
@@ -181,12 +188,13 @@ fn dfrbp_1_congested_by_a_low_pass_count_names_its_contests() {
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
     let attempts = 3 * detox::place::PLACEMENTS;
-    assert!(error.contains(&format!("detox_dfrbp_1: no placement routed ({} placements, {attempts} attempts, {} passes in all)", detox::place::PLACEMENTS, 3 * attempts)), "{error}");
+    assert!(error.contains(&format!("detox_dfrbp_1: every placement failed ({} placements: 1 with 9 passes, ", detox::place::PLACEMENTS)), "{error}");
+    assert!(error.contains(&format!("; {attempts} attempts, {} passes in all)", 3 * attempts)), "{error}");
     assert!(error.contains("routing did not converge after 3 iterations"), "{error}");
     let why = detox(&["why", "dfrbp_1"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with(&format!("detox_dfrbp_1 did not route in {} placements, {} passes.\n", detox::place::PLACEMENTS, 3 * attempts)), "{report}");
+    assert!(report.starts_with(&format!("detox_dfrbp_1 was refused after {} placements, {} passes.\n", detox::place::PLACEMENTS, 3 * attempts)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_dfrbp_1.json")).unwrap()).unwrap();
     assert!(!state.contests.is_empty());
     assert!(state.contests.iter().any(|contest| contest.claims.len() >= 2), "no node is contested by two nets\n{report}");

@@ -1,0 +1,6 @@
+* length_too_wide.spice : inverter whose 37.04 um NMOS makes the cell one site wider than the tap distance
+.subckt detox_length_too_wide A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN Y A VSS VSS sg13_hv_nmos w=0.75u l=37.04u ng=1
+XMP Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1
+.ends
