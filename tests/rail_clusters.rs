@@ -107,6 +107,19 @@ fn assert_failures(name: &str, failures: &[&str]) -> String {
     report
 }
 
+/// Runs the check on one passing case, each rail reaching one source or drain.
+fn assert_passes(test: &str, name: &str) {
+    let scratch = Scratch::new("rail-clusters", test);
+    let gds = write_case(&scratch, name);
+    let (code, report) = check(&[&gds]);
+
+    assert_eq!(code, Some(0), "report:\n{report}");
+    for rail in ["VDD", "VSS"] {
+        assert_line(&report, &format!("{name} {rail}: cluster reaches 1 source/drain regions"));
+    }
+    assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+}
+
 fn last_line(report: &str) -> &str {
     report.lines().last().unwrap_or("")
 }
@@ -138,20 +151,7 @@ fn assert_shape_file_rejected(scratch: &Scratch, shapes: &Path) {
 
 #[test]
 fn inverter_rails_reach_sources() {
-    let scratch = Scratch::new("rail-clusters", "inverter_rails_reach_sources");
-    let gds = write_case(&scratch, "rails_inverter");
-    let (code, report) = check(&[&gds]);
-
-    assert_eq!(code, Some(0), "report:\n{report}");
-    assert_line(
-        &report,
-        "rails_inverter VDD: cluster reaches 1 source/drain regions",
-    );
-    assert_line(
-        &report,
-        "rails_inverter VSS: cluster reaches 1 source/drain regions",
-    );
-    assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+    assert_passes("inverter_rails_reach_sources", "rails_inverter");
 }
 
 #[test]
@@ -208,18 +208,18 @@ fn cell_without_devices_does_not_apply() {
 // Device recognition
 // -----------------------------------------------------------------------------
 
+/// An inverter without transistors: both rails reach nothing, and all its nets are one
+const NO_TRANSISTOR: [&str; 5] = [
+    "VDD cluster reaches no transistor source or drain",
+    "VSS cluster reaches no transistor source or drain",
+    "VDD and VSS are one cluster",
+    "VDD and Y are one cluster",
+    "VSS and Y are one cluster",
+];
+
 #[test]
 fn deleted_gate_fails_both_rails_and_joins_them() {
-    assert_failures(
-        "rails_no_gate",
-        &[
-            "VDD cluster reaches no transistor source or drain",
-            "VSS cluster reaches no transistor source or drain",
-            "VDD and VSS are one cluster",
-            "VDD and Y are one cluster",
-            "VSS and Y are one cluster",
-        ],
-    );
+    assert_failures("rails_no_gate", &NO_TRANSISTOR);
 }
 
 #[test]
@@ -239,16 +239,7 @@ fn thin_oxide_gates_fail_both_rails() {
 
 #[test]
 fn short_gate_fails_both_rails_and_joins_them() {
-    assert_failures(
-        "rails_short_gate",
-        &[
-            "VDD cluster reaches no transistor source or drain",
-            "VSS cluster reaches no transistor source or drain",
-            "VDD and VSS are one cluster",
-            "VDD and Y are one cluster",
-            "VSS and Y are one cluster",
-        ],
-    );
+    assert_failures("rails_short_gate", &NO_TRANSISTOR);
 }
 
 #[test]
@@ -271,20 +262,7 @@ fn nmos_stub_fails_vss() {
 
 #[test]
 fn gate_ending_on_activ_edge_passes() {
-    let scratch = Scratch::new("rail-clusters", "gate_ending_on_activ_edge_passes");
-    let gds = write_case(&scratch, "rails_gate_at_edge");
-    let (code, report) = check(&[&gds]);
-
-    assert_eq!(code, Some(0), "report:\n{report}");
-    assert_line(
-        &report,
-        "rails_gate_at_edge VDD: cluster reaches 1 source/drain regions",
-    );
-    assert_line(
-        &report,
-        "rails_gate_at_edge VSS: cluster reaches 1 source/drain regions",
-    );
-    assert_eq!(last_line(&report), "rail clusters: 1 passed, 0 failed");
+    assert_passes("gate_ending_on_activ_edge_passes", "rails_gate_at_edge");
 }
 
 #[test]
