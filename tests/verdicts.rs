@@ -128,17 +128,17 @@ fn a_refused_cell_loses_the_views_of_an_earlier_run() {
 
 #[test]
 fn a_routing_refusal_writes_its_fresh_state() {
-    // Three passes leave the flip-flop congested; the default count routes it
+    // One pass leaves the flip-flop congested in every placement; the default count routes it
     let (_scratch, folder, out) = folders("routing", &["dfrbp_1", "inv_1"]);
     let first = cells(&folder, &out, &[]);
     assert!(first.status.success(), "{}", stderr(&first));
 
-    let second = cells(&folder, &out, &["--only", "dfrbp_1", "--iterations", "3"]);
+    let second = cells(&folder, &out, &["--only", "dfrbp_1", "--iterations", "1"]);
     let error = stderr(&second);
     assert_eq!(second.status.code(), Some(1), "{error}");
     let first_line = error.lines().next().unwrap();
     assert!(first_line.starts_with("detox: detox_dfrbp_1: every placement failed ("), "{error}");
-    assert!(first_line.contains("routing did not converge after 3 iterations"), "{error}");
+    assert!(first_line.contains("routing did not converge after 1 iteration"), "{error}");
     let pointer = format!("; `detox why detox_dfrbp_1 --out {}` lists what the router left unresolved", out.display());
     assert!(first_line.ends_with(&pointer), "{error}");
     let [gds, lef, route, cdl] = views(&out, "detox_dfrbp_1");
@@ -146,7 +146,7 @@ fn a_routing_refusal_writes_its_fresh_state() {
         assert!(!path.exists(), "{} outlived the refusal", path.display());
     }
     let state = State::from_json(&read(&route)).unwrap();
-    assert!(!state.routed && state.iterations == 3 * state.attempts.len(), "{state:?}");
+    assert!(!state.routed && state.iterations == state.attempts.len(), "{state:?}");
     assert_eq!(report_cells(&out), ["detox_inv_1"]);
     assert_eq!(cdl_cells(&out), ["detox_inv_1"]);
 }

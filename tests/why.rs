@@ -32,23 +32,23 @@ fn case_folder(test: &str, case: &str) -> (PathBuf, PathBuf) {
 
 #[test]
 fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
-    // Fifteen passes an attempt keep the eighteen attempts of this refusal short
+    // Five passes an attempt keep the eighteen attempts of this refusal short
     let (cells, out) = case_folder("wall", "route_wall");
     let placements = detox::place::PLACEMENTS;
     let attempts = 3 * placements;
 
     // Refused after every placement, with a pointer to detox why
-    let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "15"], &out);
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "5"], &out);
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
-    let each: Vec<String> = (1..=placements).map(|rank| format!("{rank} with 45 passes")).collect();
+    let each: Vec<String> = (1..=placements).map(|rank| format!("{rank} with 15 passes")).collect();
     let summary = format!(
         "detox_route_wall: every placement failed ({placements} placements: {}; {attempts} attempts, {} passes in all)",
         each.join(", "),
-        15 * attempts
+        5 * attempts
     );
     assert!(error.contains(&summary), "{error}");
-    assert!(error.contains("routing did not converge after 15 iterations"), "{error}");
+    assert!(error.contains("routing did not converge after 5 iterations"), "{error}");
     assert!(error.contains(&format!("`detox why detox_route_wall --out {}`", out.display())), "{error}");
     assert!(!out.join("gds/detox_route_wall.gds").exists());
 
@@ -56,13 +56,13 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
     let why = detox(&["why", "route_wall"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with(&format!("detox_route_wall was refused after {placements} placements, {} passes.\n", 15 * attempts)), "{report}");
+    assert!(report.starts_with(&format!("detox_route_wall was refused after {placements} placements, {} passes.\n", 5 * attempts)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wall.json")).unwrap()).unwrap();
     assert!(!state.routed);
     assert_eq!(state.attempts.len(), attempts);
     for (index, attempt) in state.attempts.iter().enumerate() {
         assert_eq!(attempt.placement, index / 3 + 1);
-        assert_eq!(attempt.passes, 15);
+        assert_eq!(attempt.passes, 5);
         let row = format!("{:>9}  {:<11}  {:>6}  {}", attempt.placement, attempt.stacks, attempt.passes, attempt.outcome);
         assert!(report.contains(&row), "{row} missing from\n{report}");
         let placement = format!("{:>9}  {:>7}  {}", attempt.placement, attempt.pairing, attempt.order);
@@ -85,9 +85,10 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
 
 #[test]
 fn wide_pmos_stack_routes_at_a_later_placement() {
-    // The first two placements do not route with any contact stack; the third does
+    // The first two placements do not route with any contact stack in 20 passes (nor in 60);
+    // the third routes in 6
     let (cells, out) = case_folder("wide", "route_wide_stack");
-    let built = detox(&["cells", "--cells", cells.to_str().unwrap()], &out);
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "20"], &out);
     assert!(built.status.success(), "{}", text(&built.stderr));
     assert!(out.join("gds/detox_route_wide_stack.gds").exists());
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wide_stack.json")).unwrap()).unwrap();
@@ -110,7 +111,7 @@ fn wide_pmos_stack_routes_at_a_later_placement() {
     assert!(report.lines().any(|line| line.starts_with("detox_route_wide_stack,") && line.contains(",3,full,")), "{report}");
     let why = text(&detox(&["why", "route_wide_stack"], &out).stdout);
     assert!(why.contains("7 attempts tried:"), "{why}");
-    assert!(why.contains("routing did not converge after 60 iterations"), "{why}");
+    assert!(why.contains("routing did not converge after 20 iterations"), "{why}");
 }
 
 #[test]
@@ -182,19 +183,19 @@ fn a_state_file_of_another_cell_fails() {
 
 #[test]
 fn dfrbp_1_congested_by_a_low_pass_count_names_its_contests() {
-    // Three passes leave the flip-flop congested in every placement; the default count routes it
+    // One pass leaves the flip-flop congested in every placement; the default count routes it
     let out = scratch("dfrbp_1");
-    let built = detox(&["cells", "--only", "dfrbp_1", "--iterations", "3"], &out);
+    let built = detox(&["cells", "--only", "dfrbp_1", "--iterations", "1"], &out);
     let error = text(&built.stderr);
     assert!(!built.status.success(), "{error}");
     let attempts = 3 * detox::place::PLACEMENTS;
-    assert!(error.contains(&format!("detox_dfrbp_1: every placement failed ({} placements: 1 with 9 passes, ", detox::place::PLACEMENTS)), "{error}");
-    assert!(error.contains(&format!("; {attempts} attempts, {} passes in all)", 3 * attempts)), "{error}");
-    assert!(error.contains("routing did not converge after 3 iterations"), "{error}");
+    assert!(error.contains(&format!("detox_dfrbp_1: every placement failed ({} placements: 1 with 3 passes, ", detox::place::PLACEMENTS)), "{error}");
+    assert!(error.contains(&format!("; {attempts} attempts, {attempts} passes in all)")), "{error}");
+    assert!(error.contains("routing did not converge after 1 iteration"), "{error}");
     let why = detox(&["why", "dfrbp_1"], &out);
     let report = text(&why.stdout);
     assert!(why.status.success(), "{}", text(&why.stderr));
-    assert!(report.starts_with(&format!("detox_dfrbp_1 was refused after {} placements, {} passes.\n", detox::place::PLACEMENTS, 3 * attempts)), "{report}");
+    assert!(report.starts_with(&format!("detox_dfrbp_1 was refused after {} placements, {attempts} passes.\n", detox::place::PLACEMENTS)), "{report}");
     let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_dfrbp_1.json")).unwrap()).unwrap();
     assert!(!state.contests.is_empty());
     assert!(state.contests.iter().any(|contest| contest.claims.len() >= 2), "no node is contested by two nets\n{report}");
