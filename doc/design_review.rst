@@ -599,7 +599,7 @@ fix and the test that covers it.
        move out by half the excess of its longest gate, and routed GatPoly is no wider than the
        column's shortest gate. A length off the 5 nm grid, or one without a centre on it
        (0.455 um), is refused with file and line.
-     - tests/gate_length.rs (long NMOS, long PMOS, both in one cell, a 0.40 um PMOS, the odd
+     - tests/generator.rs (long NMOS, long PMOS, both in one cell, a 0.40 um PMOS, the odd
        step); tests/netlist.rs (449.6n); signoff drc, lvs and lef on a scratch configuration of
        the four cases passed, and failed lvs on each with the earlier generator
      - built
@@ -699,7 +699,7 @@ five faults found and their fixes.
      - A gate longer than the tap distance is refused before placement, and a placement wider
        than the tap distance is skipped, the cell refused when none is narrower, with file and
        line.
-     - tests/gate_length.rs (37.03 um placed at 37.92 um, 37.04 um refused, 37.93 um refused)
+     - tests/generator.rs (37.03 um placed at 37.92 um, 37.04 um refused, 37.93 um refused)
      - built
    * - H3
      - low
