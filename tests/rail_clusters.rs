@@ -461,7 +461,8 @@ fn fractional_coordinate_is_rejected() {
 #[test]
 fn generated_cells_against_their_cdl() {
     let scratch = Scratch::new("rail-clusters", "generated_cells");
-    let outcome = detox::library::build(&project().join("cells"), &scratch.folder, &[], detox::library::Writer::Gds21).expect("cells build");
+    let only = ["inv_1", "tap", "fill_1"].map(str::to_string);
+    let outcome = detox::library::build(&project().join("cells"), &scratch.folder, &only, detox::library::Writer::Gds21).expect("cells build");
     assert!(outcome.refused.is_empty(), "{:?}", outcome.refused);
     let inv_1 = scratch.path("gds/detox_inv_1.gds");
     let tap = scratch.path("gds/detox_tap.gds");

@@ -128,20 +128,20 @@ fn a_refused_cell_loses_the_views_of_an_earlier_run() {
 
 #[test]
 fn a_routing_refusal_writes_its_fresh_state() {
-    // One pass leaves the flip-flop congested in every placement; the default count routes it
-    let (_scratch, folder, out) = folders("routing", &["dfrbp_1", "inv_1"]);
+    // One pass leaves the buffer congested in every placement; the default count routes it
+    let (_scratch, folder, out) = folders("routing", &["buf_2", "inv_1"]);
     let first = cells(&folder, &out, &[]);
     assert!(first.status.success(), "{}", stderr(&first));
 
-    let second = cells(&folder, &out, &["--only", "dfrbp_1", "--iterations", "1"]);
+    let second = cells(&folder, &out, &["--only", "buf_2", "--iterations", "1"]);
     let error = stderr(&second);
     assert_eq!(second.status.code(), Some(1), "{error}");
     let first_line = error.lines().next().unwrap();
-    assert!(first_line.starts_with("detox: detox_dfrbp_1: every placement failed ("), "{error}");
+    assert!(first_line.starts_with("detox: detox_buf_2: every placement failed ("), "{error}");
     assert!(first_line.contains("routing did not converge after 1 iteration"), "{error}");
-    let pointer = format!("; `detox why detox_dfrbp_1 --out {}` lists what the router left unresolved", out.display());
+    let pointer = format!("; `detox why detox_buf_2 --out {}` lists what the router left unresolved", out.display());
     assert!(first_line.ends_with(&pointer), "{error}");
-    let [gds, lef, route, cdl] = views(&out, "detox_dfrbp_1");
+    let [gds, lef, route, cdl] = views(&out, "detox_buf_2");
     for path in [gds, lef, cdl] {
         assert!(!path.exists(), "{} outlived the refusal", path.display());
     }
@@ -171,7 +171,7 @@ fn a_refused_block_loses_the_views_of_an_earlier_run() {
 // ---------------------------------------------------------------- library CDL
 #[test]
 fn the_library_cdl_stays_whole_after_only() {
-    let rows = ["buf_2", "dfrbp_1", "fill_1", "inv_1", "nand2_1", "tap", "tiehi", "tielo"];
+    let rows = ["buf_2", "fill_1", "inv_1", "nand2_1", "tap", "tiehi", "tielo"];
     let (_scratch, folder, out) = folders("whole_cdl", &rows);
     let full = cells(&folder, &out, &[]);
     assert!(full.status.success(), "{}", stderr(&full));

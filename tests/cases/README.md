@@ -251,7 +251,7 @@ The verdict cases are read by tests/verdicts.rs, which runs `detox cells` on a s
 | verdict_cut_inv_1.spice  | inv_1.spice after a good run    | refused, its GDS, LEF, routing state, CDL and cells.csv row gone, others kept   |
 | ring_unknown_model.spice | clamp_rc.spice after a good run | refused at line 14, its GDS, LEF and cells.csv row gone, inv_1 kept             |
 
-The tests also build the real row cells, then run `--only nand2_1,detox_tap` and hold the library CDL equal to that of the full build, which equals `views::cdl` of the source netlists. They run dfrbp_1 with three router passes after a good run, which refuses it and writes a fresh routing state for `detox why`, and they cut the last line off the CDL of detox_tap before an `--only inv_1` run, which fails and names that file. A cells folder that does not exist and the unknown name nokit_1 in `--only` fail before anything is written.
+The tests also build the real row cells but dfrbp_1, then run `--only nand2_1,detox_tap` and hold the library CDL equal to that of the full build, which equals `views::cdl` of the source netlists. They run buf_2 with one router pass after a good run, which refuses it after every placement and writes a fresh routing state for `detox why`, and they cut the last line off the CDL of detox_tap before an `--only inv_1` run, which fails and names that file. A cells folder that does not exist and the unknown name nokit_1 in `--only` fail before anything is written.
 
 ## 13. Netlist reader cases
 
