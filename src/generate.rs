@@ -11,7 +11,7 @@ use crate::netlist::{Direction, Subckt};
 use crate::place::{self, Placement};
 use crate::route::{self, NetSpec, RouteRules, Routing, Slot, Terminal};
 use crate::tech::Template;
-use crate::why::{Attempt, Refused};
+use crate::why::{plural, Attempt, Refused, State};
 
 fn pin_slots(grid: &Grid, template: &Template) -> Vec<Slot> {
     let mut slots = Vec::new();
@@ -117,7 +117,6 @@ pub fn refusal(cell: &str, placements: usize, attempts: Vec<Attempt>, failures: 
         .map(|(index, _, _)| index);
     let index = closest.unwrap_or(0);
     let passes: usize = attempts.iter().map(|attempt| attempt.passes).sum();
-    let plural = |count: usize, word: &str| format!("{count} {word}{}", if count == 1 { "" } else if word.ends_with('s') { "es" } else { "s" });
     let Some(chosen) = attempts.get(index) else {
         return Refused::from(format!("{cell}: no placement to route"));
     };
@@ -241,11 +240,9 @@ fn attempt(
         }
     }
     // A check after routing fails the attempt with the passes that the routing took
-    let after_routing = |message: String| -> Refused {
-        let mut state = crate::why::State::routed(&subckt.name, &routing);
-        state.routed = false;
-        state.message = message.clone();
-        Refused { message: format!("{}: {message}", subckt.name), state: Some(Box::new(state)) }
+    let after_routing = |message: String| Refused {
+        state: Some(Box::new(State::failed_after_routing(&subckt.name, &routing, &message))),
+        message: format!("{}: {message}", subckt.name),
     };
     crate::checks::poly_gates(&grid, &nets, &routing).map_err(after_routing)?;
 
@@ -285,7 +282,7 @@ mod tests {
     use super::*;
     use crate::grid::Plane;
     use crate::route::Unreached;
-    use crate::why::{Claim, Contested, State};
+    use crate::why::{Claim, Contested};
 
     fn attempt(placement: usize, stacks: &str, passes: usize) -> Attempt {
         Attempt { placement, pairing: 1, order: "A B".to_string(), stacks: stacks.to_string(), passes, outcome: format!("failure {placement} {stacks}") }

@@ -98,8 +98,7 @@ fn run(arguments: Arguments) -> Result<(), String> {
                     eprintln!("detox: {reason}");
                 }
                 let names: Vec<&str> = outcome.refused.iter().map(|(name, _)| name.as_str()).collect();
-                let count = if names.len() == 1 { "1 cell".to_string() } else { format!("{} cells", names.len()) };
-                return Err(format!("{count} refused: {}", names.join(", ")));
+                return Err(format!("{} refused: {}", detox::why::plural(names.len(), "cell"), names.join(", ")));
             }
         }
         Command::Char { corner, only, out, cells, limits } => {

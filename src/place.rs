@@ -384,14 +384,16 @@ pub struct Arrangement {
 impl Arrangement {
     /// Fewest breaks first, then the narrowest, then the fewest nets across
     /// the busiest gap, then the shortest wiring.
-    fn key(&self) -> (usize, i64, usize, i64, &[usize]) {
-        (self.breaks, self.extent, self.cut, self.wire, &self.order)
+    fn quality(&self) -> (usize, i64, usize, i64) {
+        (self.breaks, self.extent, self.cut, self.wire)
     }
 }
 
-/// The best of several arrangements, whatever their order.
-pub fn choose(candidates: Vec<Arrangement>) -> Option<Arrangement> {
-    candidates.into_iter().min_by(|a, b| a.key().cmp(&b.key()))
+/// Arrangements best first, whatever their order; equal ones by their order
+/// of pairs, so that the ranking repeats exactly.
+pub fn rank(mut candidates: Vec<Arrangement>) -> Vec<Arrangement> {
+    candidates.sort_by(|a, b| (a.quality(), &a.order).cmp(&(b.quality(), &b.order)));
+    candidates
 }
 
 /// Least breaks and then least extent over every flip of one order, by
@@ -512,8 +514,7 @@ fn exhaustive(problem: &Problem, count: usize) -> Vec<Arrangement> {
             break;
         }
     }
-    candidates.sort_by(|a, b| a.key().cmp(&b.key()));
-    candidates
+    rank(candidates)
 }
 
 /// Random orders improved by moving one pair at a time; the end point of
@@ -538,7 +539,7 @@ fn restarts(problem: &Problem, count: usize, seed: u64, restarts: usize) -> Vec<
                     let pair = moved.remove(from);
                     moved.insert(to, pair);
                     let candidate = evaluate(problem, &moved);
-                    if candidate.key() < current.key() {
+                    if (candidate.quality(), &candidate.order) < (current.quality(), &current.order) {
                         current = candidate;
                         improved = true;
                     }
@@ -550,8 +551,7 @@ fn restarts(problem: &Problem, count: usize, seed: u64, restarts: usize) -> Vec<
         }
         candidates.push(current);
     }
-    candidates.sort_by(|a, b| a.key().cmp(&b.key()));
-    candidates
+    rank(candidates)
 }
 
 /// The best flips and the cost of one given order.
@@ -597,10 +597,7 @@ pub fn placements(subckt: &Subckt, template: &Template, clock_nets: &[String], l
         let (ranked, search) = ranked(&Problem::new(pairs, subckt, pitches), pairs.len());
         candidates.extend(ranked.into_iter().map(|arrangement| (pairing, arrangement, search.clone())));
     }
-    candidates.sort_by(|a, b| {
-        let key = |(pairing, arrangement, _): &(usize, Arrangement, Search)| (arrangement.breaks, arrangement.extent, arrangement.cut, arrangement.wire, *pairing);
-        key(a).cmp(&key(b))
-    });
+    candidates.sort_by(|(pairing_a, a, _), (pairing_b, b, _)| (a.quality(), pairing_a).cmp(&(b.quality(), pairing_b)));
 
     // A placement wider than the tap distance would leave its middle too far from the ties of LU.a and LU.b
     let mut result: Vec<Placement> = Vec::new();

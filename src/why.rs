@@ -132,6 +132,18 @@ pub fn contested(grid: &Grid, contests: &[Contest]) -> Vec<Contested> {
         .collect()
 }
 
+/// A count with its noun, plural where the count is not one (pass, passes).
+pub fn plural(count: usize, word: &str) -> String {
+    let ending = if count == 1 {
+        ""
+    } else if word.ends_with('s') {
+        "es"
+    } else {
+        "s"
+    };
+    format!("{count} {word}{ending}")
+}
+
 fn um(nm: i64) -> String {
     format!("{:.3}", nm as f64 / 1000.0)
 }
@@ -258,6 +270,11 @@ impl State {
         self
     }
 
+    /// A cell that routed and then failed a check of its routes or shapes.
+    pub fn failed_after_routing(cell: &str, routing: &Routing, message: &str) -> State {
+        State { routed: false, message: message.to_string(), ..State::routed(cell, routing) }
+    }
+
     pub fn failed(cell: &str, grid: &Grid, failure: &Failure) -> State {
         State {
             cell: cell.to_string(),
@@ -353,7 +370,6 @@ impl State {
 
     /// What `detox why` prints.
     pub fn report(&self) -> String {
-        let plural = |count: usize, word: &str| format!("{count} {word}{}", if count == 1 { "" } else { "s" });
         let tried = if self.attempts.is_empty() {
             String::new()
         } else {

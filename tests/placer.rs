@@ -67,24 +67,24 @@ fn arrangement(order: Vec<usize>, breaks: usize, extent: i64) -> Arrangement {
 }
 
 #[test]
-fn fewest_breaks_is_chosen_in_both_orders() {
+fn fewest_breaks_ranks_first_in_both_orders() {
     let fewer = arrangement(vec![1, 0], 1, 4000);
     let more = arrangement(vec![0, 1], 2, 3000);
-    assert_eq!(place::choose(vec![fewer.clone(), more.clone()]), Some(fewer.clone()));
-    assert_eq!(place::choose(vec![more, fewer.clone()]), Some(fewer));
+    assert_eq!(place::rank(vec![fewer.clone(), more.clone()]), [fewer.clone(), more.clone()]);
+    assert_eq!(place::rank(vec![more.clone(), fewer.clone()]), [fewer, more]);
 }
 
 #[test]
-fn equal_breaks_choose_the_narrower_in_both_orders() {
+fn equal_breaks_rank_the_narrower_first_in_both_orders() {
     let narrow = arrangement(vec![1, 0], 1, 3000);
     let wide = arrangement(vec![0, 1], 1, 3005);
-    assert_eq!(place::choose(vec![narrow.clone(), wide.clone()]), Some(narrow.clone()));
-    assert_eq!(place::choose(vec![wide, narrow.clone()]), Some(narrow));
+    assert_eq!(place::rank(vec![narrow.clone(), wide.clone()]), [narrow.clone(), wide.clone()]);
+    assert_eq!(place::rank(vec![wide.clone(), narrow.clone()]), [narrow, wide]);
 }
 
 #[test]
-fn no_candidate_is_no_choice() {
-    assert_eq!(place::choose(Vec::new()), None);
+fn no_candidate_ranks_to_nothing() {
+    assert!(place::rank(Vec::new()).is_empty());
 }
 
 #[test]
