@@ -9,7 +9,7 @@ TIMED   := .ci/timed
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tool cells extract char kit-comparison fo4 ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
+.PHONY: all tool cells extract char kit-comparison fo4 clock-energy ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
 
 FLOW_HOME    ?= /opt/orfs/flow
 PDK_ROOT     ?= /opt/pdk
@@ -29,7 +29,7 @@ RING_BLOCKS  := clamp_rc rail_break
 ROW_LEF       = $(filter-out build/lef/detox_site.lef $(RING_BLOCKS:%=build/lef/detox_%.lef),$(wildcard build/lef/detox_*.lef))
 ROW_GDS       = $(filter-out $(RING_BLOCKS:%=build/gds/detox_%.gds),$(wildcard build/gds/detox_*.gds))
 
-all: cells char kit-comparison fo4 block ring-sample
+all: cells char kit-comparison fo4 clock-energy block ring-sample
 
 # ---------------------------------------------------------------- build
 tool:
@@ -53,6 +53,12 @@ fo4: char
 	$(CARGO) build --release --locked --example fo4_chain
 	$(TIMED) fo4 build/target/release/examples/fo4_chain build/extracted/detox_inv_1.spice build/fo4
 	$(PYTHON) scripts/fo4.py report --lib build/lib/typ_3p30V_25C/detox.lib --chain build/fo4/chain.csv --out build/reports/fo4.csv
+
+# Clock energy of dfrbp_1 from the typical Liberty beside its own ngspice bench; fails when they differ
+clock-energy: char
+	$(CARGO) build --release --locked --example clock_energy
+	$(TIMED) clock-energy build/target/release/examples/clock_energy build/extracted/detox_dfrbp_1.spice benches/clock_energy.sp build/clock_energy
+	$(PYTHON) scripts/clock_energy.py --lib build/lib/typ_3p30V_25C/detox.lib --bench build/clock_energy/bench.csv --out build/reports/clock_energy.csv
 
 # sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, judged in signoff/die.toml
 ring-sample: cells
@@ -115,7 +121,7 @@ pictures: tool
 
 # Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal,
 # all but block.csv, which names the date of its run
-views: cells char kit-comparison fo4 block
+views: cells char kit-comparison fo4 clock-energy block
 	cp build/lef/*.lef lef/
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner/detox.lib lib/$$(basename $$corner)/; done
 	mkdir -p verilog && cp build/verilog/detox.v verilog/
@@ -123,6 +129,7 @@ views: cells char kit-comparison fo4 block
 	cp build/reports/cells.csv reports/cells.csv
 	cp build/reports/kit_comparison.csv reports/kit_comparison.csv
 	cp build/reports/fo4.csv reports/fo4.csv
+	cp build/reports/clock_energy.csv reports/clock_energy.csv
 	cp build/reports/block.csv reports/block.csv
 
 # ---------------------------------------------------------------- checks
@@ -137,7 +144,7 @@ check-ring: ring-sample
 	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample
 
 # Both configurations run whole, and the target fails when either fails
-signoff: cells char kit-comparison fo4 block ring-sample
+signoff: cells char kit-comparison fo4 clock-energy block ring-sample
 	status=0; \
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \
 	$(TIMED) signoff-die signoff run signoff/die.toml | tee build/signoff_die.txt || status=1; \

@@ -185,6 +185,76 @@ pub fn clear_arcs(session: &mut Session, dut: &Dut, pins: &Pins, slews: &[f64], 
     Ok(tables)
 }
 
+// ---------------------------------------------------------------- clock alone
+
+/// Largest excursion of a held output from its rail, as a share of vdd,
+/// before a clock edge counts as moving it.
+pub const HELD_SWING: f64 = 0.1;
+
+/// Energy of clock edges that move no output, in J at each slew, each the
+/// mean of data and Q held low and held high. Q and Q_N carry `load`, and
+/// `leakage` in W is taken off. Returns (clock rising, clock falling).
+pub fn clock_energy(session: &mut Session, dut: &Dut, pins: &Pins, slews: &[f64], load: f64, leakage: f64) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let mut rise = vec![0.0; slews.len()];
+    let mut fall = vec![0.0; slews.len()];
+    for falling in [false, true] {
+        for data in [false, true] {
+            let name = format!("{}_{}_{}_{}_held", dut.name, pins.clock, if falling { "fall" } else { "rise" }, if data { "high" } else { "low" });
+            let stimuli: Vec<Stimulus> = slews.iter().map(|&slew| held_edge(pins, dut.vdd, data, falling, slew, load)).collect();
+            let runs = bench::run(session, dut, &name, &stimuli)?;
+            for (index, run) in runs.iter().enumerate() {
+                let at = || format!("{name} at slew {:.3} ns", slews[index] * 1e9);
+                held(run, &pins.q, data, dut.vdd, EDGE).map_err(|error| format!("{}: {error}", at()))?;
+                held(run, &pins.q_n, !data, dut.vdd, EDGE).map_err(|error| format!("{}: {error}", at()))?;
+                let stop = stimuli[index].stop;
+                let energy = bench::supply_energy(run, dut.vdd, EDGE, stop)? - leakage * (stop - EDGE);
+                let target = if falling { &mut fall } else { &mut rise };
+                target[index] += energy / 2.0;
+            }
+        }
+    }
+    Ok((rise, fall))
+}
+
+/// One run that stores data in Q by a clock pulse, then moves the clock at
+/// EDGE with data held. Unlike the arcs' runs it does not start from an
+/// operating point, because the clock's energy depends on the charge that
+/// the last edge left on the stack nodes, which an operating point resets
+/// to its leakage level (5% more energy on a rising edge at the typical corner).
+fn held_edge(pins: &Pins, vdd: f64, data: bool, falling: bool, slew: f64, load: f64) -> Stimulus {
+    let pulse = bench::ramp(CAPTURE, PREPARE_SLEW, 0.0, vdd);
+    let clock = if falling {
+        bench::then(pulse, EDGE, slew, 0.0)
+    } else {
+        bench::then(bench::then(pulse, CAPTURE_END, PREPARE_SLEW, 0.0), EDGE, slew, vdd)
+    };
+    Stimulus {
+        inputs: vec![
+            (pins.clock.clone(), clock),
+            (pins.data.clone(), bench::level(if data { vdd } else { 0.0 })),
+            (pins.clear.clone(), bench::ramp(RELEASE, PREPARE_SLEW, 0.0, vdd)),
+        ],
+        loads: vec![(pins.q.clone(), load), (pins.q_n.clone(), load)],
+        stop: EDGE + ramp_time(slew) + settle(load),
+    }
+}
+
+/// Fails when an output that should hold its level leaves its rail by
+/// more than HELD_SWING of vdd at any point after `from`.
+pub fn held(data: &crate::spice::Data, port: &str, high: bool, vdd: f64, from: f64) -> Result<(), String> {
+    let values = data.column(&format!("v({})", Dut::net(port)))?;
+    let rail = if high { vdd } else { 0.0 };
+    let after: Vec<f64> = data.time().iter().zip(&values).filter(|(time, _)| **time >= from).map(|(_, value)| *value).collect();
+    if after.is_empty() || after.iter().any(|value| !value.is_finite()) {
+        return Err(format!("{port} has no finite level after {:.3} ns", from * 1e9));
+    }
+    let worst = after.iter().map(|value| (value - rail).abs()).fold(0.0, f64::max);
+    if worst > HELD_SWING * vdd {
+        return Err(format!("{port} leaves its {} rail by {worst:.3} V, so the clock edge moved it", if high { "high" } else { "low" }));
+    }
+    Ok(())
+}
+
 // ---------------------------------------------------------------- constraints
 
 /// The constraints of the flip-flop, each a search for the least time at
