@@ -469,20 +469,35 @@ fn mean_watts(leakage: &[(String, f64)]) -> f64 {
 
 /// The drive of a cell from its name (inv_4 drives four), one for a cell without.
 pub fn drive(name: &str) -> f64 {
-    name.rsplit('_').next().and_then(|last| last.parse::<f64>().ok()).filter(|drive| *drive > 0.0).unwrap_or(1.0)
+    name.rsplit('_').next().and_then(|last| last.parse::<f64>().ok()).filter(|drive| drive.is_finite() && *drive > 0.0).unwrap_or(1.0)
 }
 
-/// The area of a cell from its LEF's SIZE line, in um2.
+/// The area of a cell from its LEF's SIZE line, in um2. Every block of the
+/// LEF must be closed, so that a file cut off after its SIZE is refused.
 pub fn lef_area(path: &Path) -> Result<f64, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: no LEF: {error}", path.display()))?;
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if let ["SIZE", width, "BY", height, ..] = words.as_slice() {
-            let parse = |text: &str| text.parse::<f64>().map_err(|_| format!("{}: garbled SIZE line '{}'", path.display(), line.trim()));
-            return Ok(parse(width)? * parse(height)?);
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{file}: no LEF: {error}"))?;
+    crate::lef::check_blocks(&text, &file)?;
+    let mut area = None;
+    for (index, line) in text.lines().enumerate() {
+        let number = index + 1;
+        let words = crate::lef::words(line);
+        if words.first() != Some(&"SIZE") {
+            continue;
         }
+        if area.is_some() {
+            return Err(format!("{file}:{number}: a second SIZE"));
+        }
+        let garbled = || format!("{file}:{number}: garbled SIZE line '{}'", line.trim());
+        let ["SIZE", width, "BY", height, ";"] = words.as_slice() else { return Err(garbled()) };
+        let width = crate::lef::number(width, &file, number).map_err(|_| garbled())?;
+        let height = crate::lef::number(height, &file, number).map_err(|_| garbled())?;
+        if !(width > 0.0 && height > 0.0) {
+            return Err(format!("{file}:{number}: SIZE {width} BY {height} is not a positive size"));
+        }
+        area = Some(width * height);
     }
-    Err(format!("{}: no SIZE", path.display()))
+    area.ok_or_else(|| format!("{file}: no SIZE"))
 }
 
 fn single_pin(expression: &crate::func::Expr, inverted: bool, file: &str, role: &str) -> Result<String, String> {

@@ -17,6 +17,7 @@ pub mod geom;
 pub mod grid;
 pub mod inventory;
 pub mod leakage;
+pub mod lef;
 pub mod liberty;
 pub mod library;
 pub mod netlist;

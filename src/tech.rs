@@ -51,8 +51,14 @@ impl Rules {
         }
         let lef = std::fs::read_to_string(tech_lef)
             .map_err(|error| format!("{}: cannot read the technology LEF: {error}", tech_lef.display()))?;
+        let file = tech_lef.display().to_string();
+        crate::lef::check_blocks(&lef, &file)?;
         let value = |layer: &str, keyword: &[&str]| {
-            lef_value(&lef, layer, keyword).ok_or_else(|| format!("{}: no {} for {layer}", tech_lef.display(), keyword.join(" ")))
+            let (value, line) = lef_value(&lef, &file, layer, keyword)?.ok_or_else(|| format!("{file}: no {} for {layer}", keyword.join(" ")))?;
+            if value <= 0.0 {
+                return Err(format!("{file}:{line}: {} {value} of {layer} is not positive", keyword.join(" ")));
+            }
+            Ok(value)
         };
         let m1_pitch = nm(value("Metal1", &["PITCH"])?);
         let m2_pitch = nm(value("Metal2", &["PITCH"])?);
@@ -80,21 +86,22 @@ impl Rules {
 }
 
 /// The number after a keyword inside one LAYER block of a LEF, such as
-/// `PITCH 0.42` or `DCCURRENTDENSITY AVERAGE 1`.
-fn lef_value(lef: &str, layer: &str, keyword: &[&str]) -> Option<f64> {
+/// `PITCH 0.42` or `DCCURRENTDENSITY AVERAGE 1`, with its line. A LAYER line
+/// with a semicolon names a layer inside a VIA and opens no block.
+fn lef_value(lef: &str, file: &str, layer: &str, keyword: &[&str]) -> Result<Option<(f64, usize)>, String> {
     let mut inside = false;
-    for line in lef.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
+    for (index, line) in lef.lines().enumerate() {
+        let words = crate::lef::words(line);
         match words.as_slice() {
-            ["LAYER", name, ..] => inside = *name == layer,
+            ["LAYER", name] => inside = *name == layer,
             ["END", name, ..] if *name == layer => inside = false,
             _ if inside && words.len() > keyword.len() && words[..keyword.len()] == *keyword => {
-                return words[keyword.len()].parse::<f64>().ok();
+                return crate::lef::number(words[keyword.len()], file, index + 1).map(|value| Some((value, index + 1)));
             }
             _ => {}
         }
     }
-    None
+    Ok(None)
 }
 
 /// A length in um, without trailing zeros, for the derivation text.

@@ -62,3 +62,55 @@ fn drives_come_from_the_name_and_areas_from_the_lef() {
     assert!(char::lef_area(&folder.join("absent.lef")).unwrap_err().contains("no LEF"));
     assert!((char::lef_area(Path::new("lef/detox_inv_1.lef")).unwrap() - 1.44 * 6.3).abs() < 1e-9);
 }
+
+// ---------------------------------------------------------------- LEF refusals
+
+fn area_error(name: &str) -> String {
+    char::lef_area(&Path::new("tests/cases").join(name)).expect_err("the case must be refused")
+}
+
+fn assert_says(message: &str, says: &str) {
+    assert!(message.contains(says), "no {says:?} in {message:?}");
+}
+
+#[test]
+fn width_of_nan_is_refused() {
+    assert_says(&area_error("lef_area_nan.lef"), "tests/cases/lef_area_nan.lef:10: garbled SIZE line 'SIZE NaN BY 6.300 ;'");
+}
+
+#[test]
+fn height_of_inf_is_refused() {
+    assert_says(&area_error("lef_area_inf.lef"), "tests/cases/lef_area_inf.lef:10: garbled SIZE line 'SIZE 1.440 BY inf ;'");
+}
+
+#[test]
+fn negative_width_is_refused() {
+    assert_says(&area_error("lef_area_negative.lef"), "tests/cases/lef_area_negative.lef:10: SIZE -1.44 BY 6.3 is not a positive size");
+}
+
+#[test]
+fn lef_cut_off_after_its_size_is_refused() {
+    assert_says(&area_error("lef_area_truncated.lef"), "tests/cases/lef_area_truncated.lef:6: MACRO detox_inv_1 has no END detox_inv_1");
+}
+
+#[test]
+fn pin_without_its_end_is_refused() {
+    assert_says(&area_error("lef_area_open_pin.lef"), "tests/cases/lef_area_open_pin.lef:13: PIN A has no END A before END detox_inv_1 on line 54");
+}
+
+#[test]
+fn port_without_its_end_is_refused() {
+    assert_says(&area_error("lef_area_open_port.lef"), "tests/cases/lef_area_open_port.lef:18: PORT has no END before END A on line 22");
+}
+
+#[test]
+fn obs_without_its_end_is_refused() {
+    assert_says(&area_error("lef_area_open_obs.lef"), "tests/cases/lef_area_open_obs.lef:55: OBS has no END before END detox_inv_1 on line 58");
+}
+
+#[test]
+fn a_drive_of_inf_or_nan_is_one() {
+    assert_eq!(char::drive("buf_inf"), 1.0);
+    assert_eq!(char::drive("buf_nan"), 1.0);
+    assert_eq!(char::drive("buf_16"), 16.0);
+}

@@ -185,3 +185,28 @@ fn pcell_runs_at_once_do_not_collide() {
         assert_eq!(run.join().unwrap(), Ok(1));
     }
 }
+
+// ---------------------------------------------------------------- io LEF sizes and blocks
+#[test]
+fn site_width_of_nan_is_refused() {
+    let message = io_error("ring_io_nan_size.lef");
+    assert!(message.contains("ring_io_nan_size.lef:4: NaN is not a number"), "{message}");
+}
+
+#[test]
+fn negative_height_is_refused() {
+    let message = io_error("ring_io_negative_size.lef");
+    assert!(message.contains("ring_io_negative_size.lef:4: SIZE 1.00 BY -180.00 is not a positive size"), "{message}");
+}
+
+#[test]
+fn port_without_its_end_is_refused() {
+    let message = io_error("ring_io_open_port.lef");
+    assert!(message.contains("ring_io_open_port.lef:18: PORT has no END before END iovss on line 21"), "{message}");
+}
+
+#[test]
+fn io_lef_cut_off_inside_the_filler_is_refused() {
+    let message = io_error("ring_io_truncated.lef");
+    assert!(message.contains("ring_io_truncated.lef:7: MACRO sg13g2_Filler200 has no END sg13g2_Filler200"), "{message}");
+}

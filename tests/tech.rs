@@ -97,3 +97,35 @@ fn tap_psd_strip_holds_psd_width() {
     let message = Template::derive(&with_rule("strip_narrow", "pSD_a", 0.38)).err().unwrap();
     assert!(message.contains("rules.json") && message.contains("370 nm") && message.contains("pSD.a"), "{message}");
 }
+
+fn case(name: &str) -> PathBuf {
+    Path::new("tests/cases").join(name)
+}
+
+fn tech_error(name: &str) -> String {
+    Rules::load(&kit(RULE_FILE), &case(name)).err().expect("the case must be refused")
+}
+
+#[test]
+fn small_technology_lef_is_read() {
+    let rules = Rules::load(&kit(RULE_FILE), &case("tech_small.lef")).unwrap();
+    assert_eq!((rules.m1_pitch, rules.m2_pitch, rules.m1_current_density), (420, 480, 1.0));
+}
+
+#[test]
+fn pitch_of_nan_is_refused() {
+    let message = tech_error("tech_pitch_nan.lef");
+    assert!(message.contains("tech_pitch_nan.lef:14: nan is not a number"), "{message}");
+}
+
+#[test]
+fn negative_pitch_is_refused() {
+    let message = tech_error("tech_negative_pitch.lef");
+    assert!(message.contains("tech_negative_pitch.lef:4: PITCH -0.42 of Metal1 is not positive"), "{message}");
+}
+
+#[test]
+fn layer_cut_off_after_its_pitch_is_refused() {
+    let message = tech_error("tech_open_layer.lef");
+    assert!(message.contains("tech_open_layer.lef:12: LAYER Metal2 has no END Metal2"), "{message}");
+}

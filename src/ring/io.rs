@@ -35,14 +35,21 @@ pub fn read(path: &Path) -> Result<Ring, String> {
 }
 
 fn nm(word: &str, file: &str, line: usize) -> Result<i64, String> {
-    word.parse::<f64>()
-        .map(|value| (value * 1000.0).round() as i64)
-        .map_err(|_| format!("{file}:{line}: {word} is not a number"))
+    crate::lef::number(word, file, line).map(|value| (value * 1000.0).round() as i64)
+}
+
+fn size(width: &str, height: &str, file: &str, line: usize) -> Result<(i64, i64), String> {
+    let (x, y) = (nm(width, file, line)?, nm(height, file, line)?);
+    if x <= 0 || y <= 0 {
+        return Err(format!("{file}:{line}: SIZE {width} BY {height} is not a positive size"));
+    }
+    Ok((x, y))
 }
 
 /// The site's size and the filler's power pins. Every pin rectangle must
 /// span the filler's whole width, because the block draws it as a rail.
 pub fn parse(text: &str, file: &str) -> Result<Ring, String> {
+    crate::lef::check_blocks(text, file)?;
     let lines: Vec<(usize, Vec<&str>)> = text
         .lines()
         .enumerate()
@@ -58,7 +65,8 @@ pub fn parse(text: &str, file: &str) -> Result<Ring, String> {
             ["MACRO", ..] => break,
             ["SITE", name] if *name == SITE => inside_site = true,
             ["END", name] if *name == SITE => inside_site = false,
-            ["SIZE", width, "BY", height] if inside_site => site = Some((nm(width, file, *number)?, nm(height, file, *number)?)),
+            ["SIZE", width, "BY", height] if inside_site => site = Some(size(width, height, file, *number)?),
+            ["SIZE", ..] if inside_site => return Err(format!("{file}:{number}: garbled SIZE")),
             _ => {}
         }
     }
@@ -75,7 +83,8 @@ pub fn parse(text: &str, file: &str) -> Result<Ring, String> {
             ["MACRO", name] => inside_macro = *name == FILLER,
             ["END", name] if inside_macro && *name == FILLER => inside_macro = false,
             _ if !inside_macro => {}
-            ["SIZE", width, "BY", _] => macro_width = Some(nm(width, file, *number)?),
+            ["SIZE", width, "BY", height] => macro_width = Some(size(width, height, file, *number)?.0),
+            ["SIZE", ..] => return Err(format!("{file}:{number}: garbled SIZE")),
             ["PIN", name] => pin = Some(name.to_string()),
             ["END", name] if pin.as_deref() == Some(*name) => pin = None,
             ["LAYER", name] => layer = Some(name.to_string()),
