@@ -149,17 +149,29 @@ pub fn prepare(session: &mut Session, dut: &Dut, name: &str, stimulus: &Stimulus
     let nodes = session.path(&format!("{}.nodes", name.to_ascii_lowercase()));
     // A second, short deck would lose the state, so the nodes are written by the same run
     let text = std::fs::read_to_string(&nodes).map_err(|error| format!("{}: no node voltages: {error}", nodes.display()))?;
-    let mut lines = Vec::new();
-    for line in text.lines().filter(|line| line.starts_with(".ic ")) {
-        let (node, value) = line[4..].split_once('=').ok_or_else(|| format!("{}: garbled line '{line}'", nodes.display()))?;
-        let node = node.trim();
-        // Sources set their own nodes; only the cell's nodes are guided
-        if node.starts_with("v(xdut.") || dut.outputs.iter().any(|output| node == format!("v({})", Dut::net(output))) {
-            lines.push(format!(".nodeset {node}={}", value.trim()));
-        }
-    }
+    let lines = nodesets(&text, &nodes.display().to_string(), &dut.outputs)?;
     if lines.is_empty() {
         return Err(format!("{}: no node of {} to start from", nodes.display(), dut.name));
+    }
+    Ok(lines)
+}
+
+/// The nodeset lines of the cell's inner nodes and outputs from a file that
+/// wrnodev wrote. Every voltage must be a finite number, because a nan would
+/// only be refused by the next deck, far from this file.
+pub fn nodesets(text: &str, file: &str, outputs: &[String]) -> Result<Vec<String>, String> {
+    let mut lines = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let Some(rest) = line.strip_prefix(".ic ") else { continue };
+        let (node, value) = rest.split_once('=').ok_or_else(|| format!("{file}:{}: garbled line '{line}'", index + 1))?;
+        let (node, value) = (node.trim(), value.trim());
+        if !value.parse::<f64>().is_ok_and(|volts| volts.is_finite()) {
+            return Err(format!("{file}:{}: {node} = {value} is not a voltage", index + 1));
+        }
+        // Sources set their own nodes; only the cell's nodes are guided
+        if node.starts_with("v(xdut.") || outputs.iter().any(|output| node == format!("v({})", Dut::net(output))) {
+            lines.push(format!(".nodeset {node}={value}"));
+        }
     }
     Ok(lines)
 }

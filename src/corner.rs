@@ -28,7 +28,7 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Corner>, String> {
     let table: toml::Table = text.parse().map_err(|error| format!("{file}: garbled limits file: {error}"))?;
     let entries = table.get("corner").and_then(|value| value.as_array()).ok_or_else(|| format!("{file}: no [[corner]]"))?;
     let mut corners = Vec::new();
-    for entry in entries {
+    for (index, entry) in entries.iter().enumerate() {
         let text_of = |key: &str| entry.get(key).and_then(|value| value.as_str()).map(str::to_string);
         let number_of = |key: &str| entry.get(key).and_then(|value| value.as_float().or_else(|| value.as_integer().map(|n| n as f64)));
         let name = text_of("name").ok_or_else(|| format!("{file}: a [[corner]] without a name"))?;
@@ -37,9 +37,18 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Corner>, String> {
         if !["tt", "ss", "ff", "sf", "fs"].contains(&process.as_str()) {
             return Err(format!("{file}: corner {name} has an unknown process {process}"));
         }
+        // TOML reads nan and inf as floats, and neither may reach a deck
+        let vdd = number_of("vdd").ok_or_else(|| missing("vdd"))?;
+        let temp = number_of("temp").ok_or_else(|| missing("temp"))?;
+        if !(vdd.is_finite() && vdd > 0.0) {
+            return Err(format!("{file}:{}: vdd = {vdd} of corner {name} is not a positive supply", key_line(text, index, "vdd")));
+        }
+        if !temp.is_finite() {
+            return Err(format!("{file}:{}: temp = {temp} of corner {name} is not a temperature", key_line(text, index, "temp")));
+        }
         corners.push(Corner {
-            vdd: number_of("vdd").ok_or_else(|| missing("vdd"))?,
-            temp: number_of("temp").ok_or_else(|| missing("temp"))?,
+            vdd,
+            temp,
             res: text_of("res").unwrap_or_else(|| "typ".to_string()),
             cap: text_of("cap").unwrap_or_else(|| "typ".to_string()),
             process,
@@ -47,6 +56,22 @@ pub fn parse(text: &str, file: &str) -> Result<Vec<Corner>, String> {
         });
     }
     Ok(corners)
+}
+
+/// The line of a key in the `index`th [[corner]] of a limits file.
+fn key_line(text: &str, index: usize, key: &str) -> usize {
+    let mut corner = None;
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line == "[[corner]]" {
+            corner = Some(corner.map_or(0, |count| count + 1));
+        } else if line.starts_with('[') {
+            corner = None;
+        } else if corner == Some(index) && line.split('=').next().map(str::trim) == Some(key) {
+            return number + 1;
+        }
+    }
+    0
 }
 
 /// The corners that `--corner typ,slow` names, each by the start of its name.

@@ -139,7 +139,7 @@ pub fn combinational(session: &mut Session, cell: &Cell, state: &State) -> Resul
     body.push_str(&prints(&supplies, &probes, ""));
     body.push_str(".endc\n");
     let log = session.run(&deck, &body, 1).map_err(|error| format!("{}: {error}", cell.name))?;
-    let values = printed(&log, &format!("{deck}.log"))?;
+    let values = printed(&log, &session.path(&format!("{deck}.log")).display().to_string())?;
 
     let voltages = voltages(&values, &probes).map_err(|error| format!("{}: {deck}: {error}", cell.name))?;
     check_outputs(&cell.name, &state.outputs, &voltages, vdd, &format!("at the operating point of {deck}"))?;
@@ -220,7 +220,7 @@ pub fn held(session: &mut Session, cell: &Cell, sequence: &Sequence, storage: &[
     body.push_str(".endc\n");
     let hold = format!("{deck}_hold");
     let log = session.run(&hold, &body, 1).map_err(|error| format!("{}: {error}", cell.name))?;
-    let values = printed(&log, &format!("{hold}.log"))?;
+    let values = printed(&log, &session.path(&format!("{hold}.log")).display().to_string())?;
     let voltages = voltages(&values, &probes).map_err(|error| format!("{}: {hold}: {error}", cell.name))?;
     for node in storage {
         let volts = voltages.iter().find(|(name, _)| name == node).map(|(_, volts)| *volts).unwrap_or(f64::NAN);
@@ -256,7 +256,7 @@ fn write(
     body.push_str(&prints(&supplies, probes, "[length(time)-1]"));
     body.push_str(".endc\n");
     let log = session.run(name, &body, 1).map_err(|error| format!("{}: {error}", cell.name))?;
-    Ok((printed(&log, &format!("{name}.log"))?, supplies.len()))
+    Ok((printed(&log, &session.path(&format!("{name}.log")).display().to_string())?, supplies.len()))
 }
 
 /// The storage nodes that a .func file names on its `storage :` line.
@@ -363,7 +363,7 @@ fn pwl(cell: &str, port: &str, points: &[(f64, f64)], level: f64, stop: f64) -> 
     if points.windows(2).any(|pair| pair[1].0 <= pair[0].0) || points[0].0 < 0.0 || last.0 >= stop {
         return Err(format!("{cell}: the waveform of input {port} must rise in time from 0 and end before {stop:e} s"));
     }
-    if (last.1 - level).abs() > 1e-6 {
+    if !((last.1 - level).abs() <= 1e-6) {
         return Err(format!("{cell}: the waveform of input {port} ends at {} V, not at its final level {level} V", last.1));
     }
     let values: Vec<String> = points.iter().map(|(time, volts)| format!("{time:e} {volts}")).collect();
@@ -417,16 +417,22 @@ fn prints(supplies: &[(String, String)], probes: &[(String, String)], index: &st
     text
 }
 
-/// The lkp and lkn values that a log printed.
-fn printed(log: &str, file: &str) -> Result<HashMap<String, f64>, String> {
+/// The lkp and lkn values that a log printed. ngspice prints nan for a
+/// diverged node and Rust reads it as a number, so only finite values pass.
+pub fn printed(log: &str, file: &str) -> Result<HashMap<String, f64>, String> {
     let mut values = HashMap::new();
-    for line in log.lines() {
+    for (index, line) in log.lines().enumerate() {
         let Some((name, value)) = line.split_once(" = ") else { continue };
         let name = name.trim();
         if !(name.starts_with("lkp") || name.starts_with("lkn")) || !name[3..].chars().all(|c| c.is_ascii_digit()) {
             continue;
         }
-        let value = value.trim().parse::<f64>().map_err(|_| format!("{file}: garbled value of {name}: {}", value.trim()))?;
+        let value = value
+            .trim()
+            .parse::<f64>()
+            .ok()
+            .filter(|value| value.is_finite())
+            .ok_or_else(|| format!("{file}:{}: garbled value of {name}: {}", index + 1, value.trim()))?;
         values.insert(name.to_string(), value);
     }
     Ok(values)
@@ -448,7 +454,7 @@ fn total(values: &HashMap<String, f64>, sources: usize, vdd: f64) -> Result<f64,
         watts += value(values, &format!("lkp{number}"))?;
     }
     let resolution = sources as f64 * vdd * 1e-15;
-    if watts < -resolution {
+    if !(watts >= -resolution) {
         return Err(format!("the sources absorb {watts:e} W, more than the {resolution:e} W that abstol resolves"));
     }
     Ok(watts * 1e9)

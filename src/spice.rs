@@ -61,14 +61,135 @@ impl Session {
         transcript.push_str(&String::from_utf8_lossy(&output.stderr));
         std::fs::write(&log, &transcript).map_err(|error| format!("{}: {error}", log.display()))?;
         self.runs += analyses;
-        if !output.status.success() {
-            return Err(format!("{}: ngspice exited with {}", log.display(), output.status));
-        }
-        if let Some(line) = failure(&transcript) {
-            return Err(format!("{}: {line}", log.display()));
-        }
-        Ok(transcript)
+        let reason = if !output.status.success() {
+            format!("ngspice exited with {}", output.status)
+        } else if let Some(line) = failure(&transcript) {
+            line
+        } else {
+            return Ok(transcript);
+        };
+        let inputs = inputs(body, &self.folder);
+        Err(format!("{}: {reason}{}", log.display(), culprit(&transcript, &inputs, !output.status.success())))
     }
+}
+
+// ---------------------------------------------------------------- refused inputs
+
+/// The files that a deck body includes, then the files that those include,
+/// each once. Relative names are read from the including file's folder.
+fn inputs(body: &str, folder: &Path) -> Vec<PathBuf> {
+    let mut found: Vec<PathBuf> = Vec::new();
+    let mut pending = vec![(body.to_string(), folder.to_path_buf())];
+    while let Some((text, folder)) = pending.pop() {
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let [keyword, name, ..] = words.as_slice() else { continue };
+            if ![".include", ".inc", ".lib"].contains(&keyword.to_ascii_lowercase().as_str()) {
+                continue;
+            }
+            let path = folder.join(name.trim_matches(|c| c == '"' || c == '\''));
+            if found.contains(&path) {
+                continue;
+            }
+            if let Ok(included) = std::fs::read_to_string(&path) {
+                pending.push((included, path.parent().map(Path::to_path_buf).unwrap_or_default()));
+            }
+            found.push(path);
+        }
+    }
+    found
+}
+
+/// A netlist line that ngspice names in a refusal: the file when it says
+/// so, the line number, a word of the refused value and the message.
+struct Clue {
+    file: Option<PathBuf>,
+    line: usize,
+    word: Option<String>,
+    message: String,
+}
+
+fn between<'a>(text: &'a str, open: &str, close: &str) -> Option<&'a str> {
+    let start = text.find(open)? + open.len();
+    let end = start + text[start..].find(close)?;
+    Some(&text[start..end])
+}
+
+fn clues(log: &str) -> Vec<Clue> {
+    let lines: Vec<&str> = log.lines().map(str::trim).collect();
+    let after = |index: usize, count: usize| lines.get(index + count).copied().unwrap_or("");
+    let mut clues = Vec::new();
+    for (index, line) in lines.iter().enumerate() {
+        // Netlist line no. 7: / Undefined parameter [abc], or a Formula() error with |w|=|1.8uu3|
+        if let Some(number) = line.strip_prefix("Netlist line no. ").and_then(|rest| rest.trim_end_matches(':').parse::<usize>().ok()) {
+            let message = after(index, 1).to_string();
+            let formula = (2..=4).map(|count| after(index, count)).find_map(|text| between(text, ": |", "|").zip(between(text, "|=|", "|")));
+            let word = between(&message, "[", "]").map(str::to_string).or_else(|| formula.map(|(name, value)| format!("{name}={value}")));
+            clues.push(Clue { file: None, line: number, word, message });
+        }
+        // Error on line 8 or its substitute: / the card / unknown parameter (abc)
+        if let Some(number) = line.strip_prefix("Error on line ").and_then(|rest| rest.split_whitespace().next()).and_then(|word| word.parse::<usize>().ok()) {
+            let message = after(index, 2).to_string();
+            let word = between(&message, "(", ")").map(str::to_string);
+            clues.push(Clue { file: None, line: number, word, message });
+        }
+        // in line no. 1 from file "/path/inc.spice
+        if let Some(path) = line.split("from file \"").nth(1) {
+            let number = between(line, "line no. ", " ").and_then(|word| word.parse::<usize>().ok()).unwrap_or(0);
+            let message = if index > 0 { lines[index - 1].to_string() } else { String::new() };
+            clues.push(Clue { file: Some(PathBuf::from(path.trim_end_matches('"'))), line: number, word: None, message });
+        }
+    }
+    clues
+}
+
+/// True for a line that holds the refused value. ngspice quotes a value up
+/// to its exponent's sign (x2.117e of x2.117e-16), so a value may begin a word.
+fn holds(text: &str, word: &str) -> bool {
+    let (text, word) = (text.to_ascii_lowercase(), word.to_ascii_lowercase());
+    if word.contains('=') {
+        return text.split_whitespace().any(|piece| piece == word);
+    }
+    text.split(|c: char| c.is_whitespace() || c == '=').any(|piece| piece.starts_with(&word))
+}
+
+/// The input file and line that a refusal points to, for the error message.
+/// ngspice gives the number of the refused line but not its file, so each
+/// input is searched for the refused value at that line, then anywhere.
+/// When no input holds it and ngspice stopped on the netlist, every input is
+/// named instead.
+pub fn culprit(log: &str, inputs: &[PathBuf], stopped: bool) -> String {
+    let clues = clues(log);
+    let texts: Vec<(&PathBuf, String)> = inputs.iter().filter_map(|path| std::fs::read_to_string(path).ok().map(|text| (path, text))).collect();
+    let named = |path: &Path, line: usize, message: &str| format!("; ngspice refuses {}:{line} ({message})", path.display());
+    for clue in &clues {
+        if let Some(file) = &clue.file {
+            return named(file, clue.line, &clue.message);
+        }
+        for (path, text) in &texts {
+            let Some(line) = text.lines().nth(clue.line.wrapping_sub(1)) else { continue };
+            let fits = match &clue.word {
+                Some(word) => holds(line, word),
+                None => texts.len() == 1,
+            };
+            if fits {
+                return named(path, clue.line, &clue.message);
+            }
+        }
+    }
+    // Later clues follow from the first, such as the model lines that lack its value
+    if let Some((clue, word)) = clues.iter().find_map(|clue| clue.word.as_ref().map(|word| (clue, word))) {
+        for (path, text) in &texts {
+            if let Some(index) = text.lines().position(|line| holds(line, word)) {
+                return named(path, index + 1, &clue.message);
+            }
+        }
+    }
+    if (stopped || !clues.is_empty()) && !inputs.is_empty() {
+        let names: Vec<String> = inputs.iter().map(|path| path.display().to_string()).collect();
+        return format!("; the deck reads {}", names.join(", "));
+    }
+    String::new()
 }
 
 /// The first line of a log that voids the run.
@@ -93,14 +214,15 @@ impl Data {
     }
 
     pub fn parse(text: &str, file: &str) -> Result<Data, String> {
-        let mut lines = text.lines().filter(|line| !line.trim().is_empty());
-        let names: Vec<String> = lines.next().ok_or_else(|| format!("{file}: empty simulation data"))?.split_whitespace().map(str::to_string).collect();
+        let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line)).filter(|(_, line)| !line.trim().is_empty());
+        let names: Vec<String> = lines.next().ok_or_else(|| format!("{file}: empty simulation data"))?.1.split_whitespace().map(str::to_string).collect();
         let mut rows = Vec::new();
-        for (number, line) in lines.enumerate() {
-            let row: Result<Vec<f64>, _> = line.split_whitespace().map(str::parse::<f64>).collect();
-            let row = row.map_err(|_| format!("{file}:{}: garbled simulation data", number + 2))?;
+        for (number, line) in lines {
+            // A run that diverges writes nan, which Rust would read as a number
+            let row: Option<Vec<f64>> = line.split_whitespace().map(|word| word.parse::<f64>().ok().filter(|value| value.is_finite())).collect();
+            let row = row.ok_or_else(|| format!("{file}:{number}: garbled simulation data"))?;
             if row.len() != names.len() {
-                return Err(format!("{file}:{}: {} values under {} names", number + 2, row.len(), names.len()));
+                return Err(format!("{file}:{number}: {} values under {} names", row.len(), names.len()));
             }
             rows.push(row);
         }

@@ -216,3 +216,25 @@ fn the_inverter_leakage_is_the_off_current_of_one_device_times_vdd() {
     }
     assert_eq!(session.runs, 4);
 }
+
+// ---------------------------------------------------------------- printed values
+
+#[test]
+fn printed_values_are_read_from_the_log() {
+    let log = std::fs::read_to_string(case("leak_log_good.txt")).unwrap();
+    let values = leakage::printed(&log, "leak_log_good.txt").unwrap();
+    assert_eq!(values["lkn0"], 3.9277821324e-10);
+    assert_eq!(values.len(), 3);
+}
+
+#[test]
+fn printed_nan_is_refused() {
+    let log = std::fs::read_to_string(case("leak_log_nan.txt")).unwrap();
+    assert_eq!(leakage::printed(&log, "leak_log_nan.txt").unwrap_err(), "leak_log_nan.txt:14: garbled value of lkn0: nan");
+}
+
+#[test]
+fn printed_inf_is_refused() {
+    let log = std::fs::read_to_string(case("leak_log_inf.txt")).unwrap();
+    assert_eq!(leakage::printed(&log, "leak_log_inf.txt").unwrap_err(), "leak_log_inf.txt:13: garbled value of lkp1: inf");
+}

@@ -1,0 +1,16 @@
+# corner_nan_vdd.toml : the slow corner at a vdd of nan, line 13
+kind = "cells"
+
+[[corner]]
+name    = "typ_3p30V_25C"
+process = "tt"
+vdd     = 3.3
+temp    = 25
+
+[[corner]]
+name    = "slow_3p00V_125C"
+process = "ss"
+vdd     = nan
+temp    = 125
+res     = "wcs"
+cap     = "wcs"

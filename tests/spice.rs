@@ -1,0 +1,107 @@
+// ============================================================================
+// spice.rs : ngspice data, node voltages and refused decks
+// ============================================================================
+
+mod common;
+
+use std::path::{Path, PathBuf};
+
+use common::{project, Scratch};
+use detox::spice::{Data, Session};
+use detox::{bench, corner, fo4};
+
+fn case(name: &str) -> PathBuf {
+    project().join("tests/cases").join(name)
+}
+
+fn read(name: &str) -> String {
+    std::fs::read_to_string(case(name)).unwrap_or_else(|error| panic!("cannot read {name}: {error}"))
+}
+
+fn session(scratch: &Scratch) -> Session {
+    let corners = corner::read(&project().join(corner::LIMITS)).unwrap();
+    let typical = corner::select(&corners, &["typ".to_string()]).unwrap();
+    let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()));
+    Session::new(&scratch.folder, &typical[0], &pdk_root).unwrap()
+}
+
+// ---------------------------------------------------------------- simulation data
+
+#[test]
+fn simulation_data_is_read() {
+    let data = Data::read(&case("spice_data_good.txt")).unwrap();
+    assert_eq!(data.rows.len(), 4);
+    assert_eq!(data.column("v(x)").unwrap()[2], 3.2999999998);
+}
+
+#[test]
+fn simulation_data_with_nan_is_refused() {
+    let message = Data::read(&case("spice_data_nan.txt")).unwrap_err();
+    assert!(message.contains("spice_data_nan.txt:4: garbled simulation data"), "{message}");
+}
+
+#[test]
+fn simulation_data_with_inf_is_refused() {
+    let message = Data::read(&case("spice_data_inf.txt")).unwrap_err();
+    assert!(message.contains("spice_data_inf.txt:3: garbled simulation data"), "{message}");
+}
+
+// ---------------------------------------------------------------- node voltages
+
+fn outputs() -> Vec<String> {
+    vec!["Q".to_string(), "Q_N".to_string()]
+}
+
+#[test]
+fn node_voltages_give_the_nodesets_of_the_cell() {
+    let lines = bench::nodesets(&read("bench_nodes_good.txt"), "bench_nodes_good.txt", &outputs()).unwrap();
+    assert!(lines.contains(&".nodeset v(xdut.m2)=3.29992".to_string()), "{lines:?}");
+    assert!(lines.contains(&".nodeset v(q)=3.29995".to_string()), "{lines:?}");
+    assert!(!lines.iter().any(|line| line.contains("v(clk)")), "{lines:?}");
+}
+
+#[test]
+fn node_voltage_of_nan_is_refused() {
+    let message = bench::nodesets(&read("bench_nodes_nan.txt"), "bench_nodes_nan.txt", &outputs()).unwrap_err();
+    assert_eq!(message, "bench_nodes_nan.txt:6: v(xdut.m2) = nan is not a voltage");
+}
+
+#[test]
+fn garbled_node_voltage_is_refused() {
+    let message = bench::nodesets(&read("bench_nodes_garbled.txt"), "bench_nodes_garbled.txt", &outputs()).unwrap_err();
+    assert_eq!(message, "bench_nodes_garbled.txt:21: v(q) = 3.3O is not a voltage");
+}
+
+// ---------------------------------------------------------------- refused decks
+
+/// Runs the FO4 chain on a netlist case, which ngspice must refuse.
+fn refusal(test: &str, name: &str) -> String {
+    let scratch = Scratch::new("spice", test);
+    let mut session = session(&scratch);
+    let message = fo4::run(&mut session, &case(name)).expect_err("ngspice must refuse the case");
+    let log = scratch.path("char").join(&session.corner.name).join("fo4_chain.log");
+    assert!(message.contains(&log.canonicalize().unwrap().display().to_string()), "no log in {message}");
+    message
+}
+
+#[test]
+fn width_that_is_not_a_number_names_the_netlist() {
+    let message = refusal("bad_width", "spice_bad_width.spice");
+    let netlist = case("spice_bad_width.spice").canonicalize().unwrap();
+    assert!(message.contains(&format!("ngspice refuses {}:4 (Undefined parameter [abc])", netlist.display())), "{message}");
+}
+
+#[test]
+fn garbled_capacitance_names_the_netlist() {
+    let message = refusal("garbled_cap", "spice_garbled_cap.spice");
+    let netlist = case("spice_garbled_cap.spice").canonicalize().unwrap();
+    assert!(message.contains(&format!("ngspice refuses {}:9 (unknown parameter (x2.117e)", netlist.display())), "{message}");
+}
+
+#[test]
+fn refusal_outside_the_inputs_names_every_input() {
+    let inputs = vec![Path::new("/nokit/inv.spice").to_path_buf()];
+    let log = "Netlist line no. 3:\nUndefined parameter [abc]\n";
+    assert_eq!(detox::spice::culprit(log, &inputs, true), "; the deck reads /nokit/inv.spice");
+    assert_eq!(detox::spice::culprit("doAnalyses: TRAN:  Timestep too small\n", &inputs, false), "");
+}
