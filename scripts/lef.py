@@ -6,8 +6,9 @@
 import re
 from decimal import Decimal
 
-NUMBER = re.compile(r"^[0-9]+(\.[0-9]+)?$")
-TOKEN  = re.compile(r'"[^"]*"|#.*|;|[^\s";#]+')
+NUMBER     = re.compile(r"^[0-9]+(\.[0-9]+)?$")
+COORDINATE = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)$")
+TOKEN      = re.compile(r'"[^"]*"|#.*|;|[^\s";#]+')
 
 
 class LefError(Exception):
@@ -102,9 +103,13 @@ class Reader:
                 macro.width, macro.height = self.size(line)
             elif token == "PIN":
                 pin, _ = self.next()
-                self.skip_block(line, pin)
+                if pin is None:
+                    raise self.error(line, "PIN without a name")
+                self.pin(line, pin)
             elif token == "OBS":
-                self.skip_anonymous(line, "OBS")
+                self.geometry(line, "OBS")
+            elif token == "ORIGIN":
+                self.numbers(line, "ORIGIN", self.statement(line), 2)
             elif token != ";":
                 self.statement(line)
 
@@ -112,16 +117,51 @@ class Reader:
             raise self.error(start, f"{kind} {name} has no SIZE")
         return macro
 
-    def skip_anonymous(self, start, block):
+    def pin(self, start, name):
+        while True:
+            token, line = self.next()
+            if token is None:
+                raise self.error(start, f"PIN {name} has no END {name}")
+            if token == "END":
+                closing = self.end_name(line)
+                if closing != name:
+                    raise self.error(start, f"PIN {name} has no END {name} before END {closing or 'without a name'} on line {line}")
+                return
+            if token == "PORT":
+                self.geometry(line, "PORT")
+            elif token.startswith("ANTENNA") and token != "ANTENNAMODEL":
+                self.numbers(line, token, self.statement(line)[:1], 1)
+            elif token != ";":
+                self.statement(line)
+
+    def numbers(self, line, keyword, words, count=None):
+        """The numbers of a statement, a given count of them or else pairs."""
+        for word in words:
+            if not COORDINATE.match(word):
+                raise self.error(line, f"{keyword} holds {word!r}, which is not a number")
+        if (count is None and (not words or len(words) % 2)) or (count is not None and len(words) != count):
+            raise self.error(line, f"{keyword} {' '.join(words)} does not hold {'pairs of numbers' if count is None else f'{count} numbers'}")
+        return [Decimal(word) for word in words]
+
+    def geometry(self, start, block):
+        """A PORT or OBS: layers and the shapes on them, up to a bare END."""
         while True:
             token, line = self.next()
             if token is None:
                 raise self.error(start, f"{block} has no END")
             if token == "END":
-                if self.end_name(line) is not None:
-                    raise self.error(line, f"{block} closed by a named END")
+                closing = self.end_name(line)
+                if closing is not None:
+                    raise self.error(start, f"{block} has no END before END {closing} on line {line}")
                 return
-            if token != ";":
+            if token in ("RECT", "POLYGON", "PATH"):
+                words = self.statement(line)
+                if words[:1] == ["MASK"]:
+                    words = words[2:]
+                self.numbers(line, token, words, 4 if token == "RECT" else None)
+            elif token == "WIDTH":
+                self.numbers(line, token, self.statement(line), 1)
+            elif token != ";":
                 self.statement(line)
 
     def read(self):

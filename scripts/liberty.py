@@ -2,6 +2,7 @@
 # liberty.py  Liberty reader, units and table lookup
 # -----------------------------------------------------------------------------
 
+import math
 import os
 import re
 
@@ -24,12 +25,35 @@ TOKEN = re.compile(r'''(?P<space>[ \t\r\n]+|\\[ \t]*\r?\n)
 NUMBER = re.compile(r"^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
 PUNCTUATION = set("{}();:,")
 
+# Simple attributes that hold one number, read in every group whether a figure uses them or not
+NUMERIC = {
+    "area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance",
+    "max_transition", "cell_leakage_power", "resistance", "slope", "process", "temperature", "voltage",
+    "nom_process", "nom_temperature", "nom_voltage", "slew_derate_from_library",
+    "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+    "default_leakage_power_density", "default_max_capacitance", "default_max_fanout", "default_max_transition",
+    "default_output_pin_cap", "default_wire_load_area", "default_wire_load_capacitance", "default_wire_load_resistance",
+}
+# Table lists, each row a quoted list of numbers
+TABLE_LISTS = ("index_1", "index_2", "index_3", "values")
+
 
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 class LibertyError(Exception):
     pass
+
+
+class Text(str):
+    """A value with the line it was read on."""
+
+    def __new__(cls, text, line):
+        value = super().__new__(cls, text)
+        value.line = line
+        return value
 
 
 class Token:
@@ -93,12 +117,15 @@ class Group:
 
 
 def number(text, path, line, what):
-    if not NUMBER.match(text.strip()):
-        raise LibertyError(f"{path}:{line}: {what} {text!r} is not a number")
+    line = getattr(text, "line", line)
+    # float() also takes nan, inf and 1e999, so the form and the value are both held
+    if not NUMBER.match(text.strip()) or not math.isfinite(float(text)):
+        raise LibertyError(f"{path}:{line}: {what} {str(text)!r} is not a number")
     return float(text)
 
 
 def numbers(text, path, line, what):
+    line = getattr(text, "line", line)
     words = [word for word in text.replace(",", " ").split()]
     if not words:
         raise LibertyError(f"{path}:{line}: {what} is empty")
@@ -163,7 +190,7 @@ class Parser:
         while True:
             if not (token.quoted or token.word):
                 raise self.error(token.line, f"expected a value in {what}, found {token.text!r}")
-            values.append(token.text)
+            values.append(Text(token.text, token.line))
             token = self.take(start, what)
             if not token.quoted and token.text == ")":
                 return values
@@ -212,12 +239,31 @@ class Parser:
         group.groups.append(child)
 
 
+def check_numbers(group):
+    """Every number of a group and the groups inside it, so that a garbled
+    table fails even where no figure reads it. An area must not be negative."""
+    for key, value, line in group.simple:
+        if key in NUMERIC or (key == "value" and group.kind == "leakage_power"):
+            found = number(value, group.path, line, key)
+            if key == "area" and found < 0:
+                raise LibertyError(f"{group.path}:{line}: area {value} of {group.kind} ({group.name}) is negative")
+    for key, values, line in group.complex:
+        if key in TABLE_LISTS:
+            if not values:
+                raise LibertyError(f"{group.path}:{line}: {key} is empty")
+            for row in values:
+                numbers(row, group.path, line, key)
+    for child in group.groups:
+        check_numbers(child)
+
+
 def parse(path, text):
     top = Group("file", [], 1, path)
     Parser(path, text).statements(top, closed=False)
     libraries = top.children("library")
     if len(libraries) != 1 or len(top.groups) != 1 or top.simple or top.complex:
         raise LibertyError(f"{path}: holds {len(libraries)} library groups and {len(top.groups) - len(libraries)} other top-level groups, not one library")
+    check_numbers(libraries[0])
     return Library(libraries[0])
 
 
@@ -262,8 +308,8 @@ def write(path, text):
 # -----------------------------------------------------------------------------
 
 def unit(text, base, path, line, what):
-    match = re.match(r"^([0-9.]+)\s*([fpnum]?)" + base + "$", (text or "").strip(), re.IGNORECASE)
-    if not match:
+    match = re.match(r"^([0-9]+\.?[0-9]*|\.[0-9]+)\s*([fpnum]?)" + base + "$", (text or "").strip(), re.IGNORECASE)
+    if not match or not float(match.group(1)) > 0:
         raise LibertyError(f"{path}:{line or 1}: {what} {text!r} is not a multiple of {base}")
     prefix = match.group(2)
     # m is milli for every unit here; Liberty writes the prefix in lower case
@@ -292,6 +338,8 @@ class Units:
         if len(values) != 2:
             raise LibertyError(f"{path}:{line}: capacitive_load_unit needs a number and a unit, not {values}")
         scale = number(values[0], path, line, "capacitive_load_unit")
+        if not scale > 0:
+            raise LibertyError(f"{path}:{line}: capacitive_load_unit {scale:g} is not positive")
         self.capacitance = scale * unit("1" + values[1], "F", path, line, "capacitive_load_unit")
         # Internal power tables hold energy in capacitance times voltage squared
         self.energy = self.capacitance * self.voltage * self.voltage

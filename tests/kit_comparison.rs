@@ -534,3 +534,81 @@ fn pdk_root_unset_fails() {
         .unwrap_or_else(|error| panic!("cannot run {} kit_comparison.py: {error}", python()));
     assert_fails(&output, &out, "PDK_ROOT is not set");
 }
+
+// -----------------------------------------------------------------------------
+// Numbers and blocks that no figure reads
+// -----------------------------------------------------------------------------
+
+fn compare_lib(test: &str, lib: &str) -> (Scratch, PathBuf, Output) {
+    let scratch = Scratch::new("kit-comparison", test);
+    let out = scratch.path("kit_comparison.csv");
+    let output = compare_with(Some(&case("kit_small")), Some(&liberty("kit_small")), &liberty(lib), &out, &[&case("kit_detox_cells")]);
+    (scratch, out, output)
+}
+
+fn compare_lef(test: &str, lef: &str) -> (Scratch, PathBuf, Output) {
+    let scratch = Scratch::new("kit-comparison", test);
+    let out = scratch.path("kit_comparison.csv");
+    let output = compare(Some(&case("kit_small")), &out, &[&case(lef)]);
+    (scratch, out, output)
+}
+
+#[test]
+fn nan_in_a_table_that_no_figure_reads_fails() {
+    let (_scratch, out, output) = compare_lib("unused_nan", "liberty_unused_nan");
+    assert_fails(&output, &out, "liberty_unused_nan.lib:131: values 'nan' is not a number");
+}
+
+#[test]
+fn table_entry_past_the_float_range_fails() {
+    let (_scratch, out, output) = compare_lib("table_inf", "liberty_inf");
+    assert_fails(&output, &out, "liberty_inf.lib:37: values '1e999' is not a number");
+}
+
+#[test]
+fn negative_liberty_area_fails() {
+    let (_scratch, out, output) = compare_lib("area_negative", "liberty_area_negative");
+    assert_fails(&output, &out, "liberty_area_negative.lib:163: area -15.12 of cell (detox_nor2_1) is negative");
+}
+
+#[test]
+fn liberty_area_of_nan_fails() {
+    let (_scratch, out, output) = compare_lib("area_nan", "liberty_area_nan");
+    assert_fails(&output, &out, "liberty_area_nan.lib:193: area 'nan' is not a number");
+}
+
+#[test]
+fn liberty_cut_off_after_a_cell_fails() {
+    let (_scratch, out, output) = compare_lib("liberty_truncated", "liberty_truncated");
+    assert_fails(&output, &out, "liberty_truncated.lib:3: library (detox_case_typ) is not closed by '}'");
+}
+
+#[test]
+fn garbled_rect_fails() {
+    let (_scratch, out, output) = compare_lef("rect_garbled", "lef_rect_garbled");
+    assert_fails(&output, &out, "lef_rect_garbled.lef:18: RECT holds '2.2O5', which is not a number");
+}
+
+#[test]
+fn port_without_its_end_fails() {
+    let (_scratch, out, output) = compare_lef("port_unclosed", "lef_port_unclosed");
+    assert_fails(&output, &out, "lef_port_unclosed.lef:16: PORT has no END before END A on line 19");
+}
+
+#[test]
+fn pin_without_its_end_fails() {
+    let (_scratch, out, output) = compare_lef("pin_unclosed", "lef_pin_unclosed");
+    assert_fails(&output, &out, "lef_pin_unclosed.lef:13: PIN A has no END A before END detox_inv_1 on line 20");
+}
+
+#[test]
+fn obs_without_its_end_fails() {
+    let (_scratch, out, output) = compare_lef("obs_unclosed", "lef_obs_unclosed");
+    assert_fails(&output, &out, "lef_obs_unclosed.lef:30: OBS has no END before END detox_nand2_1 on line 33");
+}
+
+#[test]
+fn lef_width_of_nan_fails() {
+    let (_scratch, out, output) = compare_lef("size_nan", "lef_size_nan");
+    assert_fails(&output, &out, "lef_size_nan.lef:10: SIZE must read 'SIZE width BY height ;', not 'SIZE NaN BY 6.300'");
+}
