@@ -5,6 +5,8 @@
 
 import argparse
 import csv
+import math
+import re
 import sys
 
 import liberty
@@ -23,6 +25,10 @@ AGREEMENT = 0.10
 
 COLUMNS = ["source", "cell", "rise_ps", "fall_ps", "mean_ps", "rise_slew_ps", "fall_slew_ps", "load_fF"]
 CHAIN_COLUMNS = ["corner", "stages", "stage", "rise_ps", "fall_ps", "rise_slew_ps", "fall_slew_ps"]
+FIGURES = ["rise_ps", "fall_ps", "mean_ps", "rise_slew_ps", "fall_slew_ps"]
+
+# A figure as the reports write it, since float() also takes nan, inf and 1_0
+FIGURE = re.compile(r"^[0-9]+(\.[0-9]+)?$")
 
 
 class Fo4:
@@ -105,30 +111,42 @@ def row(source, cell, figures):
 # -----------------------------------------------------------------------------
 
 def table(path, columns):
-    """The rows of a generated CSV below its comment lines, by column name."""
+    """The rows of a generated CSV below its comment lines, by column name,
+    each with its line in the file."""
     try:
         with open(path, encoding="utf-8") as file:
-            lines = [line for line in file.read().splitlines() if line and not line.startswith("#")]
+            lines = [(number, line) for number, line in enumerate(file.read().splitlines(), start=1)
+                     if line and not line.startswith("#")]
     except OSError as error:
         raise LibertyError(f"{path}: {error.strerror or error}")
     except UnicodeDecodeError:
         raise LibertyError(f"{path}: not a text file")
-    reader = list(csv.reader(lines))
+    reader = list(csv.reader(line for _, line in lines))
     if not reader or reader[0] != columns:
         raise LibertyError(f"{path}: the header is not {','.join(columns)}")
     rows = []
-    for number, values in enumerate(reader[1:], start=2):
+    for (number, _), values in zip(lines[1:], reader[1:]):
         if len(values) != len(columns):
-            raise LibertyError(f"{path}: row {number} has {len(values)} values, not {len(columns)}")
-        rows.append(dict(zip(columns, values)))
+            raise LibertyError(f"{path}:{number}: {len(values)} values, not {len(columns)}")
+        entry = dict(zip(columns, values))
+        entry["line"] = number
+        rows.append(entry)
     return rows
 
 
 def value(path, entry, column):
-    try:
-        return float(entry[column]) * 1e-12
-    except ValueError:
-        raise LibertyError(f"{path}: {column} {entry[column]!r} of {entry.get('source', 'the chain')} is not a number")
+    """A figure in s; zero, a negative figure and anything but a plain number fail."""
+    text = entry[column]
+    if not FIGURE.match(text) or not 0 < float(text) < math.inf:
+        raise LibertyError(f"{path}:{entry['line']}: {column} {text!r} of {entry.get('source', 'the chain')} is not a number above zero")
+    return float(text) * 1e-12
+
+
+def count(path, entry, column):
+    text = entry[column]
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise LibertyError(f"{path}:{entry['line']}: {column} {text!r} of the chain is not a count")
+    return int(text)
 
 
 def chain(path):
@@ -136,6 +154,10 @@ def chain(path):
     if len(rows) != 1:
         raise LibertyError(f"{path}: holds {len(rows)} chain rows, not one")
     entry = rows[0]
+    if not entry["corner"]:
+        raise LibertyError(f"{path}:{entry['line']}: the chain names no corner")
+    if count(path, entry, "stage") > count(path, entry, "stages"):
+        raise LibertyError(f"{path}:{entry['line']}: stage {entry['stage']} lies past the {entry['stages']} stages of the chain")
     return Fo4(value(path, entry, "rise_ps"), value(path, entry, "fall_ps"), value(path, entry, "rise_slew_ps"),
                value(path, entry, "fall_slew_ps"), None, None), entry
 
@@ -161,10 +183,20 @@ def report(options):
 
 def check(options):
     """Recomputes the Liberty prediction and holds it within AGREEMENT of the
-    ngspice row of the report, for rise, fall and their mean."""
+    ngspice row of the report, for rise, fall and their mean. Each limit is
+    written so that a NaN fails it."""
     library = liberty.read(options.lib)
     ours = predict(library, CELL)
-    rows = {entry["source"]: entry for entry in table(options.report, COLUMNS)}
+    entries = table(options.report, COLUMNS)
+    rows = {}
+    for entry in entries:
+        if entry["source"] in rows:
+            raise LibertyError(f"{options.report}:{entry['line']}: a second {entry['source']} row")
+        for column in FIGURES:
+            value(options.report, entry, column)
+        if entry["load_fF"]:
+            value(options.report, entry, "load_fF")
+        rows[entry["source"]] = entry
     for source in ("liberty", "ngspice"):
         if source not in rows:
             raise LibertyError(f"{options.report}: no {source} row")
@@ -175,14 +207,14 @@ def check(options):
         written = value(options.report, rows["liberty"], f"{edge}_ps")
         difference = (predicted - reference) / reference
         print(f"{edge}: liberty {predicted * 1e12:.1f} ps, ngspice {reference * 1e12:.1f} ps, {difference:+.1%}")
-        if abs(difference) > AGREEMENT:
+        if not abs(difference) <= AGREEMENT:
             failures.append(f"{edge} differs by {difference:+.1%}, over {AGREEMENT:.0%}")
         # The report's own Liberty row must come from the same file
-        if abs(written - predicted) > 0.05e-12:
+        if not abs(written - predicted) <= 0.05e-12:
             failures.append(f"the report's liberty {edge} of {written * 1e12:.1f} ps is not {predicted * 1e12:.1f} ps from {options.lib}; run make fo4")
     # Each figure is rounded to 0.1 ps, so their mean may be 0.1 ps off
     mean = (value(options.report, simulated, "rise_ps") + value(options.report, simulated, "fall_ps")) / 2
-    if abs(value(options.report, simulated, "mean_ps") - mean) > 0.1e-12 + 1e-18:
+    if not abs(value(options.report, simulated, "mean_ps") - mean) <= 0.1e-12 + 1e-18:
         failures.append("the ngspice mean is not the mean of its rise and fall")
     if failures:
         raise LibertyError(f"{options.report}: " + "; ".join(failures))

@@ -206,3 +206,31 @@ fn chain_with_two_rows_fails() {
     assert_fails(&output, "holds 2 chain rows, not one");
     assert!(!out.exists(), "{} was written", out.display());
 }
+
+// -----------------------------------------------------------------------------
+// Figures that are not numbers
+// -----------------------------------------------------------------------------
+
+#[test]
+fn report_with_nan_ngspice_figures_fails() {
+    let output = check(&case("fo4_inv.lib"), &case("fo4_report_nan.csv"));
+    assert_fails(&output, "fo4_report_nan.csv:5: rise_ps 'nan' of ngspice is not a number above zero");
+}
+
+#[test]
+fn report_with_a_zero_ngspice_rise_fails() {
+    let output = check(&case("fo4_inv.lib"), &case("fo4_report_zero.csv"));
+    assert_fails(&output, "fo4_report_zero.csv:5: rise_ps '0.0' of ngspice is not a number above zero");
+}
+
+#[test]
+fn chain_with_a_nan_fall_writes_no_report() {
+    let scratch = Scratch::new("fo4", "chain_nan");
+    let out = scratch.path("fo4.csv");
+    let output = fo4(&[
+        &"report", &"--lib", &case("fo4_inv.lib"), &"--kit-lib", &case("kit_small.lib"),
+        &"--chain", &case("fo4_chain_nan.csv"), &"--out", &out,
+    ]);
+    assert_fails(&output, "fo4_chain_nan.csv:3: fall_ps 'nan' of the chain is not a number above zero");
+    assert!(!out.exists(), "{} was written", out.display());
+}
