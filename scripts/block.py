@@ -6,6 +6,7 @@
 import argparse
 import datetime
 import json
+import math
 import os
 import re
 import subprocess
@@ -62,11 +63,11 @@ def read_text(path):
 
 
 def agree(what, value, reference, tolerance, unit=""):
-    """Fails unless value lies within a relative tolerance of reference."""
+    """Fails unless value lies within a relative tolerance of reference, and on a NaN."""
     if reference == 0:
         raise BlockError(f"{what}: the reference is zero")
     difference = (value - reference) / reference
-    if abs(difference) > tolerance:
+    if not abs(difference) <= tolerance:
         raise BlockError(f"{what}: {value:g}{unit} against {reference:g}{unit} differs by {difference:+.2%}, over {tolerance:.1%}")
     return difference
 
@@ -140,35 +141,52 @@ class Def:
         self.nets = 0
 
 
+def line_of(text, position):
+    return text.count("\n", 0, position) + 1
+
+
 def section(path, text, name):
-    """The statements of one DEF section, after checking its declared count."""
+    """The statements of one DEF section, after checking its declared count,
+    each as its words and the line it starts on."""
     match = re.search(rf"^\s*{name}\s+(\d+)\s*;(.*?)^\s*END\s+{name}\b", text, re.S | re.M)
     if not match:
-        raise BlockError(f"{path}: no {name} section closed by END {name}")
-    statements = match.group(2).split(";")
-    if statements[-1].strip():
-        raise BlockError(f"{path}: {name} ends in {statements[-1].split()[0]!r} without ';'")
-    statements = [statement.split() for statement in statements[:-1]]
+        opening = re.search(rf"^\s*{name}\b", text, re.M)
+        where = f"{path}:{line_of(text, opening.start())}" if opening else path
+        raise BlockError(f"{where}: no {name} section closed by END {name}")
+    start = match.start(2)
+    statements = []
+    for piece in match.group(2).split(";"):
+        skipped = len(piece) - len(piece.lstrip())
+        statements.append((piece.split(), line_of(text, start + skipped)))
+        start += len(piece) + 1
+    if statements[-1][0]:
+        raise BlockError(f"{path}:{statements[-1][1]}: {name} ends in {statements[-1][0][0]!r} without ';'")
+    statements = statements[:-1]
     if len(statements) != int(match.group(1)):
-        raise BlockError(f"{path}: {name} declares {match.group(1)} entries and holds {len(statements)}")
-    for words in statements:
+        raise BlockError(f"{path}:{line_of(text, match.start())}: {name} declares {match.group(1)} entries and holds {len(statements)}")
+    for words, line in statements:
         if len(words) < 2 or words[0] != "-":
-            raise BlockError(f"{path}: {name} entry {' '.join(words[:4])!r} does not start with '- name'")
+            raise BlockError(f"{path}:{line}: {name} entry {' '.join(words[:4])!r} does not start with '- name'")
     return statements
 
 
-def coordinate(word, previous, path, net):
+def integer(word):
+    """A DEF integer. int() alone would also take 1_000 and a word padded with spaces."""
+    return int(word) if re.fullmatch(r"-?[0-9]+", word) else None
+
+
+def coordinate(word, previous, where, net):
     if word == "*":
         if previous is None:
-            raise BlockError(f"{path}: net {net} repeats a coordinate before its first point")
+            raise BlockError(f"{where}: net {net} repeats a coordinate before its first point")
         return previous
-    try:
-        return int(word)
-    except ValueError:
-        raise BlockError(f"{path}: net {net} has the coordinate {word!r}")
+    value = integer(word)
+    if value is None:
+        raise BlockError(f"{where}: net {net} has the coordinate {word!r}")
+    return value
 
 
-def wire_length(words, path):
+def wire_length(words, where):
     """Length of the routed segments of one net in DEF units: every step between
     consecutive points of a path. Vias, RECT patches and VIRTUAL steps add none."""
     net = words[1]
@@ -194,19 +212,24 @@ def wire_length(words, path):
         elif word == "(":
             end = words.index(")", index) if ")" in words[index:] else -1
             if end - index not in (3, 4):
-                raise BlockError(f"{path}: net {net} has a point that is not ( x y [extension] )")
-            x = coordinate(words[index + 1], point[0] if point else None, path, net)
-            y = coordinate(words[index + 2], point[1] if point else None, path, net)
+                raise BlockError(f"{where}: net {net} has a point that is not ( x y [extension] )")
+            x = coordinate(words[index + 1], point[0] if point else None, where, net)
+            y = coordinate(words[index + 2], point[1] if point else None, where, net)
+            if end - index == 4 and integer(words[index + 3]) is None:
+                raise BlockError(f"{where}: net {net} has the extension {words[index + 3]!r}")
             if point is not None and not virtual:
                 if x != point[0] and y != point[1]:
-                    raise BlockError(f"{path}: net {net} has a diagonal step from {point} to {(x, y)}")
+                    raise BlockError(f"{where}: net {net} has a diagonal step from {point} to {(x, y)}")
                 total += abs(x - point[0]) + abs(y - point[1])
             point = (x, y)
             virtual = False
             index = end + 1
         elif word == "RECT":
             if index + 6 >= len(words) or words[index + 1] != "(" or words[index + 6] != ")":
-                raise BlockError(f"{path}: net {net} has a RECT that is not ( dx1 dy1 dx2 dy2 )")
+                raise BlockError(f"{where}: net {net} has a RECT that is not ( dx1 dy1 dx2 dy2 )")
+            for word in words[index + 2:index + 6]:
+                if integer(word) is None:
+                    raise BlockError(f"{where}: net {net} has a RECT offset {word!r}")
             index += 7
         elif word == "VIRTUAL":
             virtual = True
@@ -226,6 +249,8 @@ def read_def(path):
     if len(units) != 1:
         raise BlockError(f"{path}: holds {len(units)} UNITS DISTANCE MICRONS statements, not one")
     block.units = int(units[0])
+    if block.units == 0:
+        raise BlockError(f"{path}: UNITS DISTANCE MICRONS 0")
 
     for number, line in enumerate(text.splitlines(), start=1):
         if not re.match(r"^\s*ROW\s", line):
@@ -237,23 +262,22 @@ def read_def(path):
     if not block.rows:
         raise BlockError(f"{path}: holds no ROW")
 
-    for words in section(path, text, "COMPONENTS"):
+    for words, line in section(path, text, "COMPONENTS"):
         if len(words) < 3 or words[2] in ("+", ";"):
-            raise BlockError(f"{path}: component {words[1]} names no cell")
+            raise BlockError(f"{path}:{line}: component {words[1]} names no cell")
         place = None
         for index, word in enumerate(words):
             if word in ("PLACED", "FIXED", "COVER") and index > 0 and words[index - 1] == "+":
                 if index + 4 >= len(words) or words[index + 1] != "(" or words[index + 4] != ")":
-                    raise BlockError(f"{path}: component {words[1]} has a placement that is not ( x y )")
-                try:
-                    place = (int(words[index + 2]), int(words[index + 3]))
-                except ValueError:
-                    raise BlockError(f"{path}: component {words[1]} is placed at ( {words[index + 2]} {words[index + 3]} )")
+                    raise BlockError(f"{path}:{line}: component {words[1]} has a placement that is not ( x y )")
+                place = (integer(words[index + 2]), integer(words[index + 3]))
+                if None in place:
+                    raise BlockError(f"{path}:{line}: component {words[1]} is placed at ( {words[index + 2]} {words[index + 3]} )")
         block.components.append((words[1], words[2], place))
 
     nets = section(path, text, "NETS")
     block.nets = len(nets)
-    block.wire = sum(wire_length(words, path) for words in nets)
+    block.wire = sum(wire_length(words, f"{path}:{line}") for words, line in nets)
     return block
 
 
@@ -310,10 +334,26 @@ def read_metrics(path, names):
             found[key] = value
         return found
 
+    text = read_text(path)
+
+    # Python's JSON takes NaN, Infinity and 1e999, which no metric may be
+    def refuse(word):
+        raise ValueError(word)
+
+    def finite(word):
+        value = float(word)
+        if not math.isfinite(value):
+            refuse(word)
+        return value
+
     try:
-        metrics = json.loads(read_text(path), object_pairs_hook=pairs)
+        metrics = json.loads(text, object_pairs_hook=pairs, parse_constant=refuse, parse_float=finite)
     except json.JSONDecodeError as error:
         raise BlockError(f"{path}: not JSON ({error})")
+    except ValueError as error:
+        word = str(error)
+        number = next((number for number, line in enumerate(text.splitlines(), start=1) if re.search(rf"(?<![\w.]){re.escape(word)}(?![\w.])", line)), "?")
+        raise BlockError(f"{path}:{number}: {word} is not a number")
     values = {}
     for name in names:
         if name in repeated:
@@ -330,6 +370,19 @@ def last_match(path, pattern, what):
     if not found:
         raise BlockError(f"{path}: no {what}")
     return found[-1]
+
+
+def last_number(path, pattern, what):
+    """The number of the last line that matches, as a finite float."""
+    found = [(number, match) for number, line in enumerate(read_text(path).splitlines(), start=1)
+             for match in [re.search(pattern, line)] if match]
+    if not found:
+        raise BlockError(f"{path}: no {what}")
+    number, match = found[-1]
+    text = match.group(1)
+    if not re.fullmatch(r"[0-9]+(\.[0-9]+)?", text):
+        raise BlockError(f"{path}:{number}: {what} {text!r} is not a number")
+    return float(text)
 
 
 def run_label(results, logs, design):
@@ -575,10 +628,10 @@ def check_slack(path):
     a min path, both as the report's own summary and its tables give them."""
     required = path.summary["data required time"]
     arrival = -path.summary["data arrival time"]
-    if abs(required - path.required) > 1e-9 or abs(arrival - path.arrival) > 1e-9:
+    if not (abs(required - path.required) <= 1e-9 and abs(arrival - path.arrival) <= 1e-9):
         raise BlockError(f"{path.name()}: the summary ({required:.4f}, {arrival:.4f} ns) is not the table ({path.required:.4f}, {path.arrival:.4f} ns)")
     expected = required - arrival if path.kind == "max" else arrival - required
-    if abs(path.slack - expected) > SLACK_TOLERANCE + 1e-9:
+    if not abs(path.slack - expected) <= SLACK_TOLERANCE + 1e-9:
         raise BlockError(f"{path.name()}: slack {path.slack:.4f} ns is not {'required - arrival' if path.kind == 'max' else 'arrival - required'} = {expected:.4f} ns")
     return expected
 
@@ -725,7 +778,7 @@ class Block:
             raise BlockError(f"{self.design}: {counted} instances but fill in the DEF, against OpenROAD's design__instance__count__stdcell of {self.metrics['finish__design__instance__count__stdcell']:.0f}")
         checks["utilisation"] = f"OpenROAD's design__instance__utilization {openroad:.4f} within {UTILISATION_TOLERANCE:.1%}"
 
-        routed = float(last_match(self.route_log, r"^Total wire length = ([0-9.]+) um\.", "Total wire length line"))
+        routed = last_number(self.route_log, r"^Total wire length = (\S+) um\.", "Total wire length line")
         agree("wire length, routed segments of the DEF against the detailed router's total", self.wire, routed, WIRE_TOLERANCE, " um")
         checks["wire_length"] = f"the detailed router's total {routed:.0f} um within {WIRE_TOLERANCE:.0%}"
 
@@ -746,10 +799,10 @@ class Block:
             for delay in ("max", "min"):
                 worst = least(self.timing.paths[(name, delay, "all")])
                 printed = self.timing.worst[(name, delay)]
-                if abs(worst.slack - printed) > WORST_TOLERANCE + 1e-9:
+                if not abs(worst.slack - printed) <= WORST_TOLERANCE + 1e-9:
                     raise BlockError(f"{name}: the least {delay} path slack {worst.slack:.4f} ns is not OpenSTA's worst_slack {printed:.4f} ns")
             reg = least(self.timing.paths[(name, "max", "reg_to_reg")])
-            if reg.slack < self.timing.worst[(name, "max")] - WORST_TOLERANCE:
+            if not reg.slack >= self.timing.worst[(name, "max")] - WORST_TOLERANCE:
                 raise BlockError(f"{name}: the register-to-register slack {reg.slack:.4f} ns lies below the worst setup slack")
             for path in (least(self.timing.paths[(name, "max", "all")]), reg):
                 start, end, kind, predicted, difference = check_arc(path, self.libraries[name])
@@ -764,7 +817,7 @@ class Block:
     def fmax(self, corner):
         slack = self.slack(corner, "max", "reg_to_reg").slack
         period = self.timing.period - slack
-        if period <= 0:
+        if not period > 0:
             raise BlockError(f"{corner}: the register-to-register slack {slack:.4f} ns is not below the period")
         return 1e3 / period, slack
 
@@ -784,7 +837,7 @@ def report(options):
     block = Block(options, options.results, options.logs, options.lef, corners, options.design)
     checks = block.verify()
     pitch, row_y = tap_pitch(block.layout, block.lef)
-    if pitch > TAP_DISTANCE + 1e-9:
+    if not pitch <= TAP_DISTANCE + 1e-9:
         raise BlockError(f"{block.layout.path}: taps {pitch:.2f} um apart in the row at y = {row_y:g} um, over the template's {TAP_DISTANCE:.2f} um")
     typical = corners[0][0]
     fmax, reg_slack = block.fmax(typical)

@@ -627,3 +627,44 @@ fn comparison_counts_alike_on_both_sides() {
     ]);
     assert_fails(&output, "a Corner line in a run of one corner");
 }
+
+// -----------------------------------------------------------------------------
+// Numbers and sections of the flow's files
+// -----------------------------------------------------------------------------
+
+#[test]
+fn metric_of_nan_fails() {
+    let scratch = Scratch::new("block", "metric_nan");
+    let flow = flow(&scratch, None, Some(&case("block_report_nan.json")), None);
+    let out = scratch.path("block.csv");
+    assert_fails(&report(&flow, &case("block_sta.txt"), &out), "6_report.json:5: NaN is not a number");
+    assert!(!out.exists(), "{} was written", out.display());
+}
+
+#[test]
+fn garbled_router_total_fails() {
+    let scratch = Scratch::new("block", "garbled_router_total");
+    let route = edited(&scratch, "block_route_log.txt", &[("Total wire length = 100 um.", "Total wire length = 1.0.0 um.")]);
+    let flow = flow(&scratch, None, None, Some(&route));
+    let out = scratch.path("block.csv");
+    assert_fails(&report(&flow, &case("block_sta.txt"), &out), "5_2_route.log:8: Total wire length line '1.0.0' is not a number");
+}
+
+#[test]
+fn coordinate_with_an_underscore_fails() {
+    // Python's int() reads 40_000 as 40000
+    let scratch = Scratch::new("block", "coordinate_underscore");
+    let def = edited(&scratch, "block_small_def.txt", &[("( 40000 * )", "( 40_000 * )")]);
+    let flow = flow(&scratch, Some(&def), None, None);
+    let out = scratch.path("block.csv");
+    assert_fails(&report(&flow, &case("block_sta.txt"), &out), "6_final.def:70: net n1 has the coordinate '40_000'");
+}
+
+#[test]
+fn unclosed_section_names_its_line() {
+    let scratch = Scratch::new("block", "unclosed_section");
+    let text = read(&case("block_small_def.txt"));
+    let cut = text.find("- FILLER_1_3 ").expect("no FILLER_1_3");
+    let def = scratch.write("cut.def", &text[..cut + 20]);
+    assert_fails(&check(&def, &case("block_cells.lef")), "cut.def:13: no COMPONENTS section closed by END COMPONENTS");
+}
