@@ -51,16 +51,28 @@ The LEF cases and their expected results are listed in the table below.
 | kit_detox_site.lef     | the detox site alone                                        | adds no row, and fails alone or as the kit       |
 | kit_no_size.lef        | a MACRO without SIZE                                        | fails as detox LEF and as kit LEF                 |
 | kit_unclosed_macro.lef | a LEF cut off inside a MACRO                                | fails                                             |
+| lef_rect_garbled.lef   | kit_detox_cells.lef with a letter O in a RECT of inv_1      | fails, line 18                                    |
+| lef_port_unclosed.lef  | kit_detox_cells.lef without the END of the PORT of A        | fails, line 16                                    |
+| lef_pin_unclosed.lef   | kit_detox_cells.lef without END A                           | fails, line 13                                    |
+| lef_obs_unclosed.lef   | kit_detox_cells.lef with an OBS in nand2_1 that has no END  | fails, line 30                                    |
+| lef_size_nan.lef       | kit_detox_cells.lef with inv_1 NaN um wide                  | fails, line 10                                    |
 
 The figures are read at an input slew of 0.1 ns and a load of 10 fF. In detox_inv_1 that point lies a third of the way along the last interval of both axes, so a slip in the last interval shows. The Liberty cases are listed in the table below.
 
-| File                 | Contents                                                                                   | Expected result                                              |
-|----------------------|--------------------------------------------------------------------------------------------|--------------------------------------------------------------|
-| kit_detox_cells.lib  | detox_inv_1 (rise delay and fall slew worst), detox_nand2_1 (Y listed first, fall delay and rise slew worst, leakage from its entries), detox_nor2_1 (no internal power), detox_tap, detox_tiehi (leakage of -0.000009 pW) | inv_1 173.3 ps, 93.3 ps, 0.010000 pJ by hand; empty figures with reasons |
-| kit_small.lib        | units of ps, fF and nW, axes from the templates, the power template with the load first, inv_1 (fall delay and rise slew worst), nand2_1, fill_1, no tiehi | inv_1 66.7 ps, 45.3 ps, 0.001733 pJ, 63 pW by hand; tiehi has no kit figures |
-| kit_garbled.lib      | the first cell of kit_detox_cells.lib, cut off inside a values table                       | fails, line 34                                               |
+| File                      | Contents                                                                                   | Expected result                                              |
+|---------------------------|--------------------------------------------------------------------------------------------|--------------------------------------------------------------|
+| kit_detox_cells.lib       | detox_inv_1 (rise delay and fall slew worst), detox_nand2_1 (Y listed first, fall delay and rise slew worst, leakage from its entries), detox_nor2_1 (no internal power), detox_tap, detox_tiehi (leakage of -0.000009 pW) | inv_1 173.3 ps, 93.3 ps, 0.010000 pJ by hand; empty figures with reasons |
+| kit_small.lib             | units of ps, fF and nW, axes from the templates, the power template with the load first, inv_1 (fall delay and rise slew worst), nand2_1, fill_1, no tiehi | inv_1 66.7 ps, 45.3 ps, 0.001733 pJ, 63 pW by hand; tiehi has no kit figures |
+| kit_garbled.lib           | the first cell of kit_detox_cells.lib, cut off inside a values table                       | fails, line 34                                               |
+| liberty_unused_nan.lib    | kit_detox_cells.lib with a nan in the B arc of nand2_1, which no figure reads              | fails, line 131                                              |
+| liberty_inf.lib           | kit_detox_cells.lib with 1e999 in the cell_rise entry of inv_1 that the table point reads  | fails, line 37                                               |
+| liberty_area_negative.lib | kit_detox_cells.lib with nor2_1 at an area of -15.12 um2                                   | fails, line 163                                              |
+| liberty_area_nan.lib      | kit_detox_cells.lib with tap at an area of nan                                             | fails, line 193                                              |
+| liberty_truncated.lib     | kit_detox_cells.lib cut off after nor2_1, the library group left open                      | fails, line 3                                                |
 
 The tests also write variants of these files: a load axis that ends exactly at 0.01 pF (read at the edge column) and just before it at 0.0099 pF (fails), a slew axis that starts at 101 ps (fails), an attribute without its colon, a short row of values, a table that names an unknown template, a library without time_unit and a detox Liberty that lacks a cell of the LEF. Each of these fails, and so do a missing detox or kit Liberty.
+
+The reader checks every number of a Liberty file when it reads it, and not only those that a figure uses, because Python's float() takes nan, inf and 1e999. A LEF is read down to its pins, ports and OBS blocks, and each of them must be closed by its own END.
 
 ## 3. Routing cases
 
@@ -138,8 +150,11 @@ The FO4 cases are read by tests/fo4.rs, which runs scripts/fo4.py on them. They 
 | fo4_oscillating.lib  | fo4_inv.lib with output slews that fall as the input slew rises            | the slews swap between 0.1 and 0.2 ns, fails          |
 | fo4_report.csv       | a report whose ngspice rise is 9.9% over and fall 9.9% under fo4_inv.lib   | passes the 10% check                                  |
 | fo4_chain.csv        | a chain result of 140 ps rise and 120 ps fall                               | written into a report that passes the check           |
+| fo4_report_nan.csv   | fo4_report.csv with the ngspice rise, fall and mean at nan                 | fails, line 5                                         |
+| fo4_report_zero.csv  | fo4_report.csv with an ngspice rise of 0.0 ps                              | fails, line 5                                         |
+| fo4_chain_nan.csv    | fo4_chain.csv with a fall of nan                                           | fails at line 3, and no report is written             |
 
-The tests move the ngspice rise to 143.8 ps (the Liberty 10.1% under it) and the fall to 115.6 ps (10.1% over it), and each fails on its own edge alone. A stale Liberty row, a report without its ngspice row, a figure that is not a number, a missing report and a chain file with two rows fail too.
+The tests move the ngspice rise to 143.8 ps (the Liberty 10.1% under it) and the fall to 115.6 ps (10.1% over it), and each fails on its own edge alone. A stale Liberty row, a report without its ngspice row, a figure that is not a number, a missing report and a chain file with two rows fail too. Every limit of the check is written so that a NaN fails it, and a figure must be a plain number above zero, so that nan, inf and a zero reference are refused where they are read.
 
 ## 8. Block cases
 
@@ -149,17 +164,18 @@ OpenROAD-flow-scripts gives them (6_final.def, 6_report.json, 5_2_route.log, 1_2
 pass the saved OpenSTA output with --sta-output. The DEF and the logs end in .txt, because the
 project commits no .def or .log file. The cases are listed in the table below.
 
-| File                | Contents                                                                                                                                                                                                                                                                                             | Expected result                                                         |
-|---------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------|
-| block_cells.lef     | detox_site and the MACROs detox_tap (first), detox_inv_1, detox_dfrbp_1, detox_fill_1 (last)                                                                                                                                                                                                         | the row cells of the check                                              |
-| block_small_def.txt | two rows of 50 sites, 4 endcap taps, one dfrbp_1, two inv_1, 47 fill_1; net n1 of 50 um on Metal2 and 30 um on Metal3 with vias and a patch, n2 of 20 um with extensions, n3 unrouted                                                                                                                | core 302.40 um2, utilisation 0.5300, wire 100.0 um, taps 22.08 um apart |
-| block_report.json   | OpenROAD's metrics of that block, with a repeated key that the script does not read                                                                                                                                                                                                                  | core area, utilisation and count agree exactly                          |
-| block_route_log.txt | the router's thread count, seed, a first pass with 3 violations and a last with none, 100 um                                                                                                                                                                                                         | run label NUM_CORES 2, OR_SEED 1; wire agrees                           |
-| block_yosys_log.txt | the Yosys version line                                                                                                                                                                                                                                                                               | run label Yosys 0.69+post                                               |
-| block_typ.lib       | dfrbp_1 CLK to Q in 2 x 2 tables, cell_rise 0.65 ns at 0.3 ns and 0.03 pF, cell_fall 0.46 ns at 0.2 ns and 0.02 pF                                                                                                                                                                                   | the first arcs of the typical paths by hand                             |
-| block_slow.lib      | the same tables times 1.5                                                                                                                                                                                                                                                                            | the first arcs of the slow paths by hand                                |
-| block_sta.txt       | the output of flow/block_figures.tcl at typ_3p30V_25C and slow_3p00V_125C: two unannotated dangling outputs, the 10 ns period, the worst slacks, two setup paths (recovery 8.0519 ns before output 6.6982 ns), two hold paths (removal before hold) and one register path (9.4157 ns) at each corner | setup 6.6982 and 6.0431 ns, hold 0.3628 and 0.5439 ns, fmax 1711.4 MHz  |
-| block_sta_one.txt   | the typical corner of block_sta.txt as a run of one corner prints it, without Corner lines                                                                                                                                                                                                           | the comparison, with every ratio 1                                      |
+| File                  | Contents                                                                                                                                                                                                                                                                                             | Expected result                                                         |
+|-----------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------|
+| block_cells.lef       | detox_site and the MACROs detox_tap (first), detox_inv_1, detox_dfrbp_1, detox_fill_1 (last)                                                                                                                                                                                                         | the row cells of the check                                              |
+| block_small_def.txt   | two rows of 50 sites, 4 endcap taps, one dfrbp_1, two inv_1, 47 fill_1; net n1 of 50 um on Metal2 and 30 um on Metal3 with vias and a patch, n2 of 20 um with extensions, n3 unrouted                                                                                                                | core 302.40 um2, utilisation 0.5300, wire 100.0 um, taps 22.08 um apart |
+| block_report.json     | OpenROAD's metrics of that block, with a repeated key that the script does not read                                                                                                                                                                                                                  | core area, utilisation and count agree exactly                          |
+| block_route_log.txt   | the router's thread count, seed, a first pass with 3 violations and a last with none, 100 um                                                                                                                                                                                                         | run label NUM_CORES 2, OR_SEED 1; wire agrees                           |
+| block_yosys_log.txt   | the Yosys version line                                                                                                                                                                                                                                                                               | run label Yosys 0.69+post                                               |
+| block_typ.lib         | dfrbp_1 CLK to Q in 2 x 2 tables, cell_rise 0.65 ns at 0.3 ns and 0.03 pF, cell_fall 0.46 ns at 0.2 ns and 0.02 pF                                                                                                                                                                                   | the first arcs of the typical paths by hand                             |
+| block_slow.lib        | the same tables times 1.5                                                                                                                                                                                                                                                                            | the first arcs of the slow paths by hand                                |
+| block_sta.txt         | the output of flow/block_figures.tcl at typ_3p30V_25C and slow_3p00V_125C: two unannotated dangling outputs, the 10 ns period, the worst slacks, two setup paths (recovery 8.0519 ns before output 6.6982 ns), two hold paths (removal before hold) and one register path (9.4157 ns) at each corner | setup 6.6982 and 6.0431 ns, hold 0.3628 and 0.5439 ns, fmax 1711.4 MHz  |
+| block_report_nan.json | block_report.json with a core area of NaN, which Python's JSON reader takes                                                                                                                                                                                                                          | fails, line 5                                                           |
+| block_sta_one.txt     | the typical corner of block_sta.txt as a run of one corner prints it, without Corner lines                                                                                                                                                                                                           | the comparison, with every ratio 1                                      |
 
 The tests also write variants of these files. For the cell check: the DEF without its taps (the
 first MACRO), without its fill (the last), without both, with a cell that the LEF lacks, cut off
@@ -177,6 +193,9 @@ instance count, a repeated and a missing metric; the router's total of 101.01 an
 and 101.02 and 99.00 um (fail), and a last pass with violations; a right endcap 37.92 um (passes)
 and 38.40 um (fails) from the left one, and a row with one tap; an unannotated driver with a load;
 and a missing OpenSTA output, metrics file and netlist, the last run through OpenSTA itself.
+The readers are also given a router total of 1.0.0 um (fails at line 8), a DEF coordinate of
+40_000, which Python's int() takes (fails at the line of its net), and the DEF cut off inside its
+components, whose refusal names line 13, where the section opens.
 
 ## 9. Pad-ring block cases
 
@@ -184,13 +203,17 @@ The pad-ring cases are read by tests/ring.rs. The io LEF cases cut the kit's sg1
 
 The io LEF cases and their expected results are listed in the table below.
 
-| File                   | Contents                                        | Expected result                         |
-|------------------------|-------------------------------------------------|-----------------------------------------|
-| ring_io_small.lef      | site and filler with vss, vdd, iovss and iovdd  | read, rails at the kit's positions      |
-| ring_io_short_rail.lef | the vss rail ends 5 nm short of the filler edge | refused, the rail must span the filler  |
-| ring_io_garbled.lef    | a letter O in a RECT number                     | refused with file and line              |
-| ring_io_no_vss.lef     | the filler has no vss pin                       | refused                                 |
-| ring_io_wide_site.lef  | the site is 2 um wide, the filler 1 um          | refused                                 |
+| File                      | Contents                                        | Expected result                         |
+|---------------------------|-------------------------------------------------|-----------------------------------------|
+| ring_io_small.lef         | site and filler with vss, vdd, iovss and iovdd  | read, rails at the kit's positions      |
+| ring_io_short_rail.lef    | the vss rail ends 5 nm short of the filler edge | refused, the rail must span the filler  |
+| ring_io_garbled.lef       | a letter O in a RECT number                     | refused with file and line              |
+| ring_io_no_vss.lef        | the filler has no vss pin                       | refused                                 |
+| ring_io_wide_site.lef     | the site is 2 um wide, the filler 1 um          | refused                                 |
+| ring_io_nan_size.lef      | the site is NaN um wide                         | refused at line 4                       |
+| ring_io_negative_size.lef | the site and filler are -180 um tall            | refused at line 4                       |
+| ring_io_open_port.lef     | the iovss PORT has no END                       | refused at line 18                      |
+| ring_io_truncated.lef     | cut off before the END of the filler            | refused at line 7                       |
 
 The netlist cases and their expected results are listed in the table below.
 
@@ -293,3 +316,53 @@ The gate length cases are generated by tests/generator.rs, which reads the drawn
 | length_widest.spice    | inverter with a 37.03 um NMOS                                                | placed 37.92 um wide, the tap distance                  |
 | length_too_wide.spice  | inverter with a 37.04 um NMOS                                                | refused at line 4, its placement one site wider         |
 | length_over_tap.spice  | NMOS at 37.93 um, 10 nm over the tap distance                                | refused at line 4 before placement                      |
+
+## 15. Characterisation reader cases
+
+These cases are read by the readers of `detox char`, each test calling its reader directly. The LEF cases are copies of lef/detox_inv_1.lef with one change, read by `char::lef_area` in tests/char.rs. Every block must be closed by its own END, so a LEF cut off after its SIZE line is refused with the line of the MACRO. Rust's parse of a number takes NaN and inf, so each reader refuses a value that is not finite, and a size or pitch must also be positive.
+
+| File                   | Contents                                               | Expected result                                  |
+|------------------------|--------------------------------------------------------|--------------------------------------------------|
+| lef_area_nan.lef       | SIZE NaN BY 6.300                                      | refused at line 10                               |
+| lef_area_inf.lef       | SIZE 1.440 BY inf                                      | refused at line 10                               |
+| lef_area_negative.lef  | SIZE -1.440 BY 6.300                                   | refused at line 10                               |
+| lef_area_truncated.lef | cut off after the SIZE line                            | refused at line 6, the MACRO                     |
+| lef_area_open_pin.lef  | without END A                                          | refused at line 13, the PIN                      |
+| lef_area_open_port.lef | without the END of the PORT of A                       | refused at line 18, the PORT                     |
+| lef_area_open_obs.lef  | an OBS after the pins that has no END                  | refused at line 55, the OBS                      |
+
+The technology LEF cases are read by `Rules::load` in tests/tech.rs with the kit's rule file, and the corner cases by `corner::read` in tests/corner.rs.
+
+| File                     | Contents                                                 | Expected result          |
+|--------------------------|----------------------------------------------------------|--------------------------|
+| tech_small.lef           | Metal1, Via1 and Metal2 with their pitches               | read, 420 and 480 nm     |
+| tech_pitch_nan.lef       | a Metal2 pitch of nan                                    | refused at line 14       |
+| tech_negative_pitch.lef  | a Metal1 pitch of -0.42 um                               | refused at line 4        |
+| tech_open_layer.lef      | cut off after the pitch of Metal2                        | refused at line 12       |
+| corner_good.toml         | the typical and slow corners of the limits file          | read                     |
+| corner_nan_vdd.toml      | the slow corner at a vdd of nan                          | refused at line 13       |
+| corner_inf_temp.toml     | the typical corner at a temp of inf                      | refused at line 8        |
+| corner_negative_vdd.toml | the slow corner at a vdd of -3.0 V                       | refused at line 13       |
+
+The ngspice output cases are cut from the files of a `detox char` run at the typical corner and read by tests/spice.rs and tests/leakage.rs. The log cases end in .txt, because the project commits no .log file.
+
+| File                    | Contents                                                    | Expected result             |
+|-------------------------|-------------------------------------------------------------|-----------------------------|
+| spice_data_good.txt     | the first four time points of a buf_2 arc that wrdata wrote | read                        |
+| spice_data_nan.txt      | v(x) at nan in the third time point                         | refused at line 4           |
+| spice_data_inf.txt      | i(vvdd) at -inf in the second time point                    | refused at line 3           |
+| leak_log_good.txt       | the log of a buf_2 leakage state with lkp0, lkp1 and lkn0   | read                        |
+| leak_log_nan.txt        | lkn0 printed as nan                                         | refused at line 14          |
+| leak_log_inf.txt        | lkp1 printed as inf                                         | refused at line 13          |
+| bench_nodes_good.txt    | the node voltages that wrnodev wrote after a dfrbp_1 write  | nodesets of xdut, Q and Q_N |
+| bench_nodes_nan.txt     | v(xdut.m2) at nan                                           | refused at line 6           |
+| bench_nodes_garbled.txt | v(q) at 3.3O                                                | refused at line 21          |
+
+The netlist cases are the extracted detox_inv_1 with one value that ngspice refuses, run in the FO4 chain by tests/spice.rs. ngspice names the line of a refused value but not its file, so detox searches the files that the deck includes for the value at that line. The message must name the log and the netlist with the line.
+
+| File                    | Contents                                       | Expected result                                           |
+|-------------------------|------------------------------------------------|-----------------------------------------------------------|
+| spice_bad_width.spice   | the PMOS at w=abc                              | refused, the netlist named at line 4 beside the log       |
+| spice_garbled_cap.spice | Cw4 at x2.117e-16                              | refused, the netlist named at line 9 beside the log       |
+
+ngspice reads some garbled values without a word. As the value of a capacitor it takes 5,8e-17 as 8e-17, 1.2.3f as 1.2 and 5.8e-1O7 as 0.58, so a netlist case of that kind would run, and none is kept.
