@@ -29,6 +29,9 @@ RING_BLOCKS  := clamp_rc rail_break
 ROW_LEF       = $(filter-out build/lef/detox_site.lef $(RING_BLOCKS:%=build/lef/detox_%.lef),$(wildcard build/lef/detox_*.lef))
 ROW_GDS       = $(filter-out $(RING_BLOCKS:%=build/gds/detox_%.gds),$(wildcard build/gds/detox_*.gds))
 
+# The platform reads the committed LEF, which signoff's rebuilt check holds equal to build/lef
+VIEW_LEF      = $(filter-out lef/detox_site.lef $(RING_BLOCKS:%=lef/detox_%.lef),$(wildcard lef/detox_*.lef))
+
 all: cells char kit-comparison fo4 block ring-sample
 
 # ---------------------------------------------------------------- build
@@ -59,20 +62,23 @@ ring-sample: cells
 	$(TIMED) ring-sample $(PYTHON) klayout/ring_sample.py
 
 # ---------------------------------------------------------------- block
-# The flow's platform, assembled from the kit's technology LEF and this library's views
-platform: cells char
+# The flow's platform, assembled from the committed views and the cells' GDS. The project's files
+# are copied, so that the folder stands on its own, and the kit's and the flow's are linked or
+# named by path.
+platform: cells
 	rm -rf $(PLATFORM_DIR)
-	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/gds
-	ln -s $(CURDIR)/flow/platform/config.mk $(CURDIR)/flow/platform/*.tcl $(PLATFORM_DIR)/
-	ln -s $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/
-	ln -s $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl $(PLATFORM_DIR)/
-	{ sed '/^END LIBRARY/d' build/lef/detox_site.lef; \
-	  for lef in $(ROW_LEF); do sed -n '/^MACRO/,/^END detox_/p' $$lef; echo; done; \
+	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/gds $(PLATFORM_DIR)/verilog
+	cp flow/platform/config.mk flow/platform/platform.mk flow/platform/*.tcl $(PLATFORM_DIR)/
+	cp -r lib $(PLATFORM_DIR)/
+	cp verilog/detox.v $(PLATFORM_DIR)/verilog/
+	cp $(ROW_GDS) $(PLATFORM_DIR)/gds/
+	{ sed '/^END LIBRARY/d' lef/detox_site.lef; \
+	  for lef in $(VIEW_LEF); do sed -n '/^MACRO/,/^END detox_/p' $$lef; echo; done; \
 	  echo 'END LIBRARY'; } > $(PLATFORM_DIR)/lef/detox.lef
-	ln -s $(CURDIR)/build/lib $(PLATFORM_DIR)/lib
-	ln -s $(addprefix $(CURDIR)/,$(ROW_GDS)) $(PLATFORM_DIR)/gds/
-	sed 's#<map-file>sg13g2.map</map-file>#<map-file>$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map</map-file>#' \
-	    $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyt > $(PLATFORM_DIR)/detox.lyt
+	ln -s $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(PLATFORM_DIR)/lef/
+	ln -s $(KIT_PLATFORM)/setRC.tcl $(PLATFORM_DIR)/
+	sed 's#<map-file>sg13g2.map</map-file>#<map-file>$(KIT_PLATFORM)/sg13g2.map</map-file>#' \
+	    $(KIT_PLATFORM)/sg13g2.lyt > $(PLATFORM_DIR)/detox.lyt
 
 # OpenROAD-flow-scripts from synthesis to GDS, then the check that every row cell is placed
 # and the block's figures, each held to a second computation
@@ -114,8 +120,9 @@ pictures: tool
 	$(PYTHON) klayout/render_cells.py build/gds build/pictures
 
 # Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal,
-# all but block.csv, which names the date of its run
-views: cells char kit-comparison fo4 block
+# all but block.csv, which names the date of its run. The block runs after the copy, because
+# its platform is assembled from the committed views.
+views: cells char kit-comparison fo4
 	cp build/lef/*.lef lef/
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner/detox.lib lib/$$(basename $$corner)/; done
 	mkdir -p verilog && cp build/verilog/detox.v verilog/
@@ -123,6 +130,7 @@ views: cells char kit-comparison fo4 block
 	cp build/reports/cells.csv reports/cells.csv
 	cp build/reports/kit_comparison.csv reports/kit_comparison.csv
 	cp build/reports/fo4.csv reports/fo4.csv
+	$(MAKE) --no-print-directory block
 	cp build/reports/block.csv reports/block.csv
 
 # ---------------------------------------------------------------- checks

@@ -31,10 +31,33 @@ Inputs and outputs have an external delay of 20% of the period, and every output
 2. Platform
 ===========
 
-`make platform` assembles the platform in build/platform/detox from the kit's technology LEF, the
-cells' LEF merged into one file, their GDS and Liberty, and the scripts under flow/platform. The
-rows use detox_site (0.48 by 6.30 um). The following table gives the settings that shape the
-block.
+`make platform` assembles the platform in build/platform/detox from the committed views (lef/, lib/,
+verilog/) and the GDS that `make cells` writes, so it runs no characterisation and takes seconds.
+Signoff's rebuilt check holds the committed views equal to fresh builds. The project's files are
+copied into the folder and the kit's and the flow's files are linked where they lie, so a design
+anywhere on the machine can include the folder's platform.mk (README, section "Running a design on
+the platform"). The pad-ring blocks are left out, because they stand on the kit's io site. The
+following table lists the folder.
+
+========================== ============ ===========================================================
+file                       kind         source
+========================== ============ ===========================================================
+config.mk, platform.mk     copy         flow/platform
+make_tracks.tcl, pdn.tcl,  copy         flow/platform
+tapcell.tcl
+lef/detox.lef              merged copy  lef/detox_site.lef and the LEF of every row cell in lef/
+lib/CORNER/detox.lib       copy         lib/, typ_3p30V_25C and slow_3p00V_125C
+verilog/detox.v            copy         verilog/
+gds/CELL.gds               copy         build/gds, every row cell
+lef/sg13g2_tech.lef        link         the kit's technology LEF
+setRC.tcl                  link         the flow's ihp-sg13g2 platform
+detox.lyt                  edited copy  the flow's sg13g2.lyt, with its layer map by absolute path
+========================== ============ ===========================================================
+
+The platform gives the flow two corners (CORNERS), typ on the typical Liberty and slow on the slow
+one. Synthesis maps against the typical Liberty alone (LIB_FILES), whereas every OpenROAD step
+times both corners, clock tree synthesis and repair among them. The rows use detox_site (0.48 by
+6.30 um). The following table gives the settings that shape the block.
 
 ==================== ====================================================================
 item                 setting
@@ -55,6 +78,8 @@ fill and ties        detox_fill_1, detox_tiehi, detox_tielo; detox_buf_2 is the 
 floorplan            core utilisation 50%, core margin 4.8 um, placement density 0.60
 parasitics           the kit platform's layer RC and extraction rules, because the 3.3 V
                      cells share the kit's back end of line
+metal fill           the kit platform's fill rules (FILL_CONFIG), applied only when a
+                     design sets USE_FILL to 1, which the block does not
 seed                 OR_SEED 1
 ==================== ====================================================================
 
@@ -69,24 +94,23 @@ parasitics and final constraints (6_final.v, 6_final.spef, 6_final.sdc), at each
 corner's Liberty. Setup covers the setup and recovery checks, hold the hold and removal checks.
 Utilisation is the area of every instance but fill over the core area, so taps and endcaps count.
 
-The figures below come from the run of 2026-12-20 08:17 UTC (OpenROAD-flow-scripts with
-OpenROAD 26Q2 and Yosys 0.69+post, OR_SEED 1, NUM_CORES 4, timing by OpenSTA 3.1.0), on the
-Liberty of `detox char`. Runs of the same sources on two and on four cores gave the same figures.
-The following table lists them.
+The figures below come from the run of 2026-12-20 19:40 UTC (OpenROAD-flow-scripts with
+OpenROAD 26Q2 and Yosys 0.69+post, OR_SEED 1, NUM_CORES 3, timing by OpenSTA 3.1.0), on the
+platform's copy of the committed Liberty. The following table lists them.
 
 ========================= ============ =======================================================
 figure                    value        note
 ========================= ============ =======================================================
 core area                 7036.85 um2  13 rows of 179 sites, 85.92 by 81.90 um
-utilisation               0.6420       4517.86 um2 of cells, taps included
+utilisation               0.6390       4496.69 um2 of cells, taps included
 tap distance, largest     36.48 um     neighbouring taps of one row, endcaps included
-routed wire length        2207.2 um    140 nets, detailed-route violations 0
-setup slack, typical      6.7315 ns    counter[1] to count[1], typ_3p30V_25C
-hold slack, typical       0.3461 ns    chain[8] to chain[9]
-setup slack, slow         6.0449 ns    counter[1] to count[1], slow_3p00V_125C
-hold slack, slow          0.5380 ns    chain[8] to chain[9]
-register setup slack      8.5796 ns    counter[0] to counter[3], typical
-fmax, register paths      704.0 MHz    1 / (10 ns - 8.5796 ns), typical
+routed wire length        2283.5 um    140 nets, detailed-route violations 0
+setup slack, typical      6.7108 ns    counter[3] to count[3], typ_3p30V_25C
+hold slack, typical       0.3598 ns    chain[0] to chain[1]
+setup slack, slow         6.0128 ns    counter[3] to count[3], slow_3p00V_125C
+hold slack, slow          0.5600 ns    chain[0] to chain[1]
+register setup slack      8.6146 ns    counter[0] to counter[3], typical
+fmax, register paths      721.8 MHz    1 / (10 ns - 8.6146 ns), typical
 ========================= ============ =======================================================
 
 The instances of that run are listed in the table below.
@@ -95,13 +119,13 @@ The instances of that run are listed in the table below.
 cell          instances cell          instances
 ============= ========= ============= =========
 detox_dfrbp_1 28        detox_tap     56
-detox_nand2_1 54        detox_fill_1  833
+detox_nand2_1 54        detox_fill_1  840
 detox_inv_1   12        detox_tiehi   2
-detox_buf_2   12        detox_tielo   2
+detox_buf_2   11        detox_tielo   2
 ============= ========= ============= =========
 
 Signoff's routed check runs the kit's DRC and LVS on build/block/final.gds. In its run on this
-block (2026-12-20 08:18 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
+block (2026-12-20 19:50 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
 leaves out antennas and density. The flow's own antenna check found no violation on the routed
 wires, and the block carries no metal fill, so the kit's density rules are not met by it alone
 and are left to the die.
@@ -126,12 +150,12 @@ core area           rows x sites x site size from the DEF, against OpenROAD's 0.
 utilisation         LEF area of every instance but fill in the DEF over the   0.5%       0.00%
                     core area, against OpenROAD's utilisation metric, and
                     the instance count equal to OpenROAD's
-wire length         sum of the routed segments of the DEF (vias and patches   1%         +0.01%
+wire length         sum of the routed segments of the DEF (vias and patches   1%         +0.02%
                     add none), against the detailed router's total
 slack               required - arrival (setup, recovery) or arrival -         0.2 ps     met
                     required (hold, removal) on every reported path
 worst slack         least path slack against OpenSTA's worst_slack            0.1 ps     equal
-first arc           delay of the first cell arc (dfrbp_1 CLK to Q) of the     2%         -0.26% at
+first arc           delay of the first cell arc (dfrbp_1 CLK to Q) of the     2%         -0.27% at
                     worst setup and the worst register path of each corner,              most
                     against scripts/liberty.py at the reported slew and load
 tap distance        placements of the DEF against the template's 37.92 um     limit      36.48 um
@@ -142,7 +166,7 @@ parasitics          every driver without parasitics in OpenSTA drives no      ex
 The Liberty lookup reads the table at the net's total capacitance, whereas OpenSTA times the arc
 at the effective capacitance of the routed net, so the lookup reads a little high. At the points
 of the typical run, the table of the other edge lies 14% and 17% away, twice or half the slew 5%
-to 10%, and twice or half the load 12% to 23%, so each of these slips fails the 2% check. Any line
+to 10%, and twice or half the load 12% to 24%, so each of these slips fails the 2% check. Any line
 of the OpenSTA output that the script does not know, a missing line, a missing file or a failed
 tool run stops the report.
 
@@ -158,18 +182,18 @@ that the flow synthesised against. Both sides count cells alike: every instance 
 class CORE SPACER, the kit's decaps among them) and taps, which are counted apart. Each side passes
 the checks of section 4 at its typical corner.
 
-The following table gives the comparison of the runs of 2026-12-20 08:17 UTC (detox) and
-08:04 UTC (kit), both OpenROAD 26Q2, OR_SEED 1 and NUM_CORES 4.
+The following table gives the comparison of the runs of 2026-12-20 19:40 UTC (detox) and
+19:45 UTC (kit), both OpenROAD 26Q2, OR_SEED 1 and NUM_CORES 3.
 
 ==================== ============ ============ =====
 figure               detox        kit          ratio
 ==================== ============ ============ =====
 core area            7036.85 um2  3293.14 um2  2.137
-cells                110          68           1.618
+cells                109          68           1.603
 taps                 56           0
-fill                 833          157          5.306
-utilisation          0.6420       0.5537       1.159
-fmax, register paths 704.0 MHz    1523.0 MHz   0.462
+fill                 840          157          5.350
+utilisation          0.6390       0.5537       1.154
+fmax, register paths 721.8 MHz    1523.0 MHz   0.474
 ==================== ============ ============ =====
 
 The detox library has no XOR, XNOR or multiplexer, so the LFSR feedback and the counter are

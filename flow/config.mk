@@ -4,9 +4,9 @@
 
 DETOX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
+include $(DETOX_ROOT)/build/platform/detox/platform.mk
+
 export DESIGN_NAME   = block
-export PLATFORM      = detox
-export PLATFORM_DIR  = $(DETOX_ROOT)/build/platform/detox
 export VERILOG_FILES = $(DETOX_ROOT)/flow/block_core.v $(DETOX_ROOT)/flow/block.v
 export SDC_FILE      = $(DETOX_ROOT)/flow/block.sdc
 

@@ -10,10 +10,14 @@ KIT_PLATFORM   = $(FLOW_HOME)/platforms/ihp-sg13g2
 # ---------------------------------------------------------------- views
 export TECH_LEF       = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF         = $(PLATFORM_DIR)/lef/detox.lef
+export GDS_FILES      = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
+
+# ---------------------------------------------------------------- corners
+# Synthesis maps against the typical Liberty alone, while OpenROAD times both corners
+export CORNERS        = typ slow
 export TYP_LIB_FILES  = $(PLATFORM_DIR)/lib/typ_3p30V_25C/detox.lib
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/slow_3p00V_125C/detox.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
-export GDS_FILES      = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
 # ---------------------------------------------------------------- cells
 export PLACE_SITE              = detox_site
@@ -47,3 +51,7 @@ export KLAYOUT_TECH_FILE  = $(PLATFORM_DIR)/detox.lyt
 export PWR_NETS_VOLTAGES  = VDD 3.3
 export GND_NETS_VOLTAGES  = VSS 0.0
 export IR_DROP_LAYER      = Metal1
+
+# ---------------------------------------------------------------- metal fill
+# Density fill of the kit platform's rules runs only when a design sets USE_FILL to 1
+export FILL_CONFIG ?= $(KIT_PLATFORM)/fill.json

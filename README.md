@@ -19,6 +19,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
 | `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, which die.toml judges against die/ring_sample.spice |
+| `make platform`       | assembles the flow's platform in build/platform/detox from the committed LEF, Liberty and Verilog and the cells' GDS, without characterisation (section "Running a design on the platform") |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
 | `make block-comparison` | runs the block's core through the flow's own ihp-sg13g2 platform with the kit's 1.2 V cells and writes reports/block_comparison.csv beside the block that `make block` left (not part of CI) |
 | `make pictures`       | renders the GDS of every cell that was built, even when another cell was refused, with the kit's layer colours into build/pictures/CELL.png (not committed) |
@@ -47,8 +48,9 @@ route at its first placement is routed at the next ones of the placer's order, u
 it is refused, and `detox why` lists every attempt (doc/cells.rst, section 4).
 
 After a change that moves a committed view (lef/, lib/, verilog/, doc/template.rst,
-reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/block.csv), `make views` copies the fresh
-build over it, and signoff's rebuilt check holds the two equal.
+reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/block.csv), `make views`
+copies the fresh build over it, and signoff's rebuilt check holds the two equal. The platform is
+assembled from the committed views, so `make views` runs the block after the copy.
 
 The kit comparison reads the cells' LEF and typical Liberty and the kit's sg13g2_stdcell LEF and
 its typical Liberty (sg13g2_stdcell_typ_1p20V_25C) under `$PDK_ROOT`. A cell matches the kit cell
@@ -79,9 +81,9 @@ The pictures show NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1, Metal2, the pi
 the cell boundary, 800 pixels tall, and are meant to be looked at before a cell's numbers are read.
 
 The test block is placed and routed on a platform that `make platform` assembles in
-build/platform/detox from the kit's technology LEF, the cells' merged LEF, their Liberty and GDS,
-and the project's config.mk, make_tracks.tcl, pdn.tcl and tapcell.tcl under flow/platform. The
-flow's RC values (setRC.tcl, rcx_patterns.rules) and KLayout layer map are read from its own
+build/platform/detox from the kit's technology LEF, the committed LEF (merged), Liberty and
+Verilog, the cells' GDS, and the project's config.mk, platform.mk, make_tracks.tcl, pdn.tcl and
+tapcell.tcl under flow/platform. The flow's RC values (setRC.tcl, rcx_patterns.rules) and KLayout layer map are read from its own
 ihp-sg13g2 platform, because the 3.3 V cells share the kit's metal stack. The flow's own `make lvs`
 is not used, because signoff's routed check makes DRC and LVS of the block.
 
@@ -93,6 +95,51 @@ PCells through klayout/pcells.py. doc/clamp.rst is the clamp's datasheet.
 
 The other commands of the specification (verify, die) are not written yet and stand as
 `release:` rows in signoff/pending.
+
+## Running a design on the platform
+
+The platform of the test block can place and route any design. `make platform` assembles it in
+build/platform/detox from the committed LEF, Liberty and Verilog and from the GDS that `make cells`
+writes, and runs no characterisation, so it takes seconds once the tool is built. The folder holds
+copies of the project's files and links to the kit's technology LEF and the flow's setRC.tcl, so it
+does not depend on the clone's other files. A design's config.mk includes the folder's platform.mk,
+which sets PLATFORM to detox and PLATFORM_DIR to the folder, and the flow runs from the design's own
+folder:
+
+    export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow
+    make -C /path/to/detox platform
+    cd /path/to/design
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/config.mk WORK_HOME=$PWD/work NUM_CORES=3 finish
+
+The routed design is written to work/results/detox/DESIGN_NAME/base (6_final.gds, 6_final.odb).
+A config.mk for the gcd example of OpenROAD-flow-scripts, with an SDC of the user's, reads:
+
+    include /path/to/detox/build/platform/detox/platform.mk
+
+    export DESIGN_NAME      = gcd
+    export VERILOG_FILES    = $(FLOW_HOME)/designs/src/gcd/gcd.v
+    export SDC_FILE         = /path/to/design/constraint.sdc
+    export CORE_UTILIZATION = 40
+
+The following table lists the variables that a user sets or that platform.mk sets.
+
+| variable                   | set by               | value |
+|----------------------------|----------------------|-------|
+| `PLATFORM`, `PLATFORM_DIR` | platform.mk          | detox, and the folder that holds platform.mk |
+| `DESIGN_NAME`              | config.mk            | the top module |
+| `VERILOG_FILES`            | config.mk            | the design's Verilog |
+| `SDC_FILE`                 | config.mk            | clocks and port timing |
+| `CORE_UTILIZATION`         | config.mk            | cell area over core area in percent (50 for the test block) |
+| `CORE_MARGIN`              | config.mk, if needed | space between core and die edge in um (4.8 for the test block) |
+| `PLACE_DENSITY`            | config.mk, if needed | 0.60 unless set |
+| `USE_FILL`                 | config.mk, if needed | 1 adds the metal fill of the kit platform's fill.json |
+| `PDK_ROOT`, `FLOW_HOME`    | the shell            | the kit and OpenROAD-flow-scripts |
+| `WORK_HOME`, `NUM_CORES`   | the command line     | the folder of logs and results, and the threads of each tool |
+
+Synthesis maps against the typical Liberty, and OpenROAD times the typical and slow corners. A
+flip-flop without a clear is mapped onto detox_dfrbp_1, whose RESET_B the flow ties high through one
+detox_tiehi each. The platform links the kit's and the flow's files by absolute path, so it must be
+assembled again after `$PDK_ROOT` or `$FLOW_HOME` moves.
 
 ## Tools the project needs
 
