@@ -7,6 +7,7 @@ import argparse
 import csv
 import io
 import os
+import re
 import sys
 from decimal import Decimal, ROUND_HALF_UP
 
@@ -30,7 +31,12 @@ NOTES  = [
     "# Timing and energy of {detox} beside {kit}, at an input slew of {slew} ns and a load of {load} fF, interpolated bilinearly in each library's own table.",
     "# The arc is the first timing arc of the first output (CLK to Q of the flip-flop). Delay and slew are the worse of its rise and fall, and energy is the mean of its rise_power and fall_power.",
     "# input_cap is the capacitance of the first input. Leakage is cell_leakage_power, or the mean of the leakage_power entries.",
+    "# clock_rise and clock_fall are the internal power of the clock pin at the same slew with data equal to Q and the clear released, the mean of Q high and Q low; blank for a cell without a clock pin.",
 ]
+
+# States of a flip-flop in which a clock edge moves no output
+HELD_STATES = [{"D": True, "RESET_B": True, "Q": True, "Q_N": False},
+               {"D": False, "RESET_B": True, "Q": False, "Q_N": True}]
 
 # -----------------------------------------------------------------------------
 # Liberty figures
@@ -48,6 +54,8 @@ class Figures:
         self.input_cap = None
         self.leakage = None
         self.energy = None
+        self.clock_rise = None
+        self.clock_fall = None
         self.missing = []
 
     def reason(self):
@@ -102,6 +110,8 @@ def figures(library, name):
             result.slew = max(slews) * units.time
             result.energy = arc_energy(library, group, related, result, slew, load)
 
+    clock_energy(library, pins, slew, result)
+
     # Leakage
     result.leakage = liberty.leakage(library, cell)
     if result.leakage is None:
@@ -122,6 +132,92 @@ def arc_energy(library, pin, related, result, slew, load):
         return None
     energies = [library.table(table).at(slew, load) for table in tables]
     return sum(energies) / 2 * library.units.energy
+
+
+def clock_energy(library, pins, slew, result):
+    """Rise and fall energy of the clock pin in the held states. A library may give one
+    internal_power without `when`, or one for each state beside a default, as the kit does."""
+    clocks = [(pin, group) for pin, group in pins if group.value("clock") == "true"]
+    if not clocks:
+        return
+    pin, group = clocks[0]
+    powers = group.children("internal_power")
+    if not powers:
+        result.missing.append(f"no internal power on {pin}")
+        return
+    rises, falls = [], []
+    for state in HELD_STATES:
+        # A group of its own state comes ahead of the default group without a when
+        holding = [power for power in powers if power.value("when") is not None and holds(power, state)]
+        holding = holding or [power for power in powers if power.value("when") is None]
+        if len(holding) != 1:
+            names = "&".join(name if high else "!" + name for name, high in state.items())
+            raise LibertyError(f"{group.where()}: {len(holding)} internal_power groups hold when {names}, not one")
+        for kind, energies in (("rise_power", rises), ("fall_power", falls)):
+            table = holding[0].child(kind)
+            if table is None:
+                raise LibertyError(f"{holding[0].where()} has no {kind}")
+            energies.append(library.table(table).at(slew, 0.0))
+    scale = library.units.energy
+    result.clock_rise = sum(rises) / len(rises) * scale
+    result.clock_fall = sum(falls) / len(falls) * scale
+
+
+def holds(power, state):
+    """Whether the group's `when` is true in a state."""
+    text = power.value("when")
+    tokens = [token for token in re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!*&+|()']|\S", text)]
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def factor():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = not factor()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise LibertyError(f"{power.where()}: when {text!r} has an unclosed parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = token == "1"
+        elif token is not None and re.match(r"[A-Za-z_]", token):
+            if token not in state:
+                raise LibertyError(f"{power.where()}: when {text!r} names {token}, which the held states do not set")
+            value = state[token]
+        else:
+            raise LibertyError(f"{power.where()}: when {text!r} is garbled")
+        while peek() == "'":
+            take()
+            value = not value
+        return value
+
+    def both():
+        value = factor()
+        while peek() is not None and peek() not in ("+", "|", ")"):
+            if peek() in ("*", "&"):
+                take()
+            value = factor() and value
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("+", "|"):
+            take()
+            value = both() or value
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise LibertyError(f"{power.where()}: when {text!r} is garbled")
+    return value
 
 
 # -----------------------------------------------------------------------------
@@ -191,6 +287,10 @@ COLUMNS = [
     ("kit_leakage_pW",   lambda row: row.figure("kit", "leakage", 1e12, 4)),
     ("energy_pJ",        lambda row: row.figure("detox", "energy", 1e12, 6)),
     ("kit_energy_pJ",    lambda row: row.figure("kit", "energy", 1e12, 6)),
+    ("clock_rise_pJ",     lambda row: row.figure("detox", "clock_rise", 1e12, 6)),
+    ("kit_clock_rise_pJ", lambda row: row.figure("kit", "clock_rise", 1e12, 6)),
+    ("clock_fall_pJ",     lambda row: row.figure("detox", "clock_fall", 1e12, 6)),
+    ("kit_clock_fall_pJ", lambda row: row.figure("kit", "clock_fall", 1e12, 6)),
     ("reason",           lambda row: row.reason),
 ]
 

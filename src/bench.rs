@@ -28,6 +28,7 @@ impl Dut {
     pub fn read(name: &str, netlist: &Path, inputs: &[String], outputs: &[String], vdd: f64) -> Result<Dut, String> {
         let text = std::fs::read_to_string(netlist).map_err(|error| format!("{}: no extracted netlist of {name}: {error}", netlist.display()))?;
         let ports = spice::subckt_ports(&text, name).map_err(|error| format!("{}: {error}", netlist.display()))?;
+        spice::check_values(&text, &netlist.display().to_string())?;
         let netlist = netlist.canonicalize().map_err(|error| format!("{}: {error}", netlist.display()))?;
         Ok(Dut { name: name.to_string(), netlist, ports, inputs: inputs.to_vec(), outputs: outputs.to_vec(), vdd })
     }

@@ -439,6 +439,7 @@ pub fn constraint(session: &mut Session, dut: &Dut, pins: &Pins, constraint: Con
     Err(format!("{name}: no bracket from {:.3} to {:.3} ns holds a failing and a working time", low * 1e9, high * 1e9))
 }
 
+#[derive(Debug)]
 enum Outcome {
     Found(f64),
     HighFails,
@@ -526,10 +527,16 @@ fn run_search(session: &mut Session, dut: &Dut, pins: &Pins, search: &Search, na
     body.push_str("  if pass = 1\n    let high = mid\n  else\n    let low = mid\n  end\n  let step = step + 1\nend\necho \"@@ found $&high\"\nquit\n.endc\n");
 
     let log = session.run(name, &body, 3 + STEPS)?;
+    outcome(&log, name, search.reference_tau).map_err(|error| format!("{}: {error}", session.path(&format!("{name}.log")).display()))
+}
+
+/// The verdict that a search's log prints. A time that is not a finite
+/// number is refused.
+fn outcome(log: &str, name: &str, reference_tau: f64) -> Result<Outcome, String> {
     for line in log.lines() {
         let line = line.trim();
         if let Some(value) = line.strip_prefix("@@ found ") {
-            let value: f64 = value.trim().parse().map_err(|_| format!("{name}: garbled result line '{line}'"))?;
+            let value: f64 = value.trim().parse().ok().filter(|value: &f64| value.is_finite()).ok_or_else(|| format!("{name}: garbled result line '{line}'"))?;
             return Ok(Outcome::Found(value));
         }
         if line == "@@ high fails" {
@@ -539,10 +546,10 @@ fn run_search(session: &mut Session, dut: &Dut, pins: &Pins, search: &Search, na
             return Ok(Outcome::LowWorks);
         }
         if line == "@@ reference fails" {
-            return Err(format!("{name}: the cell does not work at the reference time of {:.3} ns", search.reference_tau * 1e9));
+            return Err(format!("{name}: the cell does not work at the reference time of {:.3} ns", reference_tau * 1e9));
         }
     }
-    Err(format!("{}: the search printed no result", session.path(&format!("{name}.log")).display()))
+    Err(format!("{name}: the search printed no result"))
 }
 
 #[cfg(test)]
@@ -553,5 +560,18 @@ mod tests {
     fn decks_of_the_largest_load_stay_under_twenty_nanoseconds() {
         let stop = START + ramp_time(2e-9) + settle(0.2e-12);
         assert!(stop < 20e-9, "{stop}");
+    }
+
+    #[test]
+    fn a_search_result_must_be_a_finite_time() {
+        assert!(matches!(outcome("x\n@@ found 1.25e-10\n", "setup", 1e-9), Ok(Outcome::Found(value)) if value == 1.25e-10));
+        for garbled in ["nan", "NaN", "inf", "-inf", "1.2e-10x", "1e999"] {
+            let error = outcome(&format!("@@ found {garbled}\n"), "setup", 1e-9).err().unwrap_or_else(|| panic!("{garbled} was read"));
+            assert!(error.contains("garbled result line"), "{error}");
+        }
+        assert!(matches!(outcome("@@ high fails\n", "setup", 1e-9), Ok(Outcome::HighFails)));
+        assert!(outcome("@@ reference fails\n", "setup", 1e-9).unwrap_err().contains("reference time of 1.000 ns"));
+        assert!(outcome("nothing\n", "setup", 1e-9).unwrap_err().contains("printed no result"));
+        assert!(outcome("@@ found \n", "setup", 1e-9).unwrap_err().contains("printed no result"));
     }
 }

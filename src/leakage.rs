@@ -40,6 +40,7 @@ impl Cell {
         let netlist = netlist.canonicalize().map_err(|error| format!("{}: {error}", netlist.display()))?;
         let file = netlist.display().to_string();
         let ports = spice::subckt_ports(&text, name).map_err(|error| format!("{file}: {error}"))?;
+        spice::check_values(&text, &file)?;
         for port in ["VDD", "VSS"].iter().chain(inputs).chain(outputs) {
             if !ports.iter().any(|known| known == port) {
                 return Err(format!("{file}: {name} has no port {port}"));

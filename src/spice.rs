@@ -277,6 +277,49 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
     total
 }
 
+/// A SPICE number as the extractor writes it: digits, an optional exponent
+/// and an optional scale (1.8u, 8.922e-17, 0.612p). ngspice reads the start
+/// of a value and drops the rest without a word (5,8e-17 as 8e-17, 1.8x as
+/// 1.8), so anything else is refused before it reaches a deck.
+pub fn plain_value(text: &str) -> bool {
+    let lower = text.to_ascii_lowercase();
+    let body = ["meg", "f", "p", "n", "u", "m", "k", "g", "t"].iter().find_map(|scale| lower.strip_suffix(scale)).unwrap_or(&lower);
+    let body = body.strip_prefix(['+', '-']).unwrap_or(body);
+    let (mantissa, exponent) = match body.split_once('e') {
+        Some((mantissa, exponent)) => (mantissa, Some(exponent.strip_prefix(['+', '-']).unwrap_or(exponent))),
+        None => (body, None),
+    };
+    let digits = |part: &str| !part.is_empty() && part.bytes().all(|byte| byte.is_ascii_digit());
+    let mantissa_ok = match mantissa.split_once('.') {
+        Some((whole, fraction)) => (digits(whole) || whole.is_empty()) && (digits(fraction) || fraction.is_empty()) && !(whole.is_empty() && fraction.is_empty()),
+        None => digits(mantissa),
+    };
+    mantissa_ok && exponent.is_none_or(digits)
+}
+
+/// Refuses a device value or parameter of a netlist that is not a plain
+/// number, with file and line: the value of every C, R and L and each
+/// key=value of every X and M line.
+pub fn check_values(text: &str, file: &str) -> Result<(), String> {
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let kind = first.chars().next().map(|letter| letter.to_ascii_uppercase());
+        let values: Vec<&str> = match kind {
+            Some('C' | 'R' | 'L') => words.get(3).into_iter().copied().collect(),
+            Some('X' | 'M') => words.iter().filter_map(|word| word.split_once('=').map(|(_, value)| value)).collect(),
+            _ => continue,
+        };
+        if matches!(kind, Some('C' | 'R' | 'L')) && values.is_empty() {
+            return Err(format!("{file}:{}: {first} has no value", index + 1));
+        }
+        if let Some(bad) = values.iter().find(|value| !plain_value(value)) {
+            return Err(format!("{file}:{}: {first} has the value '{bad}', which is not a plain number", index + 1));
+        }
+    }
+    Ok(())
+}
+
 /// The port list of a subcircuit in a netlist.
 pub fn subckt_ports(netlist: &str, name: &str) -> Result<Vec<String>, String> {
     for line in netlist.lines() {

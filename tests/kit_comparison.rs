@@ -15,7 +15,8 @@ use common::{project, python, Scratch};
 // -----------------------------------------------------------------------------
 
 const HEADER: &str = "cell,width_um,height_um,area_um2,kit_cell,kit_width_um,kit_height_um,kit_area_um2,area_ratio,\
-arc,kit_arc,delay_ps,kit_delay_ps,slew_ps,kit_slew_ps,input_cap_fF,kit_input_cap_fF,leakage_pW,kit_leakage_pW,energy_pJ,kit_energy_pJ,reason";
+arc,kit_arc,delay_ps,kit_delay_ps,slew_ps,kit_slew_ps,input_cap_fF,kit_input_cap_fF,leakage_pW,kit_leakage_pW,energy_pJ,kit_energy_pJ,\
+clock_rise_pJ,kit_clock_rise_pJ,clock_fall_pJ,kit_clock_fall_pJ,reason";
 
 fn case(name: &str) -> PathBuf {
     project()
@@ -142,7 +143,7 @@ fn missing_counterpart_leaves_the_kit_columns_empty() {
     let lines = table(&output, &out);
 
     assert!(
-        row(&lines, "detox_nor2_1").starts_with("detox_nor2_1,2.400,6.300,15.120,,,,,,A to Y,,200.0,,250.0,,7.10,,0.5000,,,,no sg13g2_nor2_1 in the kit LEF;"),
+        row(&lines, "detox_nor2_1").starts_with("detox_nor2_1,2.400,6.300,15.120,,,,,,A to Y,,200.0,,250.0,,7.10,,0.5000,,,,,,,,no sg13g2_nor2_1 in the kit LEF;"),
         "table:\n{}",
         lines.join("\n")
     );
@@ -157,7 +158,7 @@ fn tap_without_kit_welltap_is_tapless() {
 
     assert_eq!(
         row(&lines, "detox_tap"),
-        "detox_tap,1.920,6.300,12.096,,,,,,,,,,,,,,0.0000,,,,\"kit library is tapless (no CORE WELLTAP macro in its LEF); detox_tap has no input pin, no output pin\""
+        "detox_tap,1.920,6.300,12.096,,,,,,,,,,,,,,0.0000,,,,,,,,\"kit library is tapless (no CORE WELLTAP macro in its LEF); detox_tap has no input pin, no output pin\""
     );
 }
 
@@ -173,7 +174,7 @@ fn tap_beside_a_kit_welltap_of_another_name_is_not_matched() {
     let lines = table(&output, &out);
 
     assert!(
-        row(&lines, "detox_tap").starts_with("detox_tap,1.920,6.300,12.096,,,,,,,,,,,,,,0.0000,,,,\"no sg13g2_tap in the kit LEF;"),
+        row(&lines, "detox_tap").starts_with("detox_tap,1.920,6.300,12.096,,,,,,,,,,,,,,0.0000,,,,,,,,\"no sg13g2_tap in the kit LEF;"),
         "table:\n{}",
         lines.join("\n")
     );
@@ -189,7 +190,7 @@ fn kit_under_pdk_root_is_tapless() {
     // The kit's sg13g2_inv_1 at 0.1 ns and 10 fF from sg13g2_stdcell_typ_1p20V_25C
     assert_eq!(
         row(&lines, "detox_inv_1"),
-        "detox_inv_1,1.440,6.300,9.072,sg13g2_inv_1,1.440,3.780,5.443,1.667,A to Y,A to Y,173.3,75.9,93.3,62.5,5.30,2.87,0.4738,63.0032,0.010000,0.001581,"
+        "detox_inv_1,1.440,6.300,9.072,sg13g2_inv_1,1.440,3.780,5.443,1.667,A to Y,A to Y,173.3,75.9,93.3,62.5,5.30,2.87,0.4738,63.0032,0.010000,0.001581,,,,,"
     );
     assert!(
         row(&lines, "detox_nor2_1").starts_with("detox_nor2_1,2.400,6.300,15.120,sg13g2_nor2_1,1.920,3.780,7.258,2.083,A to Y,A to Y,"),
@@ -227,7 +228,7 @@ fn figures_follow_a_hand_interpolation() {
     // leakage 0.063 nW is 63 pW, its own cell_leakage_power before the mean of its entries
     assert_eq!(
         row(&lines, "detox_inv_1"),
-        "detox_inv_1,1.440,6.300,9.072,sg13g2_inv_1,1.440,3.780,5.443,1.667,A to Y,A to Y,173.3,66.7,93.3,45.3,5.30,2.90,0.4738,63.0000,0.010000,0.001733,"
+        "detox_inv_1,1.440,6.300,9.072,sg13g2_inv_1,1.440,3.780,5.443,1.667,A to Y,A to Y,173.3,66.7,93.3,45.3,5.30,2.90,0.4738,63.0000,0.010000,0.001733,,,,,"
     );
 }
 
@@ -243,7 +244,7 @@ fn worst_edge_and_first_pins_follow_the_file() {
     // Its leakage is the mean of 0.4, 0.6, 0.8 and 1.0 pW; sg13g2_nand2_1's of 0.05 and 0.07 nW.
     assert_eq!(
         row(&lines, "detox_nand2_1"),
-        "detox_nand2_1,2.400,6.300,15.120,sg13g2_nand2_1,1.920,3.780,7.258,2.083,A to Y,A to Y,150.0,80.0,120.0,60.0,6.90,2.90,0.7000,60.0000,0.025000,0.002000,"
+        "detox_nand2_1,2.400,6.300,15.120,sg13g2_nand2_1,1.920,3.780,7.258,2.083,A to Y,A to Y,150.0,80.0,120.0,60.0,6.90,2.90,0.7000,60.0000,0.025000,0.002000,,,,,"
     );
 }
 
@@ -257,11 +258,11 @@ fn cells_without_figures_say_why() {
     // A leakage of -0.000009 pW is written as zero
     assert_eq!(
         row(&lines, "detox_tiehi"),
-        "detox_tiehi,1.440,6.300,9.072,sg13g2_tiehi,1.920,3.780,7.258,1.250,,,,,,,,,0.0000,,,,\"no sg13g2_tiehi in the kit Liberty; detox_tiehi has no input pin, no timing arc to HI\""
+        "detox_tiehi,1.440,6.300,9.072,sg13g2_tiehi,1.920,3.780,7.258,1.250,,,,,,,,,0.0000,,,,,,,,\"no sg13g2_tiehi in the kit Liberty; detox_tiehi has no input pin, no timing arc to HI\""
     );
     assert_eq!(
         row(&lines, "detox_nor2_1"),
-        "detox_nor2_1,2.400,6.300,15.120,,,,,,A to Y,,200.0,,250.0,,7.10,,0.5000,,,,no sg13g2_nor2_1 in the kit LEF; detox_nor2_1 has no internal power of A to Y"
+        "detox_nor2_1,2.400,6.300,15.120,,,,,,A to Y,,200.0,,250.0,,7.10,,0.5000,,,,,,,,no sg13g2_nor2_1 in the kit LEF; detox_nor2_1 has no internal power of A to Y"
     );
 }
 
@@ -611,4 +612,88 @@ fn obs_without_its_end_fails() {
 fn lef_width_of_nan_fails() {
     let (_scratch, out, output) = compare_lef("size_nan", "lef_size_nan");
     assert_fails(&output, &out, "lef_size_nan.lef:10: SIZE must read 'SIZE width BY height ;', not 'SIZE NaN BY 6.300'");
+}
+
+// -----------------------------------------------------------------------------
+// Clock energy
+// -----------------------------------------------------------------------------
+
+// The flip-flop cases with one piece of the kit Liberty replaced
+fn clock_compare(scratch: &Scratch, from: &str, to: &str) -> (Output, PathBuf) {
+    let kit_lib = if from.is_empty() { liberty("kit_clock") } else { edited(scratch, "kit_clock", from, to) };
+    let out = scratch.path("kit_comparison.csv");
+    let output = compare_with(Some(&case("kit_clock")), Some(&kit_lib), &liberty("kit_clock_detox"), &out, &[&case("kit_clock_detox")]);
+    (output, out)
+}
+
+const DEFAULT_GROUP: &str = "      internal_power () {\n        rise_power (energy_2) {\n          values (\"0.5, 0.5\");";
+
+#[test]
+fn clock_energy_is_read_in_the_held_states() {
+    // detox: one table, 0.16 and 0.22 pJ at 0.1 ns. Kit: (0.011 + 0.009) / 2 and (0.021 + 0.011) / 2,
+    // neither the state in which Q moves (rise 0) nor the default group (0.5) taken
+    let scratch = Scratch::new("kit-comparison", "clock_held");
+    let (output, out) = clock_compare(&scratch, "", "");
+    let lines = table(&output, &out);
+    let line = row(&lines, "detox_dfrbp_1");
+    assert!(line.ends_with(",0.270000,0.270000,0.160000,0.010000,0.220000,0.016000,"), "{line}");
+}
+
+#[test]
+fn a_group_true_in_both_held_states_fails_and_operand_order_does_not_matter() {
+    let scratch = Scratch::new("kit-comparison", "clock_order");
+    let (output, out) = clock_compare(&scratch, "(D * RESET_B * Q * !Q_N)", "(!D * RESET_B * !Q * Q_N) + 0");
+    // The first group now holds in the second state and the third group too
+    assert_fails(&output, &out, "2 internal_power groups hold when !D&RESET_B&!Q&Q_N, not one");
+    let (output, out) = clock_compare(&scratch, "(!D * RESET_B * !Q * Q_N)", "(Q_N * !Q * RESET_B * !D)");
+    let lines = table(&output, &out);
+    assert!(row(&lines, "detox_dfrbp_1").ends_with(",0.160000,0.010000,0.220000,0.016000,"));
+}
+
+#[test]
+fn a_held_state_without_a_group_falls_back_to_the_default_and_fails_without_one() {
+    let scratch = Scratch::new("kit-comparison", "clock_default");
+    // Without the !D group, the default's 0.5 pJ joins the mean: (0.011 + 0.5) / 2 and (0.021 + 0.5) / 2
+    let (output, out) = clock_compare(&scratch, "(!D * RESET_B * !Q * Q_N)", "(!D * !RESET_B * !Q * Q_N)");
+    let lines = table(&output, &out);
+    assert!(row(&lines, "detox_dfrbp_1").ends_with(",0.160000,0.255500,0.220000,0.260500,"));
+    let kit = fs::read_to_string(liberty("kit_clock")).unwrap();
+    let without = kit.replace("(!D * RESET_B * !Q * Q_N)", "(!D * !RESET_B * !Q * Q_N)");
+    let start = without.find(DEFAULT_GROUP).expect("no default group in kit_clock.lib");
+    let end = start + without[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
+    let kit_lib = scratch.write("kit_clock.lib", &format!("{}{}", &without[..start], &without[end..]));
+    let out = scratch.path("refused.csv");
+    let output = compare_with(Some(&case("kit_clock")), Some(&kit_lib), &liberty("kit_clock_detox"), &out, &[&case("kit_clock_detox")]);
+    assert_fails(&output, &out, "0 internal_power groups hold when !D&RESET_B&!Q&Q_N, not one");
+}
+
+#[test]
+fn garbled_when_expressions_fail() {
+    let scratch = Scratch::new("kit-comparison", "clock_when");
+    for (when, says) in [
+        ("(D * RESET_B * Q * !Q_N", "has an unclosed parenthesis"),
+        ("(D * RESET_B * Q * !Q_N))", "is garbled"),
+        ("(D * RESET_B * Q * !)", "is garbled"),
+        ("(D * CLK * Q * !Q_N)", "names CLK, which the held states do not set"),
+    ] {
+        let (output, out) = clock_compare(&scratch, "(D * RESET_B * Q * !Q_N)", when);
+        assert_fails(&output, &out, says);
+    }
+}
+
+#[test]
+fn a_clock_pin_without_power_leaves_its_columns_empty() {
+    let scratch = Scratch::new("kit-comparison", "clock_none");
+    let detox = fs::read_to_string(liberty("kit_clock_detox")).unwrap();
+    let start = detox.find("      internal_power () {\n        rise_power (energy_2)").unwrap();
+    let end = start + detox[start..].find("\n      }\n").unwrap() + "\n      }\n".len();
+    let lib = scratch.write("detox.lib", &format!("{}{}", &detox[..start], &detox[end..]));
+    let out = scratch.path("kit_comparison.csv");
+    let output = compare_with(Some(&case("kit_clock")), Some(&liberty("kit_clock")), &lib, &out, &[&case("kit_clock_detox")]);
+    let lines = table(&output, &out);
+    assert!(row(&lines, "detox_dfrbp_1").ends_with(",,0.010000,,0.016000,detox_dfrbp_1 has no internal power on CLK"), "{}", lines.join("\n"));
+    let no_fall = edited(&scratch, "kit_clock_detox", "        fall_power (energy_2) {\n          values (\"0.21, 0.23\");\n        }\n", "");
+    let refused = scratch.path("refused.csv");
+    let output = compare_with(Some(&case("kit_clock")), Some(&liberty("kit_clock")), &no_fall, &refused, &[&case("kit_clock_detox")]);
+    assert_fails(&output, &refused, "has no fall_power");
 }

@@ -105,3 +105,39 @@ fn refusal_outside_the_inputs_names_every_input() {
     assert_eq!(detox::spice::culprit(log, &inputs, true), "; the deck reads /nokit/inv.spice");
     assert_eq!(detox::spice::culprit("doAnalyses: TRAN:  Timestep too small\n", &inputs, false), "");
 }
+
+// ---------------------------------------------------------------- netlist values
+
+#[test]
+fn plain_values_are_read_and_partial_ones_refused() {
+    for good in ["8.922e-17", "1.8u", "0.612p", "0", ".5", "5.", "1E-3", "2meg", "-1.5e+3", "4.28U"] {
+        assert!(detox::spice::plain_value(good), "{good} was refused");
+    }
+    for bad in ["5,8e-17", "1.2.3f", "5.8e-1O7", "1.8x", "", "nan", "inf", "e5", "1.8um", "abc", ".", "1e", "--1"] {
+        assert!(!detox::spice::plain_value(bad), "{bad} was read");
+    }
+}
+
+#[test]
+fn a_value_that_ngspice_would_read_in_part_is_refused_with_its_line() {
+    let netlist = case("spice_comma_cap.spice");
+    let error = bench::Dut::read("detox_inv_1", &netlist, &["A".to_string()], &["Y".to_string()], 3.3).unwrap_err();
+    assert!(error.ends_with("spice_comma_cap.spice:9: Cw4 has the value '2,117e-16', which is not a plain number"), "{error}");
+    let error = detox::leakage::Cell::read(&netlist, "detox_inv_1", &["A"], &["Y"]).err().expect("the leakage reader read a comma");
+    assert!(error.contains("spice_comma_cap.spice:9: Cw4"), "{error}");
+    let width = bench::Dut::read("detox_inv_1", &case("spice_bad_width.spice"), &["A".to_string()], &["Y".to_string()], 3.3).unwrap_err();
+    assert!(width.contains("spice_bad_width.spice:4: X1 has the value 'abc'"), "{width}");
+    assert!(detox::spice::check_values("Cw0 A VDD\n", "cut").unwrap_err().contains("cut:1: Cw0 has no value"));
+}
+
+#[test]
+fn the_cell_netlists_hold_plain_values() {
+    for entry in std::fs::read_dir(project().join("cells")).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|extension| extension == "spice") {
+            let text = std::fs::read_to_string(&path).unwrap();
+            detox::spice::check_values(&text, &path.display().to_string()).unwrap();
+        }
+    }
+    detox::spice::check_values(&read("spice_garbled_cap.spice").replace("x2.117e-16", "2.117e-16"), "inv").unwrap();
+}

@@ -74,6 +74,17 @@ The tests also write variants of these files: a load axis that ends exactly at 0
 
 The reader checks every number of a Liberty file when it reads it, and not only those that a figure uses, because Python's float() takes nan, inf and 1e999. A LEF is read down to its pins, ports and OBS blocks, and each of them must be closed by its own END.
 
+The clock energy columns are read from a flip-flop pair. The kit case gives its clock pin an internal_power group for each state and a default without `when`, as the kit does, and the columns take the groups in which data equals Q with the clear released.
+
+| File                  | Contents                                                                                          | Expected result                                   |
+|-----------------------|---------------------------------------------------------------------------------------------------|---------------------------------------------------|
+| kit_clock_detox.lef   | detox_dfrbp_1, 14.880 by 6.300 um                                                                 | used as the detox LEF                             |
+| kit_clock_detox.lib   | detox_dfrbp_1 with one clock power group, 0.16 and 0.22 pJ at 0.1 ns                             | clock rise 0.160000, fall 0.220000 pJ             |
+| kit_clock.lef         | sg13g2_dfrbp_1, 13.92 by 3.78 um                                                                  | used as the kit                                   |
+| kit_clock.lib         | sg13g2_dfrbp_1 with groups for D&Q (0.011, 0.021 pJ), !D&!Q (0.009, 0.011 pJ), D&!Q (rise 0) and a default (0.5 pJ) | clock rise 0.010000, fall 0.016000 pJ by hand |
+
+The tests also write variants: a group whose `when` holds in both states (fails), operands in another order (same figures), no group for !D&!Q (the default joins the mean, 0.255500 and 0.260500 pJ) and neither that group nor the default (fails), an unclosed parenthesis, a stray one, a missing operand and a pin that the held states do not set (each fails), a detox clock pin without internal power (blank columns and a reason) and one without fall_power (fails).
+
 ## 3. Routing cases
 
 The routing cases are source netlists run through `detox cells` in a temporary cells folder by tests/why.rs, and route_wide_stack.spice is also placed by tests/placer.rs.
@@ -365,4 +376,29 @@ The netlist cases are the extracted detox_inv_1 with one value that ngspice refu
 | spice_bad_width.spice   | the PMOS at w=abc                              | refused, the netlist named at line 4 beside the log       |
 | spice_garbled_cap.spice | Cw4 at x2.117e-16                              | refused, the netlist named at line 9 beside the log       |
 
-ngspice reads some garbled values without a word. As the value of a capacitor it takes 5,8e-17 as 8e-17, 1.2.3f as 1.2 and 5.8e-1O7 as 0.58, so a netlist case of that kind would run, and none is kept.
+ngspice reads some garbled values without a word. As the value of a capacitor it takes 5,8e-17 as 8e-17, 1.2.3f as 1.2 and 5.8e-1O7 as 0.58. The readers of the characterisation (`bench::Dut::read` and `leakage::Cell::read`) therefore refuse every device value and parameter that is not a plain number with an optional scale, before any deck runs.
+
+| File                  | Contents                 | Expected result                                          |
+|-----------------------|--------------------------|----------------------------------------------------------|
+| spice_comma_cap.spice | Cw4 at 2,117e-16         | refused by both readers at line 9, before ngspice runs   |
+
+## 16. Characterisation output cases
+
+`detox char` writes its Liberty files, runs.csv and detox.v only when every listed corner succeeded. tests/char_outputs.rs runs it on the tie cell, whose source netlist stands in for the extraction, with earlier outputs planted in the out folder.
+
+| File                  | Contents                                                          | Expected result                                                         |
+|-----------------------|-------------------------------------------------------------------|-------------------------------------------------------------------------|
+| char_slow_fails.toml  | the typical corner and a slow corner whose cap section is nokit   | the slow corner fails, nothing is written, the planted outputs of both corners, runs.csv and detox.v are removed and named, a Liberty of an unlisted corner stays |
+
+The same run on signoff/detox.limits.toml writes both Liberty files, runs.csv and detox.v.
+
+## 17. Clock energy cases
+
+scripts/clock_energy.py holds the clock energy of dfrbp_1 in the typical Liberty to the figures of benches/clock_energy.sp, at an edge of 0.1 ns and 8 fF on Q and Q_N. tests/clock_energy.rs runs it on the cases below and on variants that it writes.
+
+| File                    | Contents                                                                                         | Expected result |
+|-------------------------|--------------------------------------------------------------------------------------------------|-----------------|
+| clock_energy.lib        | detox_dfrbp_1 with CLK rise and fall power of 0.16 and 0.22 pJ and CLK to Q power of 0.30 and 0.25 pJ at the point | read            |
+| clock_energy_bench.csv  | bench figures that agree with it: e3 and e7 of 0.17 and 0.15 pJ, e4 and e8 of 0.21 and 0.23 pJ, e1 and e5 holding the arc, the clock's rise and 0.08712 pJ of load charge | every row +0.00%, pass |
+
+The variants are a clock rise 5.1% above and below the Liberty (fails) and 4.9% (passes), the clock's rise and fall swapped (fails by -27.3% and +37.5%), a CLK to Q energy doubled (fails), a Liberty arc that still holds the clock's energy (fails by +34.8%), nan, inf, a suffix or an empty value in the bench, a bench that is missing, has three values in a row, lacks e8, repeats it or has another header, Q levels that show a wrong edge, and a Liberty without a when-less clock power, without its fall_power, without nom_voltage or without the cell. Each of these fails.
