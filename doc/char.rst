@@ -21,6 +21,14 @@ cell's ports by the port list of the extracted .subckt line, by name, and refuse
 an input has no source, because an open input runs silently in a transient and a port slip gives
 no warning at all.
 
+The Liberty files, build/char/runs.csv and the Verilog are written only when every listed corner
+succeeded. When a corner fails, the outputs that the run would have replaced are removed and named,
+so that no Liberty of an earlier run stands beside the new ones. The readers refuse what they
+cannot use, each with file and line: a LEF size that is not finite or not positive, a LEF block
+without its END, a device value of the extracted netlist that is not a plain number (ngspice would
+read 5,8e-17 as 8e-17 without a word), and a figure that ngspice prints as nan or inf. When ngspice
+refuses a deck, the message names the included file and line that it refused beside the log.
+
 2. Tables
 =========
 
@@ -101,6 +109,36 @@ width low          CLK starts high, low pulse of tau, D high  rises at the end o
 A pulse shorter than its ramp is a triangle that turns back before the rail, so a width search
 never runs a clock that the driver could not make.
 
+The clock pin carries the energy of clock edges that move no output, as internal power without a
+`when`, rise and fall over the input slew. Each entry is the mean of two runs, with data and Q
+held low and held high, and Q and Q_N loaded by the smallest load of the table. These runs do not
+start from an operating point. Each one stores data by a clock pulse and moves the clock at
+2.8 ns, 1.2 ns after the pulse's falling edge for a rising clock and 2 ns after its rising edge for
+a falling one, and the energy is taken from that edge to the end of the run. An operating point
+would reset the stack nodes that the last edge left charged, and in the typical run of this
+landing that gave 5% more energy on a rising edge. Q and Q_N must stay within 10% of vdd of their
+rails after the edge, or the run fails.
+
+The CLK to Q arcs of Q hold only the energy that switching Q adds, that is the energy of the whole
+edge less the clock pin's rise at the same slew, so that a tool that adds pin and arc power counts
+a toggling flop once. The following table gives the clock energy of the typical Liberty at an
+input slew of 0.1 ns beside the kit's sg13g2_dfrbp_1 at 1.2 V (reports/kit_comparison.csv).
+
+================ ============ ============
+edge             detox (pJ)   kit (pJ)
+================ ============ ============
+CLK rising       CLKRISE      KITRISE
+CLK falling      CLKFALL      KITFALL
+================ ============ ============
+
+benches/clock_energy.sp is a second simulation of these tables. It runs the extracted dfrbp_1 in
+one transient through eight clock edges at 0.1 ns with 8 fF on Q and Q_N, under the typical header
+of the characterisation but with tighter tolerances (reltol 1e-4, a 10 ps step limit). The energy of
+each edge is taken over 2.5 ns less the leakage of the quiet 0.4 ns before it. `make clock-energy`
+runs it and scripts/clock_energy.py fails when the clock's rise or fall, or a CLK to Q edge with
+the clock's rise added back, differs by more than 5% from the Liberty (reports/clock_energy.csv).
+A factor of 2 or a rise and fall swapped, at 0.16 against 0.22 pJ, is far outside that.
+
 4. Leakage
 ==========
 
@@ -141,7 +179,18 @@ build/char/runs.csv counts the ngspice analyses of each cell and corner. In the 
 landing dfrbp_1 took 1,001 analyses at the typical corner and 1,111 at the slow one, and each of
 the other cells 100 to 200.
 
-6. Verilog
+6. Corners of the platform
+==========================
+
+The typical Liberty is the one that synthesis maps against, and the platform gives OpenROAD the
+typical and the slow Liberty as two corners (CORNERS = typ slow), so that setup and hold are
+reported at both (doc/block.rst). The slow corner loads the kit's worst-case resistor and
+capacitor sections. These scale the kit's capacitor models but not the extracted wire capacitors,
+which are plain capacitors in the netlist. In a run of this landing with every extracted wire
+capacitor of nand2_1 scaled by 1.1 at the slow corner, the delay from A at an input slew of 0.02 ns
+and the smallest load rose by 2.0% (rise) and 1.9% (fall), and at the middle of the table by 0.4%.
+
+7. Verilog
 ==========
 
 verilog/detox.v holds one module of each cell, written from the typical Liberty and the cells'

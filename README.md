@@ -13,11 +13,12 @@ They are listed below with the targets for the kit comparison and the pictures:
 
 | command               | what it does |
 |-----------------------|--------------|
-| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv and fo4.csv, places and routes the test block, and writes the ring sample |
+| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv and clock_energy.csv, places and routes the test block, and writes the ring sample |
 | `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
+| `make clock-energy`   | runs benches/clock_energy.sp on the extracted dfrbp_1 and writes build/reports/clock_energy.csv, failing when the typical Liberty's clock energy differs from it by more than 5% (doc/char.rst, section 3) |
 | `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, which die.toml judges against die/ring_sample.spice |
 | `make platform`       | assembles the flow's platform in build/platform/detox from the committed LEF, Liberty and Verilog and the cells' GDS, without characterisation (section "Running a design on the platform") |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
@@ -43,12 +44,15 @@ other cells in place.
 The netlist reader refuses, with the file and line, a subcircuit without `*.PININFO`, a port
 without a direction, a signal port given as B or a rail not given as B, a body off its device's
 rail (VSS for sg13_hv_nmos, VDD for sg13_hv_pmos), two devices of one name, `m` above 1 and a
-length or width off the 5 nm grid. Gates are drawn at their netlist length. A cell that does not
+length or width off the 5 nm grid. Every other reader of the project refuses a number that is not
+finite, a negative size and a group without its END, naming the file and line, and every limit of
+a check fails on a NaN. Gates are drawn at their netlist length. A cell that does not
 route at its first placement is routed at the next ones of the placer's order, up to six, before
 it is refused, and `detox why` lists every attempt (doc/cells.rst, section 4).
 
 After a change that moves a committed view (lef/, lib/, verilog/, doc/template.rst,
-reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/block.csv), `make views`
+reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/clock_energy.csv,
+reports/block.csv), `make views`
 copies the fresh build over it, and signoff's rebuilt check holds the two equal. The platform is
 assembled from the committed views, so `make views` runs the block after the copy.
 
@@ -58,7 +62,9 @@ of the same short name (inv_1 and sg13g2_inv_1), and the area ratio is the detox
 area. Delay, output slew and switching energy are read on the first timing arc of the first output
 (CLK to Q for the flip-flop) at an input slew of 0.1 ns and a load of 10 fF, interpolated
 bilinearly in each library's own table. Delay and slew are the worse of rise and fall, and the
-energy is the mean of the arc's rise_power and fall_power. The input capacitance is that of the
+energy is the mean of the arc's rise_power and fall_power. The clock columns of the flip-flop are
+the clock pin's rise_power and fall_power at the same slew, with data equal to Q and the clear
+released, the mean of Q high and Q low (the kit gives a group for each state). The input capacitance is that of the
 first input, and the leakage is cell_leakage_power, or the mean of the leakage_power entries when
 a cell has none. A table point outside a table is an error, never an extrapolation. A cell without
 a counterpart keeps empty kit columns and a reason, and so does a figure that a cell does not have
