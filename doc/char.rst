@@ -121,15 +121,20 @@ rails after the edge, or the run fails.
 
 The CLK to Q arcs of Q hold only the energy that switching Q adds, that is the energy of the whole
 edge less the clock pin's rise at the same slew, so that a tool that adds pin and arc power counts
-a toggling flop once. The following table gives the clock energy of the typical Liberty at an
-input slew of 0.1 ns beside the kit's sg13g2_dfrbp_1 at 1.2 V (reports/kit_comparison.csv).
+a toggling flop once. The following table gives the clock energy of the Liberty of this landing
+at an input slew of 0.1 ns beside the kit's sg13g2_dfrbp_1 at 1.2 V and its typical corner
+(reports/kit_comparison.csv, the mean of its groups with D equal to Q).
 
-================ ============ ============
-edge             detox (pJ)   kit (pJ)
-================ ============ ============
-CLK rising       CLKRISE      KITRISE
-CLK falling      CLKFALL      KITFALL
-================ ============ ============
+================ ============ ============ ============
+edge             typ (pJ)     slow (pJ)    kit (pJ)
+================ ============ ============ ============
+CLK rising       0.161        0.131        0.0106
+CLK falling      0.226        0.183        0.0154
+================ ============ ============ ============
+
+A flop whose Q toggles every cycle at this point draws 0.263 pJ (CLK to Q rise) plus 0.161 pJ
+and 0.226 pJ at the typical corner, so the arcs alone, as the Liberty held them before the clock
+pin had power, were 35% low.
 
 benches/clock_energy.sp is a second simulation of these tables. It runs the extracted dfrbp_1 in
 one transient through eight clock edges at 0.1 ns with 8 fF on Q and Q_N, under the typical header
@@ -137,7 +142,8 @@ of the characterisation but with tighter tolerances (reltol 1e-4, a 10 ps step l
 each edge is taken over 2.5 ns less the leakage of the quiet 0.4 ns before it. `make clock-energy`
 runs it and scripts/clock_energy.py fails when the clock's rise or fall, or a CLK to Q edge with
 the clock's rise added back, differs by more than 5% from the Liberty (reports/clock_energy.csv).
-A factor of 2 or a rise and fall swapped, at 0.16 against 0.22 pJ, is far outside that.
+A factor of 2 or a rise and fall swapped, at 0.16 against 0.22 pJ, is far outside that. In the
+run of this landing the four figures differed by +0.3% (rise), +2.3% (fall), -0.2% and -0.3%.
 
 4. Leakage
 ==========
@@ -176,7 +182,7 @@ detox_tielo   none                                                         0    
 ============= ========== ======================== ======================== ======== ========
 
 build/char/runs.csv counts the ngspice analyses of each cell and corner. In the run of this
-landing dfrbp_1 took 1,001 analyses at the typical corner and 1,111 at the slow one, and each of
+landing dfrbp_1 took 1,029 analyses at the typical corner and 1,139 at the slow one, and each of
 the other cells 100 to 200.
 
 6. Corners of the platform

@@ -32,24 +32,20 @@ fn body(deck: &Path, netlist: &Path) -> Result<String, String> {
     Ok(format!(".include \"{}\"\n{}\n", netlist.display(), lines.join("\n")))
 }
 
-/// Every figure that the deck echoes, by name, each exactly once.
+/// The deck's figures under the names of bench.csv: each edge's energy in
+/// pJ (energy_2 is e1_pj) and each level of Q in V, every one exactly once.
 fn figures(log: &str, file: &str) -> Result<Vec<(String, f64)>, String> {
-    let mut found: Vec<(String, f64)> = Vec::new();
-    for line in log.lines().filter_map(|line| line.trim().strip_prefix("@@ ")) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let (name, text) = match words.as_slice() {
-            ["energy", edge, value] => (format!("e{}_pj", 1 + EDGES.iter().position(|start| start.to_string() == *edge).ok_or_else(|| format!("{file}: an edge at {edge} ns that the runner does not know"))?), *value),
-            ["level", name, value] => (format!("{name}_v"), *value),
-            _ => return Err(format!("{file}: garbled result line '@@ {line}'")),
+    let mut found = Vec::new();
+    for (name, value) in spice::echoed(log, file)? {
+        let renamed = if let Some(start) = name.strip_prefix("energy_") {
+            let index = EDGES.iter().position(|edge| edge.to_string() == start).ok_or_else(|| format!("{file}: an edge at {start} ns that the runner does not know"))?;
+            format!("e{}_pj", index + 1)
+        } else if let Some(level) = name.strip_prefix("level_").filter(|level| LEVELS.contains(level)) {
+            format!("{level}_v")
+        } else {
+            return Err(format!("{file}: an unknown figure {name}"));
         };
-        let value: f64 = text.parse().map_err(|_| format!("{file}: {name} of '{text}' is not a number"))?;
-        if !value.is_finite() {
-            return Err(format!("{file}: {name} is {text}"));
-        }
-        if found.iter().any(|(known, _)| *known == name) {
-            return Err(format!("{file}: {name} is printed twice"));
-        }
-        found.push((name, value));
+        found.push((renamed, value));
     }
     let expected = EDGES.len() + LEVELS.len();
     if found.len() != expected {

@@ -562,6 +562,24 @@ mod tests {
         assert!(stop < 20e-9, "{stop}");
     }
 
+    fn run(q: &[f64]) -> crate::spice::Data {
+        let rows = q.iter().enumerate().map(|(index, value)| vec![index as f64 * 1e-9, *value]).collect();
+        crate::spice::Data { names: vec!["time".into(), "v(q)".into()], rows }
+    }
+
+    #[test]
+    fn a_held_output_may_leave_its_rail_by_a_tenth_of_vdd_after_the_edge() {
+        // 10% of 3.3 V is 0.33 V; the first point lies before the edge at 1 ns
+        assert!(held(&run(&[0.0, 3.3, 2.98, 3.3]), "Q", true, 3.3, 1e-9).is_ok());
+        assert!(held(&run(&[0.0, 3.3, 2.96, 3.3]), "Q", true, 3.3, 1e-9).unwrap_err().contains("Q leaves its high rail by 0.340 V"));
+        assert!(held(&run(&[3.3, 0.0, 0.32, 0.0]), "Q", false, 3.3, 1e-9).is_ok());
+        assert!(held(&run(&[3.3, 0.0, 0.34, 0.0]), "Q", false, 3.3, 1e-9).unwrap_err().contains("low rail by 0.340 V"));
+        assert!(held(&run(&[0.0, 0.0, 0.34, 0.0]), "Q", false, 3.3, 1e-9).is_err());
+        assert!(held(&run(&[0.0, 3.3, f64::NAN, 3.3]), "Q", true, 3.3, 1e-9).unwrap_err().contains("no finite level"));
+        assert!(held(&run(&[0.0, 3.3]), "Q", true, 3.3, 5e-9).unwrap_err().contains("no finite level after 5.000 ns"));
+        assert!(held(&run(&[3.3]), "Q_N", true, 3.3, 0.0).is_err());
+    }
+
     #[test]
     fn a_search_result_must_be_a_finite_time() {
         assert!(matches!(outcome("x\n@@ found 1.25e-10\n", "setup", 1e-9), Ok(Outcome::Found(value)) if value == 1.25e-10));

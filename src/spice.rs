@@ -277,6 +277,28 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
     total
 }
 
+/// The figures that a deck echoes as "@@ WORD... VALUE", each named by its
+/// words joined with underscores ("@@ energy 2 0.51" is energy_2). A value
+/// that is not a finite number and a name printed twice are refused.
+pub fn echoed(log: &str, file: &str) -> Result<Vec<(String, f64)>, String> {
+    let mut found: Vec<(String, f64)> = Vec::new();
+    for (index, line) in log.lines().enumerate() {
+        let Some(rest) = line.trim().strip_prefix("@@ ") else { continue };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let [name @ .., text] = words.as_slice() else { continue };
+        if name.is_empty() {
+            return Err(format!("{file}:{}: garbled result line '{}'", index + 1, line.trim()));
+        }
+        let name = name.join("_");
+        let value = text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| format!("{file}:{}: {name} of '{text}' is not a finite number", index + 1))?;
+        if found.iter().any(|(known, _)| *known == name) {
+            return Err(format!("{file}:{}: {name} is printed twice", index + 1));
+        }
+        found.push((name, value));
+    }
+    Ok(found)
+}
+
 /// A SPICE number as the extractor writes it: digits, an optional exponent
 /// and an optional scale (1.8u, 8.922e-17, 0.612p). ngspice reads the start
 /// of a value and drops the rest without a word (5,8e-17 as 8e-17, 1.8x as

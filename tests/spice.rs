@@ -141,3 +141,27 @@ fn the_cell_netlists_hold_plain_values() {
     }
     detox::spice::check_values(&read("spice_garbled_cap.spice").replace("x2.117e-16", "2.117e-16"), "inv").unwrap();
 }
+
+// ---------------------------------------------------------------- echoed figures
+
+#[test]
+fn echoed_figures_are_named_by_their_words() {
+    let log = "Circuit: x\n@@ energy 2 0.512577\n@@ level q_after_e1 3.3\nnoise\n";
+    let figures = detox::spice::echoed(log, "bench.log").unwrap();
+    assert_eq!(figures, vec![("energy_2".to_string(), 0.512577), ("level_q_after_e1".to_string(), 3.3)]);
+}
+
+#[test]
+fn echoed_figures_that_are_not_finite_twice_or_garbled_fail() {
+    for (log, says) in [
+        ("@@ energy 2 nan\n", "bench.log:1: energy_2 of 'nan' is not a finite number"),
+        ("@@ energy 2 inf\n", "energy_2 of 'inf'"),
+        ("@@ energy 2 1e999\n", "energy_2 of '1e999'"),
+        ("@@ energy 2 0.51x\n", "energy_2 of '0.51x'"),
+        ("@@ energy 2 0.5\n@@ energy 2 0.6\n", "bench.log:2: energy_2 is printed twice"),
+        ("@@ 0.5\n", "bench.log:1: garbled result line"),
+    ] {
+        let error = detox::spice::echoed(log, "bench.log").unwrap_err();
+        assert!(error.contains(says), "{error}");
+    }
+}
