@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import sys
 
@@ -36,27 +35,14 @@ COLUMNS = ["figure", "liberty_pJ", "ngspice_pJ", "difference_pct"]
 
 def bench(path):
     """Figures of the bench.csv that scripts/clock_energy.rs writes, by name."""
-    try:
-        with open(path, encoding="utf-8") as file:
-            lines = [(number, line) for number, line in enumerate(file.read().splitlines(), start=1)
-                     if line and not line.startswith("#")]
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror or error}")
-    except UnicodeDecodeError:
-        raise LibertyError(f"{path}: not a text file")
-    if not lines or lines[0][1] != "figure,value":
-        raise LibertyError(f"{path}: the header is not figure,value")
     values = {}
-    for number, line in lines[1:]:
-        row = next(csv.reader([line]))
-        if len(row) != 2:
-            raise LibertyError(f"{path}:{number}: {len(row)} values, not 2")
-        name, text = row
+    for entry in liberty.report_rows(path, ["figure", "value"]):
+        name, number = entry["figure"], entry["line"]
         if name not in FIGURES:
             raise LibertyError(f"{path}:{number}: unknown figure {name!r}")
         if name in values:
             raise LibertyError(f"{path}:{number}: {name} a second time")
-        values[name] = liberty.number(text, path, number, name)
+        values[name] = liberty.number(entry["value"], path, number, name)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise LibertyError(f"{path}: no {', '.join(missing)}")

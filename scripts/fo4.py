@@ -4,7 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -110,30 +109,6 @@ def row(source, cell, figures):
 # Reports
 # -----------------------------------------------------------------------------
 
-def table(path, columns):
-    """The rows of a generated CSV below its comment lines, by column name,
-    each with its line in the file."""
-    try:
-        with open(path, encoding="utf-8") as file:
-            lines = [(number, line) for number, line in enumerate(file.read().splitlines(), start=1)
-                     if line and not line.startswith("#")]
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror or error}")
-    except UnicodeDecodeError:
-        raise LibertyError(f"{path}: not a text file")
-    reader = list(csv.reader(line for _, line in lines))
-    if not reader or reader[0] != columns:
-        raise LibertyError(f"{path}: the header is not {','.join(columns)}")
-    rows = []
-    for (number, _), values in zip(lines[1:], reader[1:]):
-        if len(values) != len(columns):
-            raise LibertyError(f"{path}:{number}: {len(values)} values, not {len(columns)}")
-        entry = dict(zip(columns, values))
-        entry["line"] = number
-        rows.append(entry)
-    return rows
-
-
 def value(path, entry, column):
     """A figure in s; zero, a negative figure and anything but a plain number fail."""
     text = entry[column]
@@ -150,7 +125,7 @@ def count(path, entry, column):
 
 
 def chain(path):
-    rows = table(path, CHAIN_COLUMNS)
+    rows = liberty.report_rows(path, CHAIN_COLUMNS)
     if len(rows) != 1:
         raise LibertyError(f"{path}: holds {len(rows)} chain rows, not one")
     entry = rows[0]
@@ -187,7 +162,7 @@ def check(options):
     written so that a NaN fails it."""
     library = liberty.read(options.lib)
     ours = predict(library, CELL)
-    entries = table(options.report, COLUMNS)
+    entries = liberty.report_rows(options.report, COLUMNS)
     rows = {}
     for entry in entries:
         if entry["source"] in rows:

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import csv
 import os
 import re
 
@@ -301,6 +302,30 @@ def write(path, text):
         os.replace(scratch, path)
     except OSError as error:
         raise LibertyError(f"{error.filename or path}: cannot write ({error.strerror or error})")
+
+
+def report_rows(path, columns):
+    """The rows of a generated CSV below its comment lines, by column name,
+    each with its line in the file."""
+    try:
+        with open(path, encoding="utf-8") as file:
+            lines = [(number, line) for number, line in enumerate(file.read().splitlines(), start=1)
+                     if line and not line.startswith("#")]
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror or error}")
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not a text file")
+    reader = list(csv.reader(line for _, line in lines))
+    if not reader or reader[0] != columns:
+        raise LibertyError(f"{path}: the header is not {','.join(columns)}")
+    rows = []
+    for (number, _), values in zip(lines[1:], reader[1:]):
+        if len(values) != len(columns):
+            raise LibertyError(f"{path}:{number}: {len(values)} values, not {len(columns)}")
+        entry = dict(zip(columns, values))
+        entry["line"] = number
+        rows.append(entry)
+    return rows
 
 
 # -----------------------------------------------------------------------------
