@@ -7,6 +7,7 @@ pub mod device;
 pub mod io;
 pub mod netlist;
 pub mod pcell;
+pub mod rail_break;
 
 use std::path::Path;
 
@@ -157,6 +158,7 @@ pub fn build(short: &str, cells_folder: &Path, out: &Path) -> Result<Block, Stri
     let ring = io::read(&io::lef_path()?)?;
     let block = match short {
         "clamp_rc" => clamp::generate(&netlist, &ring, &rules, &out.join("ring").join(short))?,
+        "rail_break" => rail_break::generate(&netlist, &ring, &rules)?,
         _ => return Err(format!("{}: no block generator draws {short} yet", path.display())),
     };
     if block.ports != netlist.ports {
