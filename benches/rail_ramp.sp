@@ -7,15 +7,15 @@ rail_ramp.sp : detox_rail_break, DC leakage and coupling between its vdd ends
 .options gmin=1e-15 abstol=1e-15
 
 * ---------------------------------------------------------------- DC leakage
-* The left end at the corner's supply, the right end at 0 V
-Vleft  left  0 {vdd}
+* 3.3 V across the cut at every corner
+Vleft  left  0 3.3
 Vright right 0 0
 Xdc left right vss iovdd iovss detox_rail_break
 
 * ---------------------------------------------------------------- coupling
-* The right end steps from 0 V to the supply in 10 ns, while the left end is
-* held at the supply through 1 kOhm
-Vstep step 0 pwl(0 0 1n 0 11n {vdd})
+* The right end steps from 0 to 3.3 V in 10 ns, while the left end is held at
+* the corner's supply through 1 kOhm
+Vstep step 0 pwl(0 0 1n 0 11n 3.3)
 Vhold hold 0 {vdd}
 Rhold hold held 1k
 Xedge held step vss iovdd iovss detox_rail_break

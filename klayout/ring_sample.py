@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# ring_sample.py  Kit pads and clamp_rc abutted on one ring edge
+# ring_sample.py  Two ring segments of kit pads, clamps and a cut
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -12,11 +12,15 @@ import klayout.db as db
 
 TOP       = "detox_ring_sample"
 CLAMP     = "detox_clamp_rc"
+BREAK     = "detox_rail_break"
 PAD_VDD   = "sg13g2_IOPadVdd"
 PAD_VSS   = "sg13g2_IOPadVss"
 FILLER    = "sg13g2_Filler200"
 SITE      = "sg13g2_ioSite"
 PORTS     = ("vdd", "vss", "iovdd", "iovss")
+
+# The cut's two vdd ends, each labelled on its own segment
+SEGMENTS  = ("vdd_left", "vdd_right")
 
 METAL3       = (30, 0)
 METAL3_LABEL = (30, 25)
@@ -84,13 +88,13 @@ def read_kit_lef(path):
     return site_width, site_height, pads, rails
 
 
-def read_clamp_lef(path, site_width, site_height):
-    text = read_text(path, "clamp LEF")
-    width, height = size(block(text, "MACRO", CLAMP, path), CLAMP, path)
+def read_block_lef(path, name, site_width, site_height):
+    text = read_text(path, f"{name} LEF")
+    width, height = size(block(text, "MACRO", name, path), name, path)
     if height != site_height:
-        raise RingError(f"{path}: {CLAMP} is {height / 1000:g} um tall, the io site {site_height / 1000:g} um")
+        raise RingError(f"{path}: {name} is {height / 1000:g} um tall, the io site {site_height / 1000:g} um")
     if width <= 0 or width % site_width:
-        raise RingError(f"{path}: {CLAMP} is {width / 1000:g} um wide, not a whole number of {site_width / 1000:g} um io sites")
+        raise RingError(f"{path}: {name} is {width / 1000:g} um wide, not a whole number of {site_width / 1000:g} um io sites")
     return width
 
 
@@ -119,18 +123,18 @@ def place(layout, top, source, name, x):
     cell.copy_tree(source.cell(name))
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
     print(f"{name:<18} x = {x / 1000:8.3f} um")
+    return cell
 
 
-def label(layout, top, rails, x):
+def label(layout, top, rails, port, net, x):
+    """A text of `net` on the Metal3 rail of the ring port `port` at x."""
     metal = db.Region(top.begin_shapes_rec(layout.layer(*METAL3))).merged()
-    target = top.shapes(layout.layer(*METAL3_LABEL))
-    for port in PORTS:
-        bottom, upper = rails[port]
-        point = db.Point(x, (bottom + upper) // 2)
-        if not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
-            raise RingError(f"no Metal3 under the {port} label at ({point.x / 1000:g}, {point.y / 1000:g}) um")
-        target.insert(db.Text(port, db.Trans(point)))
-        print(f"label {port:<12} ({point.x / 1000:g}, {point.y / 1000:g}) um on Metal3")
+    bottom, upper = rails[port]
+    point = db.Point(x, (bottom + upper) // 2)
+    if not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count():
+        raise RingError(f"no Metal3 under the {net} label at ({point.x / 1000:g}, {point.y / 1000:g}) um")
+    top.shapes(layout.layer(*METAL3_LABEL)).insert(db.Text(net, db.Trans(point)))
+    print(f"label {net:<12} ({point.x / 1000:g}, {point.y / 1000:g}) um on Metal3")
 
 
 # -----------------------------------------------------------------------------
@@ -153,27 +157,39 @@ def build(options):
     options.kit_gds = kit_path(options.kit_gds, "gds", "sg13g2_io.gds")
 
     site_width, site_height, pads, rails = read_kit_lef(options.kit_lef)
-    clamp_width = read_clamp_lef(options.clamp_lef, site_width, site_height)
+    clamp_width = read_block_lef(options.clamp_lef, CLAMP, site_width, site_height)
+    break_width = read_block_lef(options.break_lef, BREAK, site_width, site_height)
     kit = read_gds(options.kit_gds, (PAD_VDD, PAD_VSS), "kit GDS")
     clamp = read_gds(options.clamp_gds, (CLAMP,), "clamp GDS")
+    cut = read_gds(options.break_gds, (BREAK,), "rail break GDS")
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
 
-    # Abutted pads, no gap to fill
-    clamp_x = pads[PAD_VDD][0]
+    # Abutted pads and blocks, no gap to fill
+    left_clamp = pads[PAD_VDD][0]
+    cut_x = left_clamp + clamp_width
+    right_clamp = cut_x + break_width
+    pad_x = right_clamp + clamp_width
     place(layout, top, kit, PAD_VDD, 0)
-    place(layout, top, clamp, CLAMP, clamp_x)
-    place(layout, top, kit, PAD_VSS, clamp_x + clamp_width)
+    clamp_cell = place(layout, top, clamp, CLAMP, left_clamp)
+    place(layout, top, cut, BREAK, cut_x)
+    top.insert(db.CellInstArray(clamp_cell.cell_index(), db.Trans(right_clamp, 0)))
+    print(f"{CLAMP:<18} x = {right_clamp / 1000:8.3f} um")
+    place(layout, top, kit, PAD_VSS, pad_x)
 
-    label(layout, top, rails, clamp_x + clamp_width // 2)
+    for port in PORTS:
+        if port != "vdd":
+            label(layout, top, rails, port, port, cut_x + break_width // 2)
+    label(layout, top, rails, "vdd", SEGMENTS[0], left_clamp + clamp_width // 2)
+    label(layout, top, rails, "vdd", SEGMENTS[1], right_clamp + clamp_width // 2)
 
     folder = os.path.dirname(options.output)
     if folder:
         os.makedirs(folder, exist_ok=True)
     layout.write(options.output)
-    width = clamp_x + clamp_width + pads[PAD_VSS][0]
+    width = pad_x + pads[PAD_VSS][0]
     print(f"{TOP}: {width / 1000:g} by {site_height / 1000:g} um, {options.output}")
 
 
@@ -181,6 +197,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="ring_sample.py")
     parser.add_argument("--clamp-gds", default="build/gds/detox_clamp_rc.gds")
     parser.add_argument("--clamp-lef", default="build/lef/detox_clamp_rc.lef")
+    parser.add_argument("--break-gds", default="build/gds/detox_rail_break.gds")
+    parser.add_argument("--break-lef", default="build/lef/detox_rail_break.lef")
     parser.add_argument("--kit-gds")
     parser.add_argument("--kit-lef")
     parser.add_argument("--output", default="build/ring/detox_ring_sample.gds")

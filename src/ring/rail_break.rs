@@ -263,3 +263,73 @@ fn joins(block: &mut Block, cuts: &[ViaRule; 6], ring: &Ring, layers: &[LayerRul
 fn layer_rule_of(layers: &[LayerRule], index: usize) -> Option<&LayerRule> {
     layers.iter().find(|layer| layer.index == index)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CUT: ViaRule = ViaRule { size: 190, space: 220, below: 50, above: 50 };
+    const TOP_CUT: ViaRule = ViaRule { size: 420, space: 420, below: 100, above: 420 };
+    const CUTS: [ViaRule; 6] = [CUT, CUT, CUT, CUT, TOP_CUT, TOP_CUT];
+
+    fn thin() -> Vec<LayerRule> {
+        vec![LayerRule { index: 2, width: 200, space: 600 }, LayerRule { index: 3, width: 200, space: 600 }]
+    }
+
+    fn with_top(space: i64) -> Vec<LayerRule> {
+        let mut layers = thin();
+        layers.push(LayerRule { index: 4, width: 200, space: 600 });
+        layers.push(LayerRule { index: 5, width: 1640, space });
+        layers
+    }
+
+    #[test]
+    fn the_wells_set_the_width_of_thin_stubs_and_round_up_to_whole_sites() {
+        // NW.b1 1800 nm + 2 x overhang against 2 x 290 nm stubs + 600 nm
+        assert_eq!(stub_width(&thin(), &CUTS), 290);
+        assert_eq!(width(&thin(), &CUTS, 1800, 600, 1000).unwrap().0, 3000);
+        assert_eq!(width(&thin(), &CUTS, 1800, 601, 1000).unwrap().0, 4000);
+        let (width, reason) = width(&thin(), &CUTS, 1800, 620, 1000).unwrap();
+        assert_eq!(width, 4000);
+        assert_eq!(reason, "NW.b1 1800 nm + 2 x 620 nm of pad NWell = 3040 nm, so 4 io sites");
+    }
+
+    #[test]
+    fn the_widest_layer_sets_the_stubs_and_its_space_the_gap() {
+        // TopMetal1 stubs of 1640 nm: 2 x 1640 + 1720 fills 5 sites, 1725 needs a sixth
+        assert_eq!(stub_width(&with_top(1640), &CUTS), 1640);
+        assert_eq!(width(&with_top(1720), &CUTS, 1800, 620, 1000).unwrap().0, 5000);
+        assert_eq!(width(&with_top(1725), &CUTS, 1800, 620, 1000).unwrap().0, 6000);
+        let (width, reason) = width(&with_top(1640), &CUTS, 1800, 620, 1000).unwrap();
+        assert_eq!(width, 5000);
+        assert_eq!(reason, "2 x 1640 nm stubs + TopMetal1 space 1640 nm = 4920 nm, so 5 io sites");
+    }
+
+    #[test]
+    fn the_order_of_the_layers_does_not_change_the_width() {
+        let mut reversed = with_top(1725);
+        reversed.reverse();
+        assert_eq!(width(&reversed, &CUTS, 1800, 620, 1000).unwrap(), width(&with_top(1725), &CUTS, 1800, 620, 1000).unwrap());
+        let mut wide_space = thin();
+        wide_space[0].space = 3000;
+        let mut swapped = wide_space.clone();
+        swapped.reverse();
+        assert_eq!(width(&wide_space, &CUTS, 1800, 620, 1000).unwrap().0, 4000);
+        assert_eq!(width(&swapped, &CUTS, 1800, 620, 1000).unwrap().0, 4000);
+    }
+
+    #[test]
+    fn a_stub_holds_the_landing_of_a_cut_only_between_two_cut_layers() {
+        // The top cut lands 1260 nm, but only when TopMetal1 carries the net too
+        let lone = vec![LayerRule { index: 4, width: 200, space: 600 }];
+        assert_eq!(stub_width(&lone, &CUTS), 200);
+        let pair = vec![LayerRule { index: 4, width: 200, space: 600 }, LayerRule { index: 5, width: 200, space: 600 }];
+        assert_eq!(stub_width(&pair, &CUTS), 1260);
+    }
+
+    #[test]
+    fn no_layer_or_no_site_is_refused() {
+        assert!(width(&[], &CUTS, 1800, 620, 1000).unwrap_err().contains("no vdd rail to cut"));
+        assert!(width(&thin(), &CUTS, 1800, 620, 0).unwrap_err().contains("an io site of 0 nm"));
+    }
+}
