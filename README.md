@@ -14,12 +14,12 @@ They are listed below with the targets for the kit comparison and the pictures:
 | command               | what it does |
 |-----------------------|--------------|
 | `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv and clock_energy.csv, places and routes the test block, and writes the ring sample |
-| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the clamp's benches at three corners) |
+| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
 | `make clock-energy`   | runs benches/clock_energy.sp on the extracted dfrbp_1 and writes build/reports/clock_energy.csv, failing when the typical Liberty's clock energy differs from it by more than 5% (doc/char.rst, section 3) |
-| `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, which die.toml judges against die/ring_sample.spice |
+| `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc, rail_break, clamp_rc and sg13g2_IOPadVss abutted (two segments of the vdd ring), which die.toml judges against die/ring_sample.spice |
 | `make platform`       | assembles the flow's platform in build/platform/detox from the committed LEF, Liberty and Verilog and the cells' GDS, without characterisation (section "Running a design on the platform") |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
 | `make block-comparison` | runs the block's core through the flow's own ihp-sg13g2 platform with the kit's 1.2 V cells and writes reports/block_comparison.csv beside the block that `make block` left (not part of CI) |
@@ -29,7 +29,7 @@ They are listed below with the targets for the kit comparison and the pictures:
 The tool itself is `build/target/release/detox`:
 
     detox template [--rst]                              the row template and the rules behind it
-    detox cells [--only inv_1,tap,fill_1,clamp_rc] [--writer gds21|klayout] [--iterations 60]
+    detox cells [--only inv_1,tap,fill_1,clamp_rc,rail_break] [--writer gds21|klayout] [--iterations 60]
     detox why CELL [--out build]                        why a cell did not route, from build/route/CELL.json
     detox char --corner typ,slow [--only ...]           Liberty and Verilog from build/extracted (doc/char.rst)
 
@@ -93,11 +93,12 @@ tapcell.tcl under flow/platform. The flow's RC values (setRC.tcl, rcx_patterns.r
 ihp-sg13g2 platform, because the 3.3 V cells share the kit's metal stack. The flow's own `make lvs`
 is not used, because signoff's routed check makes DRC and LVS of the block.
 
-The pad-ring blocks (clamp_rc now, rail_break later) are not drawn on the row grid. `detox cells`
+The pad-ring blocks (clamp_rc and rail_break) are not drawn on the row grid. `detox cells`
 builds them with the block generator of src/ring, 180 um tall and a whole number of the kit's 1 um
 io sites wide, with the ring rails at the positions that the kit's sg13g2_io LEF gives the
 sg13g2_Filler cells' pins. The rppd resistors and the cap_cmim capacitor are drawn by the kit's
-PCells through klayout/pcells.py. doc/clamp.rst is the clamp's datasheet.
+PCells through klayout/pcells.py. doc/clamp.rst is the clamp's datasheet and doc/rail_break.rst
+the rail break's, whose width of five io sites is derived from the kit's rules.
 
 The other commands of the specification (verify, die) are not written yet and stand as
 `release:` rows in signoff/pending.

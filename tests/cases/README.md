@@ -242,6 +242,13 @@ The netlist cases and their expected results are listed in the table below.
 | ring_tallest_cap.spice  | capacitor l=51.8u, its Metal5 plate exactly the height of the iovdd bands | built               |
 | ring_tall_cap.spice     | capacitor l=51.805u, 5 nm taller                | refused, taller than the iovdd bands         |
 
+The rail break is read from the same reader and drawn by its own generator. tests/rail_break.rs builds cells/rail_break.spice (five io sites), asks the generator for four and for no sites (refused, the TopMetal1 stubs do not fit) and reads the cases below.
+
+| File                     | Contents                                                | Expected result                                   |
+|--------------------------|---------------------------------------------------------|---------------------------------------------------|
+| rail_break_device.spice  | a dpantenna between the two vdd ends, line 5            | refused, a rail break holds no device             |
+| rail_break_ports.spice   | no vdd_right port                                       | refused, the five ports are named                 |
+
 ## 10. Ring sample cases
 
 The ring sample cases are read by tests/ring_sample.rs, which runs klayout/ring_sample.py on them with the kit's sg13g2_io GDS and LEF. ring_sample_rails.json is a stand-in of clamp_rc 10 um wide that holds only the ring rails, drawn on Metal3 to TopMetal2 at the positions that the kit's LEF gives the pins of sg13g2_Filler200. The tests write it to GDS with klayout/write_gds.py, so the sample places sg13g2_IOPadVdd at x = 0, the stand-in at 80 um and sg13g2_IOPadVss at 90 um, and labels the four ports at x = 85 um.
