@@ -275,6 +275,33 @@ The ring-net cases are shape files for tests/ring_rails.rs, which writes each to
 
 The tests also run the check on a GDS that does not exist and on a file that holds text, and both runs fail.
 
+A block that cuts a ring net names its two ends with `--ends` (vdd_left=left,vdd_right=right). An end must reach its own side and stop short of the other one. Every rail shape, a metal shape on the pin datatype 2, must also lie on the net of a labelled port, so that a rail piece joined to nothing fails with its layer and corners. The end case is a 20 by 8 um cell with a vss bar across it and two stubs. The vdd_left stub runs on Metal3 from the left side to x = 9 um at y = 2 to 3 um, with a Metal4 stub 4 um long joined to it on one Via3 cut. The vdd_right stub runs on Metal3 from x = 11 um to the right side at y = 4 to 5 um. Every bar is drawn on datatype 0 and 2, and the cases are checked with `--ports vss --ends vdd_left=left,vdd_right=right`.
+
+| File                        | Change to the end case                           | Expected result                                   |
+|-----------------------------|--------------------------------------------------|---------------------------------------------------|
+| ring_rails_ends.json        | none                                             | pass, 4 rail shapes                               |
+| ring_rails_end_longest.json | vdd_left ends 5 nm before the right side         | pass                                              |
+| ring_rails_end_long.json    | vdd_left reaches the right side                  | fails, vdd_left reaches the right side            |
+| ring_rails_end_short.json   | vdd_right ends 5 nm before the right side        | fails, 0.005 um short of the right side           |
+| ring_rails_stub_apart.json  | no Via3 cut between the vdd_left stubs           | fails, the Metal4 stub joins no port              |
+| ring_rails_pin_over.json    | the vdd_left pin runs 5 nm past its drawn Metal3 | fails, no drawn Metal3 from x = 9.000 to 9.005 um |
+
+The tests also generate detox_rail_break in a scratch folder and check it with `--cell detox_rail_break --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right`, which passes with 37 rail shapes. They then write the variants below with klayout/edit_gds.py, which cuts boxes out of layers, adds boxes and drops texts, and each variant must fail.
+
+| Variant of detox_rail_break | Edit                                                        | Expected result                                                  |
+|-----------------------------|-------------------------------------------------------------|------------------------------------------------------------------|
+| vdd cut bridged             | Metal3 from x = 1.64 to 3.36 um between the vdd stubs       | vdd_left and vdd_right one net, each reaching the far side       |
+| stub apart                  | Via3, Via4 and TopVia1 cut out of the vdd_left stub         | its Metal4, Metal5 and TopMetal1 stubs join no port              |
+| vss broken                  | Metal3 cut from x = 3.1 to 3.3 um across the vss band       | the piece right of x = 3.3 um joins no port                      |
+| iovss strap removed         | no Metal2                                                   | the iovss band at y = 126 to 134 um joins no port                |
+| iovss bridge removed        | no Metal3 bridge at y = 32.5 to 34.5 um                     | the iovss bands at y = 34.5 to 60 and 126 to 134 um join no port |
+| iovdd short                 | every rail metal cut from x = 4.995 um over the iovdd bands | 0.005 um short of the right side                                 |
+| no vdd_right label          | the vdd_right text dropped                                  | no label, and its stubs join no port                             |
+
+With the options of the block, a missing and a garbled GDS fail as well. A malformed `--ends` item, or a port named in both lists or twice, is refused with exit code 2, and edit_gds.py refuses an edit that would leave the block unchanged.
+
+The rail shapes are read from the checked cell alone, because the kit's pads hold pin shapes of their own device nets on the same datatype. The ring sample draws no rail shape in its top cell, so the rule has nothing to judge there.
+
 ## 12. Verdict cases
 
 The verdict cases are read by tests/verdicts.rs, which runs `detox cells` on a scratch cells folder of copies of the real cells, with one case copied in beside them or over one of them. verdict_cut_inv_1.spice is cells/inv_1.spice cut off inside its PMOS line, after `l=`, and ring_unknown_model.spice is the pad-ring case of section 9. The cases and their expected results are listed in the table below.
