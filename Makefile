@@ -147,9 +147,13 @@ test:
 check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
-# The ring nets of the ring sample, side to side and apart, standing in for its lvs (signoff/pending)
+# The ring nets of the ring sample and of rail_break, the cut's two vdd ends each on its own side,
+# standing in for their lvs (signoff/pending)
 check-ring: ring-sample
-	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample
+	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample \
+	    --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right
+	$(PYTHON) klayout/ring_rails.py build/gds/detox_rail_break.gds --cell detox_rail_break \
+	    --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right
 
 # Both configurations run whole, and the target fails when either fails
 signoff: cells char kit-comparison fo4 clock-energy block ring-sample
