@@ -4,10 +4,13 @@
 
 mod common;
 
-use std::path::Path;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
 
-use common::Scratch;
-use detox::ring::{self, io, netlist, pcell};
+use common::{project, python, Scratch};
+use detox::geom::Rect;
+use detox::ring::{self, io, netlist, pcell, rail_break};
 
 fn io_error(case: &str) -> String {
     io::read(&Path::new("tests/cases").join(case)).expect_err("the case must be refused")
@@ -209,4 +212,128 @@ fn port_without_its_end_is_refused() {
 fn io_lef_cut_off_inside_the_filler_is_refused() {
     let message = io_error("ring_io_truncated.lef");
     assert!(message.contains("ring_io_truncated.lef:7: MACRO sg13g2_Filler200 has no END sg13g2_Filler200"), "{message}");
+}
+
+// ---------------------------------------------------------------- rail-break wells
+fn rail_break_gds(scratch: &Scratch, sites: i64) -> PathBuf {
+    let ring = io::read(&io::lef_path().unwrap()).unwrap();
+    let path = scratch.path(&format!("rail_break_{sites}.gds"));
+    let outline = Rect::new(0, 0, sites * ring.site_width, ring.height);
+    detox::gds::write_boxes("detox_rail_break", [(ring::BOUNDARY, outline)].into_iter(), std::iter::empty(), &path).unwrap();
+    path
+}
+
+fn wells_script() -> Command {
+    let mut command = Command::new(python());
+    command.arg(project().join("klayout").join("rail_break_wells.py"));
+    command
+}
+
+/// Success and both streams of one run of rail_break_wells.py.
+fn wells(command: &mut Command) -> (bool, String) {
+    let output = command.output().unwrap_or_else(|error| panic!("cannot run {}: {error}", python()));
+    (output.status.success(), format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr)))
+}
+
+fn text(path: &Path) -> &str {
+    path.to_str().unwrap()
+}
+
+fn nm(um: &str) -> i64 {
+    (um.parse::<f64>().unwrap_or_else(|_| panic!("{um} is not a length in um")) * 1000.0).round() as i64
+}
+
+/// NW.b1 markers of the array built from one rail_break GDS.
+fn markers(report: &str, block: &Path) -> usize {
+    let row = report
+        .lines()
+        .find(|line| line.ends_with(text(block)) && line.starts_with(|first: char| first.is_ascii_digit()))
+        .unwrap_or_else(|| panic!("no array of {} in\n{report}", block.display()));
+    row.split_whitespace().nth(2).unwrap().parse().unwrap()
+}
+
+#[test]
+fn every_pad_vdd_well_overhangs_by_the_generator_constant() {
+    let (success, report) = wells(wells_script().arg("overhang"));
+    assert!(success, "{report}");
+    let mut vdd: BTreeMap<&str, Vec<(&str, i64)>> = BTreeMap::new();
+    for line in report.lines().skip(1) {
+        let columns: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(columns.len(), 6, "{line}");
+        let sides = vdd.entry(columns[0]).or_default();
+        if columns[2] == "vdd" {
+            sides.push((columns[1], nm(columns[5])));
+        }
+    }
+    assert!(vdd.contains_key("sg13g2_IOPadVdd"), "{report}");
+    for (cell, sides) in &vdd {
+        let expected = [("left", rail_break::PAD_WELL_OVERHANG), ("right", rail_break::PAD_WELL_OVERHANG)];
+        assert_eq!(sides.as_slice(), expected, "{cell}\n{report}");
+    }
+}
+
+#[test]
+fn rail_break_of_four_sites_clears_nw_b1_and_three_do_not() {
+    let scratch = Scratch::new("ring", "wells");
+    let three = rail_break_gds(&scratch, 3);
+    let four = rail_break_gds(&scratch, 4);
+    let run = scratch.path("drc");
+    let (success, report) = wells(
+        wells_script()
+            .args(["check", "--run-dir", text(&run)])
+            .args(["--expect-violations", text(&three)])
+            .args(["--expect-clean", text(&four)]),
+    );
+    assert!(success, "{report}");
+    assert!(markers(&report, &three) > 0, "{report}");
+    assert_eq!(markers(&report, &four), 0, "{report}");
+
+    // The good report is still in the run folder, so a run without the nwell table must not read it
+    let (success, report) = wells(
+        wells_script()
+            .args(["check", "--run-dir", text(&run), "--table", "nowell"])
+            .args(["--expect-clean", text(&four)]),
+    );
+    assert!(!success, "{report}");
+    assert!(report.contains("the deck ran no NW.b1"), "{report}");
+}
+
+#[test]
+fn wrong_expectations_fail() {
+    let scratch = Scratch::new("ring", "wells_wrong");
+    let three = rail_break_gds(&scratch, 3);
+    let four = rail_break_gds(&scratch, 4);
+    let run = scratch.path("drc");
+    let (success, report) = wells(
+        wells_script()
+            .args(["check", "--run-dir", text(&run)])
+            .args(["--expect-clean", text(&three)])
+            .args(["--expect-violations", text(&four)]),
+    );
+    assert!(!success, "{report}");
+    assert_eq!(report.lines().filter(|line| line.contains(" FAIL ")).count(), 2, "{report}");
+}
+
+#[test]
+fn missing_garbled_and_kitless_inputs_fail() {
+    let scratch = Scratch::new("ring", "wells_inputs");
+    let run = scratch.path("drc");
+    let absent = scratch.path("rail_break_absent.gds");
+    let (success, report) = wells(wells_script().args(["check", "--run-dir", text(&run), "--expect-clean", text(&absent)]));
+    assert!(!success && report.contains("rail_break_absent.gds: no such file"), "{report}");
+
+    let garbled = project().join("tests/cases/rail_break_text.gds");
+    let (success, report) = wells(wells_script().args(["check", "--run-dir", text(&run), "--expect-clean", text(&garbled)]));
+    assert!(!success && report.contains("rail_break_text.gds: cannot read the GDS"), "{report}");
+
+    let four = rail_break_gds(&scratch, 4);
+    let nokit = scratch.path("nokit");
+    let (success, report) = wells(
+        wells_script()
+            .env("PDK_ROOT", &nokit)
+            .args(["check", "--run-dir", text(&run), "--expect-clean", text(&four)]),
+    );
+    assert!(!success && report.contains("PDK_ROOT must hold the ihp-sg13g2 kit"), "{report}");
+    let (success, report) = wells(wells_script().env("PDK_ROOT", &nokit).arg("overhang"));
+    assert!(!success && report.contains("PDK_ROOT must hold the ihp-sg13g2 kit"), "{report}");
 }

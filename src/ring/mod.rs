@@ -7,6 +7,7 @@ pub mod device;
 pub mod io;
 pub mod netlist;
 pub mod pcell;
+pub mod rail_break;
 
 use std::path::Path;
 

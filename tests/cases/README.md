@@ -402,3 +402,23 @@ scripts/clock_energy.py holds the clock energy of dfrbp_1 in the typical Liberty
 | clock_energy_bench.csv  | bench figures that agree with it: e3 and e7 of 0.17 and 0.15 pJ, e4 and e8 of 0.21 and 0.23 pJ, e1 and e5 holding the arc, the clock's rise and 0.08712 pJ of load charge | every row +0.00%, pass |
 
 The variants are a clock rise 5.1% above and below the Liberty (fails) and 4.9% (passes), the clock's rise and fall swapped (fails by -27.3% and +37.5%), a CLK to Q energy doubled (fails), a Liberty arc that still holds the clock's energy (fails by +34.8%), nan, inf, a suffix or an empty value in the bench, a bench that is missing, has three values in a row, lacks e8, repeats it or has another header, Q levels that show a wrong edge, and a Liberty without a when-less clock power, without its fall_power, without nom_voltage or without the cell. Each of these fails.
+
+## 18. Rail-break well cases
+
+klayout/rail_break_wells.py places a kit pad (sg13g2_IOPadVdd by default), a rail_break block and a second pad side by side, and runs the nwell table of the kit's own DRC runner on the result. The second pad is a copy of the kit cell with its vdd labels renamed vdd_right. Several arrays go into one GDS, 40 um apart, and each NW.b1 marker is counted for the array that holds it. A run fails when the report is missing or unreadable, was not written by the kit's deck, holds no NW.b1 category, or disagrees with the runner's exit code.
+
+tests/ring.rs writes its rail_break blocks as empty cells holding only a prBoundary of 180 um height, 3 and 4 io sites wide. The results on the kit are listed in the table below.
+
+| rail_break width | NW.b1 markers | Expected result |
+|------------------|---------------|-----------------|
+| 2 sites          | 2             | not tested      |
+| 3 sites          | 2             | violations      |
+| 4 sites          | 0             | clean           |
+
+Every pad cell of sg13g2_io has three NWell regions that reach 0.62 um beyond both sides of its cell, at y = 5.38 um (a ring up to 61.62 or 64.16 um), 147.73 to 149.27 um (iovdd) and 166.23 to 167.77 um (vdd). The markers at 2 and 3 sites lie on the first two. The kit's deck never flags the vdd wells, because its connectivity does not cut Activ at the gates, so the transistors of sg13g2_IOPadVdd join vdd to the substrate in both pads. The deck reads no labels either, and the renamed vdd label changes nothing. The 4-site limit is therefore held by the other two wells, which overhang by the same 0.62 um.
+
+| File                | Contents                                 | Expected result              |
+|---------------------|------------------------------------------|------------------------------|
+| rail_break_text.gds | a line of text in place of a GDS stream  | refused, cannot read the GDS |
+
+The tests also run the check with the expectations of 3 and 4 sites swapped (both arrays fail), with the table nowell after a good run into the same run folder (fails, the deck ran no NW.b1), on a rail_break GDS that does not exist, and with PDK_ROOT set to a folder named nokit. Each of these runs fails.
