@@ -435,11 +435,11 @@ The plan of the clamp and rail cells, the die, its proof and its budgets was wor
 short ngspice runs of the kit's models and sg13g2_io netlists, KLayout traces of the kit's I/O GDS
 and the kit's DRC on small pad arrays, and the figures of the failing cases below come from those
 runs. T2 and T3 were confirmed against the lvs source of the sign-off command and T4 by the rule
-values. The plan was fixed and no requirement was eased. None of the parts concerned is built, so
-each fix stands as a rule in a signoff/pending row: release:die for T1 and T2 (the die and its bond
-pads are not built), release:cell:rail_break for T3 and T4 (rail_break is not drawn) and
-release:study:ring_period for T5 (the ring block is not built). The following table lists the
-faults found.
+values. The plan was fixed and no requirement was eased. When the review was made none of the
+parts concerned was built, so each fix stood as a rule in a signoff/pending row: release:die for
+T1 and T2 (the die and its bond pads are not built), release:cell:rail_break for T3 and T4 and
+release:study:ring_period for T5 (the ring block is not built). rail_break has since been drawn,
+and T3 and T4 say what covers them. The following table lists the faults found.
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +476,9 @@ faults found.
      - rail_break's own lvs stands as a pending row whose reason starts with 'tool:'. The
        rail-connectivity pass of `detox verify` (vdd cut, vss, iovss and iovdd continuous) stands
        in, and the die top's lvs holds the cell in context.
-     - verify rail pass; die lvs
-     - open
+     - klayout/ring_rails.py on the block (make check-ring) and its cases in tests/ring_rails.rs,
+       until `detox verify` holds the rail pass; die lvs
+     - built: die:lvs:detox_rail_break is the 'tool:' row; the die lvs is open
    * - T4
      - medium
      - Every kit pad carries a vdd-tied NWell guard band (y 166.23 to 167.77 um) that overhangs
@@ -488,8 +489,11 @@ faults found.
      - rail_break is at least 4 io sites wide, derived in code from NW.b1 and the overhang. A
        test runs the NWell rules on a pad, rail_break and pad array with the second pad
        relabelled.
-     - that test; die drc
-     - open
+     - tests/ring.rs (three sites fail NW.b1, four and the generated block pass, every pad's
+       overhang equals the generator's constant); die drc
+     - built: five io sites, set by the TopMetal1 stubs of the two vdd ends; the die drc is
+       open. The test found that the kit's deck flags the iovdd bands and lower wells, never
+       the vdd bands, and reads no labels (doc/rail_break.rst, section 2)
    * - T5
      - medium
      - One dfrbp_1 (max_capacitance 0.2 pF) drove RO_OUT, whose sg13g2_IOPadAnalog alone loads

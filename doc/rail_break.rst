@@ -40,11 +40,14 @@ The width is derived in code from the rules of the kit's DRC deck and rounded up
 sites of 1 um. Each stub is as wide as the widest minimum width of the vdd layers and the landing
 of each cut between two of them, and the stubs of one layer must stand that layer's space apart
 (for Metal3 to Metal5 the wide-metal space Mn.f, because the rails are more than 10 um tall).
-Every kit pad also carries a vdd-tied NWell guard band (y = 166.23 to 167.77 um) that reaches
-0.62 um past each of its sides. The two pads beside the cut hold their bands on different nets,
-so NW.b1 (1.8 um) applies between them. The kit's deck decides "different net" by the labels
-and both bands carry the label vdd, so it would pass a narrower cut between a segment at 0 V and
-one at 3.3 V, and the block keeps the distance itself. The following table gives the terms.
+Every pad cell of sg13g2_io also carries NWell that reaches 0.62 um past each of its sides, in a
+vdd-tied guard band (y = 166.23 to 167.77 um), an iovdd band (147.73 to 149.27 um) and a ring from
+y = 5.38 um. The two pads beside the cut hold their vdd bands on different nets, so NW.b1 (1.8 um)
+applies between them. The kit's deck never flags those two bands, because its connectivity does
+not cut Activ at the gates, so the transistors of each pad join its vdd well to the substrate and
+the two wells count as one net. The renamed label of the second pad changes nothing, since the
+deck reads no labels. The block therefore keeps the distance itself. The following table gives
+the terms.
 
 ================================================= ========== ==================================
 term                                              width (um) from
@@ -56,9 +59,12 @@ block                                             5          4.92 rounded up to 
 ================================================= ========== ==================================
 
 A rail break narrower than five sites is refused by the generator. The NWell term alone would
-allow four sites, and tests/ring.rs runs the kit's nwell rules on an array of sg13g2_IOPadVdd, a
-block of three and of four io sites and a second sg13g2_IOPadVdd whose vdd is relabelled: the
-three-site array fails NW.b1 and the four-site array passes.
+allow four sites. tests/ring.rs runs the kit's own nwell rules (its DRC runner with the nwell
+table) on arrays of sg13g2_IOPadVdd, a block and a copy of sg13g2_IOPadVdd whose vdd labels are
+renamed. With blocks of three and four io sites that hold only their outline, the three-site
+array has two NW.b1 markers, on the iovdd bands and on the lower wells, and the four-site array
+none. The generated block of five sites has none. The same 0.62 um of every pad's vdd band is
+held by a test against the generator's constant.
 
 3. LEF view
 ===========
