@@ -80,8 +80,9 @@ POWER across the whole width. Every other metal shape is an obstruction.
 benches/rail_ramp.sp runs the extracted block at each corner of signoff/die.toml. It puts 3.3 V
 across the cut at DC and reads the current between the two ends, and it steps the right end from
 0 to 3.3 V in 10 ns while the left end is held at the corner's supply through 1 kOhm, and reads the
-largest excursion of the left end. The following table gives the figures of the sign-off run of
-this landing (2026-12-20 20:55 UTC) beside the specification's limits.
+largest excursion of the left end. The following table gives the figures of
+`signoff sim signoff/die.toml rail_ramp` on the extracted block of this landing (2026-12-20
+20:44 UTC) beside the specification's limits, and the sign-off's spec check reads the same.
 
 ====================================== ========= ========= ========= =========
 figure                                 typical   slow      fast      limit

@@ -39,7 +39,11 @@ fn stderr(output: &Output) -> String {
 }
 
 fn write_gds(scratch: &Scratch, shapes: &Path) -> PathBuf {
-    let gds = scratch.path("detox_clamp_rc.gds");
+    write_gds_as(scratch, shapes, "detox_clamp_rc.gds")
+}
+
+fn write_gds_as(scratch: &Scratch, shapes: &Path, name: &str) -> PathBuf {
+    let gds = scratch.path(name);
     let output = run(script("write_gds.py").arg(shapes).arg(&gds));
     assert!(
         output.status.success(),
@@ -54,13 +58,33 @@ fn stand_in(scratch: &Scratch) -> PathBuf {
     write_gds(scratch, &case("ring_sample_rails.json"))
 }
 
+/// The rail break's stand-in, 5 um wide, in the folder of the sample
+fn break_stand_in(sample: &Path) -> PathBuf {
+    let gds = sample.with_file_name("detox_rail_break.gds");
+    if !gds.exists() {
+        fs::create_dir_all(gds.parent().unwrap()).unwrap();
+        let output = run(script("write_gds.py").arg(case("ring_sample_break.json")).arg(&gds));
+        assert!(output.status.success(), "write_gds.py failed on ring_sample_break.json: {}", stderr(&output));
+    }
+    gds
+}
+
 fn sample(clamp_gds: &Path, clamp_lef: &Path, output: &Path) -> Command {
+    let break_gds = break_stand_in(output);
+    sample_with(clamp_gds, clamp_lef, &break_gds, &case("ring_sample_break.lef"), output)
+}
+
+fn sample_with(clamp_gds: &Path, clamp_lef: &Path, break_gds: &Path, break_lef: &Path, output: &Path) -> Command {
     let mut command = script("ring_sample.py");
     command
         .arg("--clamp-gds")
         .arg(clamp_gds)
         .arg("--clamp-lef")
         .arg(clamp_lef)
+        .arg("--break-gds")
+        .arg(break_gds)
+        .arg("--break-lef")
+        .arg(break_lef)
         .arg("--output")
         .arg(output);
     command
@@ -116,11 +140,15 @@ fn stand_in_abuts_both_pads() {
     assert!(output.status.success(), "stderr:\n{}", stderr(&output));
     assert_line(&report, "sg13g2_IOPadVdd    x =    0.000 um");
     assert_line(&report, "detox_clamp_rc     x =   80.000 um");
-    assert_line(&report, "sg13g2_IOPadVss    x =   90.000 um");
-    assert_line(&report, "label vdd          (85, 169) um on Metal3");
-    assert_line(&report, "label vss          (85, 149) um on Metal3");
-    assert_line(&report, "label iovdd        (85, 78.75) um on Metal3");
-    assert_line(&report, "label iovss        (85, 19.75) um on Metal3");
+    assert_line(&report, "detox_rail_break   x =   90.000 um");
+    assert_line(&report, "detox_clamp_rc     x =   95.000 um");
+    assert_line(&report, "sg13g2_IOPadVss    x =  105.000 um");
+    assert_line(&report, "label vss          (92.5, 149) um on Metal3");
+    assert_line(&report, "label iovdd        (92.5, 78.75) um on Metal3");
+    assert_line(&report, "label iovss        (92.5, 19.75) um on Metal3");
+    assert_line(&report, "label vdd_left     (85, 169) um on Metal3");
+    assert_line(&report, "label vdd_right    (100, 169) um on Metal3");
+    assert!(report.contains("\ndetox_ring_sample: 185 by 180 um, "), "{report}");
     assert!(output_gds.exists());
 }
 
@@ -261,7 +289,7 @@ fn clamp_without_vdd_rail_fails() {
     assert_rejected(
         &output,
         &output_gds,
-        "no Metal3 under the vdd label at (85, 169) um",
+        "no Metal3 under the vdd_left label at (85, 169) um",
     );
 }
 
@@ -281,4 +309,43 @@ fn unknown_kit_fails() {
         &output_gds,
         "nokit/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef: No such file or directory",
     );
+}
+
+// -----------------------------------------------------------------------------
+// Rail break
+// -----------------------------------------------------------------------------
+
+#[test]
+fn rail_break_off_the_site_grid_fails() {
+    let scratch = Scratch::new("ring-sample", "rail_break_off_the_site_grid_fails");
+    let gds = stand_in(&scratch);
+    let output_gds = scratch.path("detox_ring_sample.gds");
+    let break_gds = break_stand_in(&output_gds);
+    let output = run(&mut sample_with(&gds, &case("ring_sample_clamp.lef"), &break_gds, &case("ring_sample_break_half.lef"), &output_gds));
+    assert_rejected(&output, &output_gds, "detox_rail_break is 5.5 um wide, not a whole number of 1 um io sites");
+}
+
+#[test]
+fn missing_or_wrong_rail_break_gds_fails() {
+    let scratch = Scratch::new("ring-sample", "missing_or_wrong_rail_break_gds_fails");
+    let gds = stand_in(&scratch);
+    let output_gds = scratch.path("detox_ring_sample.gds");
+    let output = run(&mut sample_with(&gds, &case("ring_sample_clamp.lef"), &scratch.path("absent.gds"), &case("ring_sample_break.lef"), &output_gds));
+    assert_rejected(&output, &output_gds, "rail break GDS");
+    let output = run(&mut sample_with(&gds, &case("ring_sample_clamp.lef"), &gds, &case("ring_sample_break.lef"), &output_gds));
+    assert_rejected(&output, &output_gds, "no cell detox_rail_break");
+}
+
+#[test]
+fn rail_break_without_its_vss_rail_fails() {
+    let scratch = Scratch::new("ring-sample", "rail_break_without_its_vss_rail_fails");
+    let gds = stand_in(&scratch);
+    let rails = fs::read_to_string(case("ring_sample_break.json")).expect("ring_sample_break.json");
+    let cut: String = rails.lines().filter(|line| !line.contains("[ 30, 0, 0, 140000")).map(|line| format!("{line}\n")).collect();
+    assert_eq!(cut.lines().count() + 1, rails.lines().count(), "the Metal3 vss rail is not one line of ring_sample_break.json");
+    let shapes = scratch.write("break_no_vss.json", &cut);
+    let break_gds = write_gds_as(&scratch, &shapes, "break_no_vss.gds");
+    let output_gds = scratch.path("detox_ring_sample.gds");
+    let output = run(&mut sample_with(&gds, &case("ring_sample_clamp.lef"), &break_gds, &case("ring_sample_break.lef"), &output_gds));
+    assert_rejected(&output, &output_gds, "no Metal3 under the vss label at (92.5, 149) um");
 }

@@ -251,20 +251,22 @@ The rail break is read from the same reader and drawn by its own generator. test
 
 ## 10. Ring sample cases
 
-The ring sample cases are read by tests/ring_sample.rs, which runs klayout/ring_sample.py on them with the kit's sg13g2_io GDS and LEF. ring_sample_rails.json is a stand-in of clamp_rc 10 um wide that holds only the ring rails, drawn on Metal3 to TopMetal2 at the positions that the kit's LEF gives the pins of sg13g2_Filler200. The tests write it to GDS with klayout/write_gds.py, so the sample places sg13g2_IOPadVdd at x = 0, the stand-in at 80 um and sg13g2_IOPadVss at 90 um, and labels the four ports at x = 85 um.
+The ring sample cases are read by tests/ring_sample.rs, which runs klayout/ring_sample.py on them with the kit's sg13g2_io GDS and LEF. ring_sample_rails.json is a stand-in of clamp_rc 10 um wide that holds only the ring rails, drawn on Metal3 to TopMetal2 at the positions that the kit's LEF gives the pins of sg13g2_Filler200. ring_sample_break.json is the same stand-in for rail_break, 5 um wide, without the vdd rails. The tests write both to GDS with klayout/write_gds.py, so the sample places sg13g2_IOPadVdd at x = 0, the clamp stand-in at 80 um, the rail break at 90 um, the clamp again at 95 um and sg13g2_IOPadVss at 105 um, labels vss, iovdd and iovss at x = 92.5 um and vdd_left and vdd_right at 85 and 100 um.
 
 The clamp LEF cases and their expected results are listed in the table below.
 
 | File                          | Contents                                       | Expected result                     |
 |-------------------------------|------------------------------------------------|-------------------------------------|
-| ring_sample_clamp.lef         | detox_clamp_rc, SIZE 10.000 BY 180.000         | sample written, 170 by 180 um       |
+| ring_sample_clamp.lef         | detox_clamp_rc, SIZE 10.000 BY 180.000         | sample written, 185 by 180 um       |
 | ring_sample_no_size.lef       | the MACRO without SIZE                         | refused                             |
 | ring_sample_garbled_size.lef  | SIZE 10.000 BY, with no height                 | refused                             |
 | ring_sample_half_site.lef     | 10.5 um wide, half an io site over             | refused, not a whole number of sites |
 | ring_sample_short.lef         | 179 um tall, one um under the io site          | refused                             |
 | ring_sample_unclosed.lef      | cut off inside the MACRO                       | refused                             |
+| ring_sample_break.lef         | detox_rail_break, SIZE 5.000 BY 180.000        | sample written, 185 by 180 um       |
+| ring_sample_break_half.lef    | rail_break 5.5 um wide, half an io site over   | refused, not a whole number of sites |
 
-The tests also run the script on a clamp LEF and a clamp GDS that do not exist, on a GDS file that holds text, on the GDS of rails_inverter.json (no cell detox_clamp_rc), on the stand-in without its Metal3 vdd rail (no metal under the vdd label) and with PDK_ROOT set to a folder named nokit. Each of these runs fails and leaves no sample behind, including one that follows a good run to the same output.
+The tests also run the script on a clamp LEF and a clamp GDS that do not exist, on a GDS file that holds text, on the GDS of rails_inverter.json (no cell detox_clamp_rc), on the stand-in without its Metal3 vdd rail (no metal under the vdd_left label), with a rail break GDS that does not exist or lacks the cell, with a rail break stand-in without its Metal3 vss rail (no metal under the vss label) and with PDK_ROOT set to a folder named nokit. Each of these runs fails and leaves no sample behind, including one that follows a good run to the same output.
 
 ## 11. Ring-net cases
 
