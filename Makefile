@@ -9,7 +9,7 @@ TIMED   := .ci/timed
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tool cells extract char kit-comparison fo4 clock-energy ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
+.PHONY: all tool io cells extract char kit-comparison fo4 clock-energy ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
 
 FLOW_HOME    ?= /opt/orfs/flow
 PDK_ROOT     ?= /opt/pdk
@@ -63,8 +63,12 @@ clock-energy: char
 	$(TIMED) clock-energy build/target/release/examples/clock_energy build/extracted/detox_dfrbp_1.spice benches/clock_energy.sp build/clock_energy
 	$(PYTHON) scripts/clock_energy.py --lib build/lib/typ_3p30V_25C/detox.lib --bench build/clock_energy/bench.csv --out build/reports/clock_energy.csv
 
-# sg13g2_IOPadVdd, clamp_rc and sg13g2_IOPadVss abutted, judged in signoff/die.toml
-ring-sample: cells
+# The kit's sg13g2_io as SPICE, read from its CDL, for the schematics that hold kit pads
+io: tool
+	PDK_ROOT=$(PDK_ROOT) $(TIMED) io $(DETOX) io-netlist
+
+# sg13g2_IOPadVdd, clamp_rc, rail_break, clamp_rc and sg13g2_IOPadVss abutted, judged in signoff/die.toml
+ring-sample: cells io
 	$(TIMED) ring-sample $(PYTHON) klayout/ring_sample.py
 
 # ---------------------------------------------------------------- block
@@ -147,8 +151,9 @@ test:
 check-rails: cells
 	$(TIMED) rails $(PYTHON) klayout/rail_clusters.py --cdl build/cdl/detox.cdl $(ROW_GDS)
 
-# The ring nets of the ring sample and of rail_break, the cut's two vdd ends each on its own side,
-# standing in for their lvs (signoff/pending)
+# The ring nets of the ring sample and of rail_break, the cut's two vdd ends each on its own side.
+# It stands in for the lvs of rail_break, which holds no device (signoff/pending), and
+# checks the rails of the ring sample, whose own lvs signoff makes.
 check-ring: ring-sample
 	$(TIMED) ring $(PYTHON) klayout/ring_rails.py build/ring/detox_ring_sample.gds --cell detox_ring_sample \
 	    --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right
@@ -156,7 +161,7 @@ check-ring: ring-sample
 	    --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right
 
 # Both configurations run whole, and the target fails when either fails
-signoff: cells char kit-comparison fo4 clock-energy block ring-sample
+signoff: cells char kit-comparison fo4 clock-energy block io ring-sample
 	status=0; \
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \
 	$(TIMED) signoff-die signoff run signoff/die.toml | tee build/signoff_die.txt || status=1; \

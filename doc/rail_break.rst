@@ -110,6 +110,6 @@ of the labelled nets.
 
 The ring sample (klayout/ring_sample.py, die/ring_sample.spice) abuts sg13g2_IOPadVdd, clamp_rc,
 rail_break, clamp_rc and sg13g2_IOPadVss, 365 by 180 um, two segments of the vdd ring whose
-schematic names their vdd nets vdd_left and vdd_right. It passes the kit's DRC. Its lvs still
-fails only on the gate diode of the kit's spice view of sg13g2_IOPadVdd, the 'tool:' row of
-signoff/pending that was there before the cut.
+schematic names their vdd nets vdd_left and vdd_right. It passes the kit's DRC and signoff's lvs
+(242 devices and 5 ports), with the kit pads read from the kit's CDL view of sg13g2_io, which
+gives the gate diode of sg13g2_Clamp_N43N43D4R the size of the GDS where the spice view does not.

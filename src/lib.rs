@@ -4,6 +4,7 @@
 
 pub mod antenna;
 pub mod bench;
+pub mod cdl;
 pub mod char;
 pub mod checks;
 pub mod corner;

@@ -61,6 +61,14 @@ enum Command {
         #[arg(long, default_value = detox::corner::LIMITS)]
         limits: PathBuf,
     },
+    /// Write the kit's io library as SPICE from its CDL
+    IoNetlist {
+        /// Default: the kit's sg13g2_io CDL under PDK_ROOT
+        #[arg(long)]
+        cdl: Option<PathBuf>,
+        #[arg(long, default_value = detox::cdl::NETLIST)]
+        out: PathBuf,
+    },
     /// Explain from its last routing state why a cell did not route
     Why {
         /// Cell name, short or with the detox_ prefix
@@ -103,6 +111,21 @@ fn run(arguments: Arguments) -> Result<(), String> {
         }
         Command::Char { corner, only, out, cells, limits } => {
             detox::char::run(&detox::char::Request { out, cells, limits, corners: corner, only })?;
+        }
+        Command::IoNetlist { cdl, out } => {
+            let cdl = match cdl {
+                Some(path) => path,
+                None => PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set; give --cdl".to_string())?).join(detox::cdl::KIT_CDL),
+            };
+            let library = detox::cdl::write(&cdl, &out)?;
+            println!(
+                "{}: {} subcircuits, {} devices and {} calls in {}",
+                cdl.display(),
+                library.subckts.len(),
+                library.devices(),
+                library.calls(),
+                out.display()
+            );
         }
         Command::Why { cell, out } => print!("{}", library::why(&out, &cell)?),
     }

@@ -14,11 +14,12 @@ They are listed below with the targets for the kit comparison and the pictures:
 | command               | what it does |
 |-----------------------|--------------|
 | `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv and clock_energy.csv, places and routes the test block, and writes the ring sample |
-| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
+| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of rail_break and the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
 | `make clock-energy`   | runs benches/clock_energy.sp on the extracted dfrbp_1 and writes build/reports/clock_energy.csv, failing when the typical Liberty's clock energy differs from it by more than 5% (doc/char.rst, section 3) |
+| `make io`             | writes build/io/sg13g2_io.spice, the kit's sg13g2_io library read from its CDL view, for the schematics that hold kit pads |
 | `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc, rail_break, clamp_rc and sg13g2_IOPadVss abutted (two segments of the vdd ring), which die.toml judges against die/ring_sample.spice |
 | `make platform`       | assembles the flow's platform in build/platform/detox from the committed LEF, Liberty and Verilog and the cells' GDS, without characterisation (section "Running a design on the platform") |
 | `make block`          | assembles the platform in build/platform/detox, runs OpenROAD-flow-scripts on the test block of every row cell into build/block/final.odb and final.gds, checks that every row cell is placed and writes build/reports/block.csv (doc/block.rst) |
@@ -32,6 +33,7 @@ The tool itself is `build/target/release/detox`:
     detox cells [--only inv_1,tap,fill_1,clamp_rc,rail_break] [--writer gds21|klayout] [--iterations 60]
     detox why CELL [--out build]                        why a cell did not route, from build/route/CELL.json
     detox char --corner typ,slow [--only ...]           Liberty and Verilog from build/extracted (doc/char.rst)
+    detox io-netlist [--cdl PATH] [--out PATH]          the kit's sg13g2_io CDL as SPICE, into build/io/sg13g2_io.spice
 
 `detox cells` reads each netlist in cells/ on its own, or only those that `--only` names, and
 gives each cell its own verdict. A cell is refused when its netlist does not read, when it cannot
@@ -99,6 +101,37 @@ io sites wide, with the ring rails at the positions that the kit's sg13g2_io LEF
 sg13g2_Filler cells' pins. The rppd resistors and the cap_cmim capacitor are drawn by the kit's
 PCells through klayout/pcells.py. doc/clamp.rst is the clamp's datasheet and doc/rail_break.rst
 the rail break's, whose width of five io sites is derived from the kit's rules.
+
+The schematics that hold kit pads (die/ring_sample.spice) read the kit's CDL view of sg13g2_io,
+as SPICE that `detox io-netlist` writes at build time, because the kit's spice view gives the
+gate diodes of the pads' clamps other sizes than its CDL (every one 0.48 by 0.64 um, where
+sg13g2_Clamp_N43N43D4R has 0.48 by 0.48 um in the CDL and the GDS) and leaves out the ptap1
+ties. The netlist is the kit's content, so it is generated into build/io and never committed.
+Every device keeps its kind, size and nets, and becomes an instance of the kit's ngspice
+subcircuit with the parameters that the subcircuit declares:
+
+| CDL line                                                    | written as                                     | kept                  | dropped                                              |
+|-------------------------------------------------------------|------------------------------------------------|-----------------------|------------------------------------------------------|
+| M of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos | X instance of the model                        | w, l, ng, m           | none                                                 |
+| D of dantenna or dpantenna                                  | X instance of the model                        | w, l                  | a and p, which must equal w l and 2 (w + l), and m=1 |
+| R with `$[res_rppd]` and `$SUB`                             | X instance of rppd, the `$SUB` net as its body | w, l, b, ps, trise, m | the resistance, which the model computes             |
+| X of ptap1                                                  | X instance of ptap1                            | r, w, l               | A and Perim, checked as a and p                      |
+| X of a subcircuit, with or without `/`                      | plain call                                     | none                  | the `/`                                              |
+
+M, D and R instances are named after their CDL line with an X in front (MN0 becomes XMN0). The CDL
+declares sub! global in a comment, and the netlist declares it with `.global`, so that every
+subcircuit shares one substrate net, which a deck ties to ground. The reader refuses, with the file
+and line, an element kind, a device model or a `$` parameter that it does not know, a parameter
+that the model does not declare, an R line without its `$SUB` body, a continuation line with
+nothing to continue, a `*.SCALE` other than METER, a value with the suffix M under `*.MEGA` (mega
+in the CDL, milli in ngspice), a call of a subcircuit that the file does not hold or with the wrong
+number of nets, and a line that it cannot read. It writes through a temporary file, and a refused
+or missing CDL removes the netlist of an earlier run.
+
+The lvs of signoff judges the ring sample against this view. klayout/ring_rails.py
+(`make check-ring`) stands in for the lvs of rail_break, which holds no device and stays in
+signoff/pending, and it also holds each ring rail of the sample to one net from side to side,
+with the two vdd ends of the cut apart.
 
 The other commands of the specification (verify, die) are not written yet and stand as
 `release:` rows in signoff/pending.
@@ -174,7 +207,7 @@ klayout-pex, because those are the netlists that signoff simulates again.
 
 | path | holds |
 |------|-------|
-| src/ | the crate: tech, netlist, place, grid, route, generate, draw, checks, views, gds, library, why, ring (the pad-ring blocks), and for characterisation corner, spice, bench, flop, leakage, func, liberty, verilog, char |
+| src/ | the crate: tech, netlist, place, grid, route, generate, draw, checks, views, gds, library, why, ring (the pad-ring blocks), cdl (the kit's io library from its CDL), and for characterisation corner, spice, bench, flop, leakage, func, liberty, verilog, char |
 | cells/ | source netlists, which are also the LVS schematics |
 | klayout/ | KLayout Python for the fallback writer, the kit's device PCells, the ring sample, the rail-cluster check, the XOR and the pictures |
 | scripts/ | the Liberty reader, the kit comparison, the FO4 report and the block check and figures (Python 3, standard library), the ngspice FO4 chain (a Cargo example) and the generator benchmark (bash, GNU time) |

@@ -453,3 +453,50 @@ tests/ring.rs writes its narrower rail_break blocks as empty cells holding only 
 Every pad cell of sg13g2_io has three NWell regions that reach 0.62 um beyond both sides of its cell, at y = 5.38 um (a ring up to 61.62 or 64.16 um), 147.73 to 149.27 um (iovdd) and 166.23 to 167.77 um (vdd). The markers at 2 and 3 sites lie on the first two. The kit's deck never flags the vdd wells, because its connectivity does not cut Activ at the gates, so the transistors of sg13g2_IOPadVdd join vdd to the substrate in both pads. The deck reads no labels either, and the renamed vdd label changes nothing. The 4-site limit is therefore held by the other two wells, which overhang by the same 0.62 um.
 
 The tests also run the check with the expectations of 3 and 4 sites swapped (both arrays fail), with the table nowell after a good run into the same run folder (fails, the deck ran no NW.b1), on a rail_break GDS that does not exist, on a line of text written in place of a GDS stream, and with PDK_ROOT set to a folder named nokit. Each of these runs fails.
+
+## 19. Kit CDL cases
+
+The kit CDL cases are read by tests/cdl.rs through `detox::cdl`, the reader behind `detox io-netlist`. cdl_small.cdl holds the kit CDL's header statements, a ptap1 tie called with `/` in one subcircuit and, in a second one, one line of each element that the reader converts, the values taken from the kit's sg13g2_io CDL. Every other case is cdl_small.cdl with one line changed, and each refusal must name the file and the line given below.
+
+| cdl_small.cdl line                                                                            | Expected output line                                                             |
+|-----------------------------------------------------------------------------------------------|----------------------------------------------------------------------------------|
+| 7: `*.GLOBAL sub!`                                                                            | `.global sub!`                                                                   |
+| 2 to 6 and 8: `*.BIPOLAR`, `*.RESI = 2000`, `*.SCALE METER`, `*.MEGA`, `.PARAM`, `*.PIN sub!` | none                                                                             |
+| 12: `XR0 tie sub! / ptap1 r=169.45m A=5.487n Perim=296.3u w=74.075u l=74.075u`                | `XR0 tie sub! ptap1 r=169.45m w=74.075u l=74.075u`                               |
+| 17: `MN0<1> pad gate iovss sub! sg13_hv_nmos m=1 w=4.4u l=600.0n ng=1`                        | `XMN0<1> pad gate iovss sub! sg13_hv_nmos w=4.4u l=600.0n ng=1 m=1`              |
+| 18: `MP0 ... sg13_hv_pmos m=1 w=266.4u l=600.0n ng=40`                                        | `XMP0 ... sg13_hv_pmos w=266.4u l=600.0n ng=40 m=1`                              |
+| 19: `MN1 ... sg13_lv_nmos m=1 w=3.93u l=130.00n ng=1`                                         | `XMN1 ... sg13_lv_nmos w=3.93u l=130.00n ng=1 m=1`                               |
+| 20: `DD0 sub! gate dantenna m=1 w=480n l=480n a=230.4f p=1.92u`                               | `XDD0 sub! gate dantenna w=480n l=480n`                                          |
+| 21: `DD1 gate iovdd dpantenna m=1 w=780.00n l=780.00n a=608.400f p=3.12u`                     | `XDD1 gate iovdd dpantenna w=780.00n l=780.00n`                                  |
+| 22: `RR0 pad core 586.899 $SUB=sub! $[res_rppd] m=1 l=2u w=1u ps=180n trise=0.0 b=0`          | `XRR0 pad core sub! rppd w=1u l=2u b=0 ps=180n trise=0.0 m=1`                    |
+| 23 and 24: `RR1 core gate 6.768K $SUB=iovdd $[res_rppd] ...`, continued by `+ trise=0.0 b=0`  | `XRR1 core gate iovdd rppd w=500n l=12.9u b=0 ps=180n trise=0.0 m=1`, at line 23 |
+| 25: `XI0 iovss / small_tie`                                                                   | `XI0 iovss small_tie`                                                            |
+| 26: `XI1 iovdd small_tie`                                                                     | `XI1 iovdd small_tie`                                                            |
+
+| File                      | Contents                                       | Expected result             |
+|---------------------------|------------------------------------------------|-----------------------------|
+| cdl_small.cdl             | the lines above                                | read, 8 devices and 2 calls |
+| cdl_garbled.cdl           | an NMOS without its body net                   | refused at line 17          |
+| cdl_garbled_value.cdl     | a PMOS at w=266,4u                             | refused at line 18          |
+| cdl_lone_continuation.cdl | a comment between RR1 and its `+` line         | refused at line 25          |
+| cdl_unknown_kind.cdl      | a capacitor line in place of DD0               | refused at line 20          |
+| cdl_unknown_model.cdl     | the model nokit_nmos                           | refused at line 17          |
+| cdl_unknown_dollar.cdl    | `$LDD` on RR0                                  | refused at line 22          |
+| cdl_no_sub.cdl            | RR0 without `$SUB`                             | refused at line 22          |
+| cdl_unknown_parameter.cdl | nrd=1 on an NMOS                               | refused at line 17          |
+| cdl_wrong_area.cdl        | DD0 with a=307.2f, the area of 0.48 by 0.64 um | refused at line 20          |
+| cdl_unknown_call.cdl      | XI0 calling nokit_tie                          | refused at line 25          |
+| cdl_mega_suffix.cdl       | the tie at r=169.45M under `*.MEGA`            | refused at line 12          |
+| cdl_missing.cdl           | not a file                                     | refused                     |
+
+The tests also run `detox io-netlist` on cdl_small.cdl (the netlist written, no temporary file left), then on cdl_no_sub.cdl and cdl_missing.cdl to the same output, and with PDK_ROOT set to a folder named nokit and unset. Each of these runs fails and leaves no netlist, including the one that the good run wrote.
+
+On the kit itself, the tests check that every parameter kept for a model is declared by the kit's ngspice subcircuit, convert the whole sg13g2_io CDL (46 subcircuits, 325 devices and 108 calls), and run an operating point of sg13g2_IOPadVdd from it at the typical corner at 3.3 V, with sub! tied to ground, where the clamp's gate must stay under 10 mV and vdd must draw under 1 uA. They also compare each pad cell that the CDL and the kit's spice view both hold, flattened, with a MOS counted finger by finger. The two views differ in exactly these devices:
+
+| Difference                                           | CDL                              | spice view                | Pad cells                          |
+|------------------------------------------------------|----------------------------------|---------------------------|------------------------------------|
+| substrate ties                                       | ptap1 from vss and iovss to sub! | none                      | every pad cell                     |
+| gate diode of sg13g2_Clamp_N43N43D4R                 | dantenna 0.48 by 0.48 um         | dantenna 0.48 by 0.64 um  | sg13g2_IOPadVdd, sg13g2_IOPadIOVdd |
+| gate diodes of sg13g2_Clamp_N2N2D, N8N8D and N15N15D | dantenna 0.78 by 0.78 um         | dantenna 0.48 by 0.64 um  | the 4, 16 and 30 mA output pads    |
+| gate diodes of sg13g2_Clamp_P2N2D and P8N8D          | dpantenna 0.48 by 0.48 um        | dpantenna 0.48 by 0.64 um | the 4 and 16 mA output pads        |
+| gate diode of sg13g2_Clamp_P15N15D                   | dpantenna 0.78 by 0.78 um        | dpantenna 0.48 by 0.64 um | the 30 mA output pads              |
