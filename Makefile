@@ -9,7 +9,7 @@ TIMED   := .ci/timed
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all tool io cells extract char kit-comparison fo4 clock-energy ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
+.PHONY: all tool io cells extract char kit-comparison fo4 clock-energy pad-leakage ring-sample platform block block-comparison pictures bench views check test check-rails check-ring signoff
 
 FLOW_HOME    ?= /opt/orfs/flow
 PDK_ROOT     ?= /opt/pdk
@@ -32,7 +32,7 @@ ROW_GDS       = $(filter-out $(RING_BLOCKS:%=build/gds/detox_%.gds),$(wildcard b
 # The platform reads the committed LEF, which signoff's rebuilt check holds equal to build/lef
 VIEW_LEF      = $(filter-out lef/detox_site.lef $(RING_BLOCKS:%=lef/detox_%.lef),$(wildcard lef/detox_*.lef))
 
-all: cells char kit-comparison fo4 clock-energy block ring-sample
+all: cells char kit-comparison fo4 clock-energy pad-leakage block ring-sample
 
 # ---------------------------------------------------------------- build
 tool:
@@ -66,6 +66,13 @@ clock-energy: char
 # The kit's sg13g2_io as SPICE, read from its CDL, for the schematics that hold kit pads
 io: tool
 	PDK_ROOT=$(PDK_ROOT) $(TIMED) io $(DETOX) io-netlist
+
+# DC current of the kit's pads at every corner of the die, from the converted CDL view
+pad-leakage: io
+	$(CARGO) build --release --locked --example pad_leakage
+	$(TIMED) pad-leakage build/target/release/examples/pad_leakage build/io/sg13g2_io.spice benches/pad_leakage.sp \
+	    signoff/die.limits.toml build/pad_leakage
+	mkdir -p build/reports && cp build/pad_leakage/pad_leakage.csv build/reports/pad_leakage.csv
 
 # sg13g2_IOPadVdd, clamp_rc, rail_break, clamp_rc and sg13g2_IOPadVss abutted, judged in signoff/die.toml
 ring-sample: cells io
@@ -132,7 +139,7 @@ pictures: tool
 # Committed views and reports, copied from a fresh build; signoff's rebuilt check holds them equal,
 # all but block.csv, which names the date of its run. The block runs after the copy, because
 # its platform is assembled from the committed views.
-views: cells char kit-comparison fo4 clock-energy
+views: cells char kit-comparison fo4 clock-energy pad-leakage
 	cp build/lef/*.lef lef/
 	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner/detox.lib lib/$$(basename $$corner)/; done
 	mkdir -p verilog && cp build/verilog/detox.v verilog/
@@ -141,6 +148,7 @@ views: cells char kit-comparison fo4 clock-energy
 	cp build/reports/kit_comparison.csv reports/kit_comparison.csv
 	cp build/reports/fo4.csv reports/fo4.csv
 	cp build/reports/clock_energy.csv reports/clock_energy.csv
+	cp build/reports/pad_leakage.csv reports/pad_leakage.csv
 	$(MAKE) --no-print-directory block
 	cp build/reports/block.csv reports/block.csv
 
@@ -161,7 +169,7 @@ check-ring: ring-sample
 	    --ports vss,iovdd,iovss --ends vdd_left=left,vdd_right=right
 
 # Both configurations run whole, and the target fails when either fails
-signoff: cells char kit-comparison fo4 clock-energy block io ring-sample
+signoff: cells char kit-comparison fo4 clock-energy pad-leakage block io ring-sample
 	status=0; \
 	$(TIMED) signoff signoff run signoff/detox.toml | tee build/signoff.txt || status=1; \
 	$(TIMED) signoff-die signoff run signoff/die.toml | tee build/signoff_die.txt || status=1; \

@@ -734,3 +734,46 @@ pad-ring blocks, cells routed at placements 2 to 5 and with the second pairing, 
 drc, lvs and lef, and the rail-cluster check against KLayout's own MOS extractor. The reviewer
 noted that refusing a cell of the size of dfrbp_1 after every placement at 60 passes would take
 about 8 minutes.
+
+12. Review of the clamp block and the ring sample
+=================================================
+
+After clamp_rc and the ring sample landed, the ring sample's open lvs row and the leakage of the
+kit's pads were checked with signoff on a scratch copy and with short ngspice runs. Both findings
+change how the die's netlists take the kit's pads, and no requirement was eased. The following
+table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - K1
+     - high
+     - The ring sample's lvs stood as a 'tool:' row, and the die's would too. The kit's spice view
+       gives the gate diode of sg13g2_Clamp_N43N43D4R 0.48 x 0.64 um against 0.48 x 0.48 um in
+       the GDS and CDL, and signoff reads the CDL's `$[res_rppd]` lines as ideal elements. The
+       kit's CDL written as SPICE (MOS lines as device instances, `$[res_rppd]` lines as rppd
+       instances on their $SUB body) matched 224 devices and 4 ports.
+     - The pads of every schematic and deck come from the kit's CDL, turned into SPICE at build
+       time by `detox io-netlist` and never committed.
+     - tests/cdl.rs; the ring sample's lvs in signoff/die.toml (242 devices and 5 ports of the
+       two-segment sample match)
+     - built
+   * - K2
+     - high
+     - A DC operating point of the kit's spice view of sg13g2_IOPadVdd at 3.3 V, typ, gives
+       68.8 uA. The rppd bodies of sg13g2_RCClampResistor hang on a sub! node local to that
+       subcircuit, ngspice reports a singular matrix and both gmin steppings fail. The same
+       view settles to 83.4 pA after a 1 ms ramp, and the converted CDL view with sub! tied to
+       ground gives 82.0 pA.
+     - Pad leakage from the converted view with sub! tied to vss. A DC run that warns of a
+       singular matrix or a failed gmin stepping fails.
+     - tests/cdl.rs (the spice view's operating point is refused, the converted view's rests at
+       leakage); reports/pad_leakage.csv (81.97 pA at typ)
+     - built; the standby study that takes these rows is not built

@@ -277,6 +277,28 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> f64 {
     total
 }
 
+/// A bench deck as the body of a session's run: the includes first, then the
+/// deck without its title line and its .end, which the session writes itself.
+pub fn deck_body(deck: &Path, includes: &[&Path]) -> Result<String, String> {
+    let text = std::fs::read_to_string(deck).map_err(|error| format!("{}: {error}", deck.display()))?;
+    let mut lines: Vec<&str> = text.lines().skip(1).collect();
+    while lines.last().is_some_and(|line| line.trim().is_empty()) {
+        lines.pop();
+    }
+    if !lines.last().is_some_and(|line| line.trim().eq_ignore_ascii_case(".end")) {
+        return Err(format!("{}: the deck does not end with .end", deck.display()));
+    }
+    lines.pop();
+    let mut body = String::new();
+    for include in includes {
+        let path = include.canonicalize().map_err(|error| format!("{}: {error}", include.display()))?;
+        body.push_str(&format!(".include \"{}\"\n", path.display()));
+    }
+    body.push_str(&lines.join("\n"));
+    body.push('\n');
+    Ok(body)
+}
+
 /// The figures that a deck echoes as "@@ WORD... VALUE", each named by its
 /// words joined with underscores ("@@ energy 2 0.51" is energy_2). A value
 /// that is not a finite number and a name printed twice are refused.

@@ -352,3 +352,26 @@ fn iopadvdd_rests_in_ngspice_from_the_converted_view() {
     assert!(figures["clamp_gate"].abs() < 0.01, "{figures:?}");
     assert!(figures["vdd_current"] > 0.0 && figures["vdd_current"] < 1e-6, "{figures:?}");
 }
+
+/// The same operating point from the kit's spice view, whose rppd bodies hang on
+/// a sub! node of their own subcircuit: ngspice reports a singular matrix and
+/// failed gmin steppings, lands on microamperes by source stepping, and the
+/// session refuses the run instead of giving a figure.
+#[test]
+fn iopadvdd_from_the_kit_spice_view_fails_its_operating_point() {
+    let scratch = Scratch::new("cdl", "spice_view_op");
+    let corners = corner::read(&project().join(DIE_LIMITS)).unwrap();
+    let typical = corner::select(&corners, &["typ".to_string()]).unwrap();
+    let mut session = Session::new(&scratch.folder, &typical[0], &pdk_root()).unwrap();
+    let view = pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi");
+    let deck = format!(
+        ".include {}\nviovdd iovdd 0 {{vdd}}\nviovss iovss 0 0\nvvdd vdd 0 {{vdd}}\nvvss vss 0 0\n\
+         xpad vss vdd iovss iovdd sg13g2_IOPadVdd\n.options gmin=1e-15 abstol=1e-15\n\
+         .control\nop\nlet vdd_current = -i(vvdd)\necho \"@@ vdd_current $&vdd_current\"\n.endc\n",
+        view.display()
+    );
+    let error = session.run("spice_view_op", &deck, 1).unwrap_err();
+    let lower = error.to_ascii_lowercase();
+    assert!(lower.contains("singular matrix") || lower.contains("gmin stepping failed"), "{error}");
+    assert!(error.contains("spice_view_op.log"), "{error}");
+}

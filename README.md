@@ -13,11 +13,12 @@ They are listed below with the targets for the kit comparison and the pictures:
 
 | command               | what it does |
 |-----------------------|--------------|
-| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv and clock_energy.csv, places and routes the test block, and writes the ring sample |
+| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv, clock_energy.csv and pad_leakage.csv, places and routes the test block, and writes the ring sample |
 | `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of rail_break and the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
+| `make pad-leakage`    | writes build/reports/pad_leakage.csv, the DC current of the kit's power and analog pads at the three corners of the die, from the converted CDL view (doc/die.rst) |
 | `make clock-energy`   | runs benches/clock_energy.sp on the extracted dfrbp_1 and writes build/reports/clock_energy.csv, failing when the typical Liberty's clock energy differs from it by more than 5% (doc/char.rst, section 3) |
 | `make io`             | writes build/io/sg13g2_io.spice, the kit's sg13g2_io library read from its CDL view, for the schematics that hold kit pads |
 | `make ring-sample`    | writes build/ring/detox_ring_sample.gds, sg13g2_IOPadVdd, clamp_rc, rail_break, clamp_rc and sg13g2_IOPadVss abutted (two segments of the vdd ring), which die.toml judges against die/ring_sample.spice |
@@ -54,7 +55,7 @@ it is refused, and `detox why` lists every attempt (doc/cells.rst, section 4).
 
 After a change that moves a committed view (lef/, lib/, verilog/, doc/template.rst,
 reports/cells.csv, reports/kit_comparison.csv, reports/fo4.csv, reports/clock_energy.csv,
-reports/block.csv), `make views`
+reports/pad_leakage.csv, reports/block.csv), `make views`
 copies the fresh build over it, and signoff's rebuilt check holds the two equal. The platform is
 assembled from the committed views, so `make views` runs the block after the copy.
 
@@ -218,5 +219,5 @@ klayout-pex, because those are the netlists that signoff simulates again.
 | lef/ | committed LEF views, held equal to fresh builds by signoff |
 | lib/, verilog/ | committed Liberty of each corner and the Verilog models, held equal to fresh builds |
 | reports/ | cells.csv, the kit comparison, the FO4 report, the block figures and the block comparison, the generator benchmark and the CI step times |
-| doc/ | template, cells, characterisation, test block and design review |
+| doc/ | template, cells, characterisation, test block, clamp, rail break, die and design review |
 | tests/ | unit and integration tests, cases, fixtures and planted-fault patches |
