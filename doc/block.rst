@@ -11,9 +11,10 @@ all-zero reset state lies inside the sequence, a 4-bit counter, and a 16-bit shi
 the LFSR's top bit XOR the counter's top bit. The LFSR and the counter step while enable is high.
 Every register is a flip-flop with an asynchronous clear, which synthesis maps onto detox_dfrbp_1.
 The constant id outputs are tied off by detox_tiehi and detox_tielo. The wrapper (flow/block.v)
-adds one explicit detox_buf_2 on serial_out, which flow/keep.tcl marks as not to be touched,
-because timing-driven global placement removes every buffer that synthesis maps. The following
-table lists the ports.
+adds one explicit detox_buf_2 on serial_out, one detox_inv_4 on serial_out_n and one detox_nor2_1
+on idle, which flow/keep.tcl marks as not to be touched, because timing-driven global placement
+removes every buffer that synthesis maps and the resizer may swap the others. The following table
+lists the ports.
 
 =========== ========= ===================================================
 port        direction function
@@ -22,11 +23,14 @@ clk         input     clock, 10 ns period (flow/block.sdc)
 rst_n       input     asynchronous clear of every register, asserted low
 enable      input     steps the LFSR and the counter
 serial_out  output    last bit of the shift register, through detox_buf_2
+serial_out_n output   the same bit inverted, through detox_inv_4
+idle        output    high while enable and the serial bit are both low, detox_nor2_1
 count[3:0]  output    counter
 id[3:0]     output    constant 4'b0110
 =========== ========= ===================================================
 
-Inputs and outputs have an external delay of 20% of the period, and every output drives 10 fF.
+Inputs and outputs have an external delay of 20% of the period, inputs arrive with a slew of
+0.1 ns, and every output drives 10 fF.
 
 2. Platform
 ===========
@@ -94,23 +98,23 @@ parasitics and final constraints (6_final.v, 6_final.spef, 6_final.sdc), at each
 corner's Liberty. Setup covers the setup and recovery checks, hold the hold and removal checks.
 Utilisation is the area of every instance but fill over the core area, so taps and endcaps count.
 
-The figures below come from the run of 2026-12-20 19:40 UTC (OpenROAD-flow-scripts with
-OpenROAD 26Q2 and Yosys 0.69+post, OR_SEED 1, NUM_CORES 3, timing by OpenSTA 3.1.0), on the
+The figures below come from the run of 2026-12-20 21:35 UTC (OpenROAD-flow-scripts with
+OpenROAD 26Q2 and Yosys 0.69+post, OR_SEED 1, NUM_CORES 6, timing by OpenSTA 3.1.0), on the
 platform's copy of the committed Liberty. The following table lists them.
 
 ========================= ============ =======================================================
 figure                    value        note
 ========================= ============ =======================================================
-core area                 7036.85 um2  13 rows of 179 sites, 85.92 by 81.90 um
-utilisation               0.6390       4496.69 um2 of cells, taps included
+core area                 7194.10 um2  13 rows of 183 sites, 87.84 by 81.90 um
+utilisation               0.6494       4672.08 um2 of cells, taps included
 tap distance, largest     36.48 um     neighbouring taps of one row, endcaps included
-routed wire length        2283.5 um    140 nets, detailed-route violations 0
-setup slack, typical      6.7108 ns    counter[3] to count[3], typ_3p30V_25C
-hold slack, typical       0.3598 ns    chain[0] to chain[1]
-setup slack, slow         6.0128 ns    counter[3] to count[3], slow_3p00V_125C
-hold slack, slow          0.5600 ns    chain[0] to chain[1]
-register setup slack      8.6146 ns    counter[0] to counter[3], typical
-fmax, register paths      721.8 MHz    1 / (10 ns - 8.6146 ns), typical
+routed wire length        2481.5 um    143 nets, detailed-route violations 0
+setup slack, typical      5.8536 ns    enable to idle, typ_3p30V_25C
+hold slack, typical       0.3647 ns    chain[8] to chain[9]
+setup slack, slow         5.8012 ns    enable to idle, slow_3p00V_125C
+hold slack, slow          0.5702 ns    chain[13] to chain[14]
+register setup slack      8.5674 ns    lfsr[4] to lfsr[0], typical
+fmax, register paths      698.0 MHz    1 / (10 ns - 8.5674 ns), typical
 ========================= ============ =======================================================
 
 The instances of that run are listed in the table below.
@@ -119,9 +123,11 @@ The instances of that run are listed in the table below.
 cell          instances cell          instances
 ============= ========= ============= =========
 detox_dfrbp_1 28        detox_tap     56
-detox_nand2_1 54        detox_fill_1  840
-detox_inv_1   12        detox_tiehi   2
-detox_buf_2   11        detox_tielo   2
+detox_nand2_1 54        detox_fill_1  834
+detox_nor2_1  5         detox_tiehi   2
+detox_inv_1   8         detox_tielo   2
+detox_inv_4   4
+detox_buf_2   10
 ============= ========= ============= =========
 
 Signoff's routed check runs the kit's DRC and LVS on build/block/final.gds. In its run on this
@@ -131,9 +137,9 @@ wires, and the block carries no metal fill, so the kit's density rules are not m
 and are left to the die.
 
 Both corners read the one SPEF that OpenROAD extracts with the kit's rules, so the slow corner
-slows the cells and not the wires. The worst setup path of both corners ends at an output port,
-whose external delay takes 2 ns of the period, so fmax is taken from register-to-register paths
-alone.
+slows the cells and not the wires. The worst setup path of both corners runs from the enable port
+through detox_nor2_1 to the idle port, whose two external delays take 4 ns of the period, so fmax
+is taken from register-to-register paths alone.
 
 4. Checks of the figures
 ========================

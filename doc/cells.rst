@@ -15,7 +15,9 @@ the cells of this release, with the sizes that reports/cells.csv records.
 cell          function                size (um)    transistors pins             gate pitch (um)
 ============= ======================= ============ =========== ================ ==============
 detox_inv_1   Y = !A                  1.44 x 6.30  2           A, Y             one gate
+detox_inv_4   Y = !A, drive 4         3.84 x 6.30  2 (8 gates) A, Y             0.83
 detox_nand2_1 Y = !(A & B)            2.40 x 6.30  4           A, B, Y          0.83
+detox_nor2_1  Y = !(A | B)            4.32 x 6.30  4 (6 gates) A, B, Y          0.83
 detox_buf_2   X = A, two stages       3.36 x 6.30  4 (6 gates) A, X             0.83, 0.83
 detox_tiehi   HI = 1                  1.44 x 6.30  2           HI               one gate
 detox_tielo   LO = 0                  1.44 x 6.30  2           LO               one gate
@@ -38,7 +40,10 @@ The following table gives the device widths of each cell and the reason for them
 cell          NMOS (um)                PMOS (um)                reason
 ============= ======================== ======================== ===========================================
 detox_inv_1   0.75                     1.80                     reference drive, rise and fall equal
+detox_inv_4   4 x 0.75                 4 x 1.80                 four inv_1 in parallel fingers
 detox_nand2_1 1.50 + 1.50 in series    1.80 + 1.80 in parallel  each stack as strong as inv_1
+detox_nor2_1  0.75 + 0.75 in parallel  3.60 + 3.60 in series,   each stack as strong as inv_1
+                                       2 fingers each
 detox_buf_2   0.75, then 2 x 0.75      1.80, then 2 x 1.80      inv_1 driving an inverter of twice the drive
 detox_tiehi   0.75, diode              1.80, holds HI           widths of inv_1, so one column holds both
 detox_tielo   0.75, holds LO           1.80, diode              widths of inv_1, so one column holds both
@@ -55,7 +60,12 @@ energy of the smallest drive.
 
 The series NMOS of nand2_1 are twice as wide as the inv_1 NMOS, so the pull-down of the stack
 equals that of inv_1. Its parallel PMOS keep the inv_1 width, so one PMOS alone matches the
-inv_1 pull-up. The output stage of buf_2 is drawn as two fingers of each device with the widths
+inv_1 pull-up. nor2_1 is the dual: its parallel NMOS keep the inv_1 width, and its series PMOS
+are twice the inv_1 PMOS, 3.60 um each. The PMOS band holds 2.90 um, so each is drawn as two
+fingers of 1.80 um, and the four PMOS fingers set four contacted columns, because the N and P
+gates of one column share one x. That makes nor2_1 4.32 um wide against 2.40 um for nand2_1
+(reports/cells.csv of this landing). inv_4 is four inv_1 drawn as four fingers of each device
+that share their diffusions. The output stage of buf_2 is drawn as two fingers of each device with the widths
 of inv_1, so all fingers of one side are equally wide and share their diffusions.
 
 The tie cells hold their output through one device whose gate is tied to a diode-connected device

@@ -34,7 +34,7 @@ fn expr(text: &str) -> Expr {
 
 #[test]
 fn combinational_cells_read_their_functions() {
-    for (cell, output, text) in [("inv_1", "Y", "!A"), ("nand2_1", "Y", "!(A&B)"), ("buf_2", "X", "A"), ("tiehi", "HI", "1"), ("tielo", "LO", "0")] {
+    for (cell, output, text) in [("inv_1", "Y", "!A"), ("inv_4", "Y", "!A"), ("nand2_1", "Y", "!(A&B)"), ("nor2_1", "Y", "!(A|B)"), ("buf_2", "X", "A"), ("tiehi", "HI", "1"), ("tielo", "LO", "0")] {
         let read = function(cell);
         assert_eq!(read.outputs, vec![(output.to_string(), expr(text))], "{cell}");
         assert_eq!(read.output(output).unwrap().to_string(), text, "{cell}");

@@ -196,7 +196,7 @@ fn a_fill_that_leaves_a_narrow_metal1_neck_refuses_every_attempt() {
 fn every_library_cell_keeps_its_lengths_widths_and_areas_at_its_first_placement() {
     let rules = Rules::from_pdk_root().unwrap();
     let template = Template::derive(&rules).unwrap();
-    for short in ["inv_1", "nand2_1", "buf_2", "tiehi", "tielo", "dfrbp_1"] {
+    for short in ["inv_1", "inv_4", "nand2_1", "nor2_1", "buf_2", "tiehi", "tielo", "dfrbp_1"] {
         let subckt = netlist::read(Path::new(&format!("cells/{short}.spice")), &rules).unwrap();
         let generated = generate::generate(&subckt, &template).unwrap();
         assert_eq!(drawn(&generated.cell, &template).unwrap(), expected(&subckt), "{short}");

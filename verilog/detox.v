@@ -69,6 +69,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module detox_inv_4 (A, Y);
+  input  A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.173908, 0.154936);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module detox_nand2_1 (A, B, Y);
   input  A;
   input  B;
@@ -79,6 +92,21 @@ module detox_nand2_1 (A, B, Y);
   specify
     (A => Y) = (0.185744, 0.127186);
     (B => Y) = (0.200749, 0.116029);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module detox_nor2_1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.171999, 0.20431);
+    (B => Y) = (0.175966, 0.177127);
   endspecify
 endmodule
 `endcelldefine
