@@ -131,7 +131,7 @@ detox_buf_2   10
 ============= ========= ============= =========
 
 Signoff's routed check runs the kit's DRC and LVS on build/block/final.gds. In its run on this
-block (2026-12-20 19:50 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
+block (2026-12-20 21:37 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
 leaves out antennas and density. The flow's own antenna check found no violation on the routed
 wires, and the block carries no metal fill, so the kit's density rules are not met by it alone
 and are left to the die.
@@ -161,18 +161,19 @@ wire length         sum of the routed segments of the DEF (vias and patches   1%
 slack               required - arrival (setup, recovery) or arrival -         0.2 ps     met
                     required (hold, removal) on every reported path
 worst slack         least path slack against OpenSTA's worst_slack            0.1 ps     equal
-first arc           delay of the first cell arc (dfrbp_1 CLK to Q) of the     2%         -0.27% at
-                    worst setup and the worst register path of each corner,              most
-                    against scripts/liberty.py at the reported slew and load
+first arc           delay of the first cell arc of the worst setup path       2%         -0.27% at
+                    (nor2_1 A to Y) and of the worst register path                       most
+                    (dfrbp_1 CLK to Q) of each corner, against
+                    scripts/liberty.py at the reported slew and load
 tap distance        placements of the DEF against the template's 37.92 um     limit      36.48 um
 parasitics          every driver without parasitics in OpenSTA drives no      exact      none
                     load
 =================== ========================================================= ========== ==========
 
 The Liberty lookup reads the table at the net's total capacitance, whereas OpenSTA times the arc
-at the effective capacitance of the routed net, so the lookup reads a little high. At the points
-of the typical run, the table of the other edge lies 14% and 17% away, twice or half the slew 5%
-to 10%, and twice or half the load 12% to 24%, so each of these slips fails the 2% check. Any line
+at the effective capacitance of the routed net, so the lookup reads a little high. At the dfrbp_1
+points of the typical run of 2026-12-20 19:40 UTC, the table of the other edge lay 14% and 17% away, twice or half the slew 5%
+to 10%, and twice or half the load 12% to 24%, so each of these slips failed the 2% check. Any line
 of the OpenSTA output that the script does not know, a missing line, a missing file or a failed
 tool run stops the report.
 
@@ -188,21 +189,22 @@ that the flow synthesised against. Both sides count cells alike: every instance 
 class CORE SPACER, the kit's decaps among them) and taps, which are counted apart. Each side passes
 the checks of section 4 at its typical corner.
 
-The following table gives the comparison of the runs of 2026-12-20 19:40 UTC (detox) and
-19:45 UTC (kit), both OpenROAD 26Q2, OR_SEED 1 and NUM_CORES 3.
+The following table gives the comparison of the runs of 2026-12-20 21:35 UTC (detox) and
+21:38 UTC (kit), both OpenROAD 26Q2, OR_SEED 1 and NUM_CORES 6. The kit run places the core
+alone, without the wrapper's three cells.
 
 ==================== ============ ============ =====
 figure               detox        kit          ratio
 ==================== ============ ============ =====
-core area            7036.85 um2  3293.14 um2  2.137
-cells                109          68           1.603
+core area            7194.10 um2  3293.14 um2  2.185
+cells                113          68           1.662
 taps                 56           0
-fill                 840          157          5.350
-utilisation          0.6390       0.5537       1.154
-fmax, register paths 721.8 MHz    1523.0 MHz   0.474
+fill                 834          166          5.024
+utilisation          0.6494       0.5537       1.173
+fmax, register paths 698.0 MHz    1483.7 MHz   0.470
 ==================== ============ ============ =====
 
 The detox library has no XOR, XNOR or multiplexer, so the LFSR feedback and the counter are
-built from nand2_1 and inv_1 (54 and 12 instances), where the kit uses 8 XOR and XNOR cells and
+built from nand2_1, nor2_1 and inv_1 (54, 5 and 8 instances, the wrapper's nor2_1 among them), where the kit uses 8 XOR and XNOR cells and
 8 multiplexers. Each detox row is 6.30 um tall against the kit's 3.78 um, and dfrbp_1 takes
 93.7 um2 against 49.0 um2 for the kit's sg13g2_dfrbpq_1. The kit library is tapless.

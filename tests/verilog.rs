@@ -95,6 +95,15 @@ fn sample() -> Library {
         ],
     );
 
+    let inverter_4 = cell("detox_inv_4", vec![pin("A", Input, vec![]), pin("Y", Output, vec![arc("A", Kind::Combinational, Some(ramp(0.25)), Some(ramp(0.26)))])]);
+    let nor = cell(
+        "detox_nor2_1",
+        vec![
+            pin("A", Input, vec![]),
+            pin("B", Input, vec![]),
+            pin("Y", Output, vec![arc("A", Kind::Combinational, Some(ramp(0.55)), Some(ramp(0.72))), arc("B", Kind::Combinational, Some(ramp(0.45)), Some(ramp(0.65)))]),
+        ],
+    );
     let buffer = cell("detox_buf_2", vec![pin("A", Input, vec![]), pin("X", Output, vec![arc("A", Kind::Combinational, Some(ramp(0.7)), Some(ramp(0.8)))])]);
     let high = cell("detox_tiehi", vec![pin("HI", Output, vec![])]);
     let low = cell("detox_tielo", vec![pin("LO", Output, vec![])]);
@@ -119,7 +128,7 @@ fn sample() -> Library {
     );
     let tap = cell("detox_tap", vec![]);
     let fill = cell("detox_fill_1", vec![]);
-    Library { name: "detox_typ".to_string(), corner, cells: vec![inverter, nand, buffer, high, low, flip_flop, tap, fill] }
+    Library { name: "detox_typ".to_string(), corner, cells: vec![inverter, inverter_4, nand, nor, buffer, high, low, flip_flop, tap, fill] }
 }
 
 fn functions() -> Vec<CellFunction> {
@@ -228,7 +237,8 @@ fn file_and_modules_follow_the_conventions() {
     let flip_flop = module(&text, "detox_dfrbp_1");
     assert!(flip_flop.starts_with("module detox_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);"), "{flip_flop}");
     assert!(flip_flop.contains("  always @(posedge CLK or negedge RESET_B)\n    if (~RESET_B) IQ <= 1'b0;\n    else IQ <= D;\n"), "{flip_flop}");
-    for cell in ["detox_buf_2", "detox_dfrbp_1", "detox_fill_1", "detox_inv_1", "detox_nand2_1", "detox_tap", "detox_tiehi", "detox_tielo"] {
+    assert!(module(&text, "detox_nor2_1").contains("assign Y = ~(A | B);"), "{text}");
+    for cell in ["detox_buf_2", "detox_dfrbp_1", "detox_fill_1", "detox_inv_1", "detox_inv_4", "detox_nand2_1", "detox_nor2_1", "detox_tap", "detox_tiehi", "detox_tielo"] {
         module(&text, cell);
     }
 }
