@@ -62,9 +62,10 @@ The series NMOS of nand2_1 are twice as wide as the inv_1 NMOS, so the pull-down
 equals that of inv_1. Its parallel PMOS keep the inv_1 width, so one PMOS alone matches the
 inv_1 pull-up. nor2_1 is the dual: its parallel NMOS keep the inv_1 width, and its series PMOS
 are twice the inv_1 PMOS, 3.60 um each. The PMOS band holds 2.90 um, so each is drawn as two
-fingers of 1.80 um, and the four PMOS fingers set four contacted columns, because the N and P
-gates of one column share one x. That makes nor2_1 4.32 um wide against 2.40 um for nand2_1
-(reports/cells.csv of this landing). inv_4 is four inv_1 drawn as four fingers of each device
+fingers of 1.80 um, and every P diffusion is contacted. Two of its four columns have no NMOS, and
+the gap beside such an empty side takes 0.86 um to keep Gat.d, which makes nor2_1 4.32 um wide
+against 2.40 um for nand2_1 (reports/cells.csv of this landing). With that gap checked against
+the real diffusion end it would be 3.84 um (design review, section 13, R5). inv_4 is four inv_1 drawn as four fingers of each device
 that share their diffusions. The output stage of buf_2 is drawn as two fingers of each device with the widths
 of inv_1, so all fingers of one side are equally wide and share their diffusions.
 
@@ -248,13 +249,13 @@ wide and holds rails, NWell, pSD and ThickGateOx only.
 6. Verification
 ===============
 
-`signoff run signoff/detox.toml` judges these cells. In the run of `make check` of this landing,
+`signoff run signoff/detox.toml` judges these cells. In its run of 2026-12-20 21:37 UTC,
 DRC, the abutment array of every pair and flip, LVS, extraction, LEF, originality and the rebuilt
-views passed for all eight cells, and the four fault entries were caught: the top-rail fault by
+views passed for all ten cells, and the four fault entries were caught: the top-rail fault by
 the generator's refusal of inv_1, the swapped D and RESET_B of dfrbp_1 by lvs and by logic, and
-the L1 keep-out by drc, where the patched dfrbp_1 breaks M1.b at (3.29, 2.49) um. Logic, Liberty
-and arcs passed at the typical and slow corners on the Liberty and Verilog of `detox char`
-(doc/char.rst). The routed block is not built yet (signoff/pending).
+the L1 keep-out by drc. Logic, Liberty and arcs passed at the typical and slow corners on the
+Liberty and Verilog of `detox char` (doc/char.rst), and the routed block (doc/block.rst) holds
+every row cell.
 
 The rail-cluster check of klayout/rail_clusters.py counts a source or drain only beside a gate
 that the kit's LVS would extract as sg13_hv_nmos or sg13_hv_pmos, and it takes the cells it

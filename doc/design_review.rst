@@ -777,3 +777,140 @@ table lists them.
      - tests/cdl.rs (the spice view's operating point is refused, the converted view's rests at
        leakage); reports/pad_leakage.csv (81.97 pA at typ)
      - built; the standby study that takes these rows is not built
+
+13. Review of per-side gate positions
+=====================================
+
+Before per-side gate positions were built, the proposed change was given to one reviewer who had
+no part in it, with the placement requirements of the plan and the issue. The proposal had three
+parts: P1, N and P gates of a column at their own x, each side's x from its own gaps, joined by a
+GatPoly jog at one channel height shared by every jog; P2, an N-only and a P-only finger of
+different gate nets in one column with split poly; and P3, two fingers of different widths
+sharing a contacted diffusion with the Activ step halfway between the gates. The reviewer drew
+19 small layouts and ran the kit's full DRC deck on each, re-computed the placer's gap rules for
+dfrbp_1 with 64 restarts, and generated the release cells and two test netlists (an enable
+inverter and a 0.75 and 1.5 um NMOS pair) with and without a changed gap rule. The change is not
+built, so every row below is open, and release:method:mixed_gate_pitch stays in signoff/pending.
+The following table lists the faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - high
+     - P3 puts the Activ step 0.19 um from each gate, which breaks Act.c (0.23 um) on the wider
+       gate (NMOS of 0.75 and 1.5 um at 0.83 um pitch).
+     - The step stands Act.c from the wider gate and 0.15 um from the narrower one, which is
+       clean on both sides and keeps Gat.d.
+     - a test netlist of two NMOS of 0.75 and 1.5 um on one net, through drc
+     - open
+   * - R2
+     - high
+     - Two neighbouring jogs at one shared height need an offset of at most pitch - L - Gat.b
+       (0.20 um at 0.83 um, 0.07 um at 0.70 um). At 0.77 um the two polys merge into one polygon,
+       a short of two gate nets that DRC cannot see (dfrbp_1 columns 9 to 11: m1, RESET_B, m2).
+     - Positions solved as difference constraints with L + Gat.b between jogs at one height, or
+       a staircase of jog heights 0.63 um apart where the channel holds them.
+     - lvs and the rail-cluster check on dfrbp_1 and on a case with neighbouring jogs
+     - open
+   * - R3
+     - medium
+     - The placer ranks fewest breaks first, then width. Under P1 an optimistic width without the
+       jog constraints (13.83 um extent for dfrbp_1) differs from the realisable one (14.27 um),
+       and a ranking by the former can end wider than today.
+     - Rank by the realisable width, keep today's placement as a candidate, and retry an order
+       without the variant before moving to the next placement.
+     - the widths of every release cell before and after
+     - open
+   * - R4
+     - medium
+     - The 0.86 um gap beside an empty side keeps Gat.d between one side's diffusion end and the
+       other column's poly, a rule across the sides that one side's gaps alone cannot give.
+     - Gat.d checked between the actual diffusion end and the one-sided column's poly.
+     - a case with a full N band beside a P-only column
+     - open
+   * - R5
+     - medium
+     - The motivating nor2_1 case is misread. Every P diffusion of nor2_1 is contacted (p1 has
+       four diffusion ends), so 0.70 um never applies, and its 4.32 um come from the 0.86 um gap
+       beside the empty N side between columns 1 and 2 (extent 3.86 um against 3.84 um). With
+       that gap at 0.83 um, nor2_1 is 3.84 um and routes (drc as inv_4, lvs not run).
+     - The R4 check, which narrows nor2_1 without jogs. doc/cells.rst section 2 says the four
+       contacted columns set the width, which is to be corrected with the fix.
+     - nor2_1's width in reports/cells.csv
+     - open
+   * - R6
+     - low
+     - "Shortens a diffusion" would jog nand2_1's B column by 0.13 um for 0.2 um2 less n1
+       diffusion, changing a signed-off cell for no site.
+     - P1 only where it saves at least one site.
+     - nand2_1 unchanged
+     - open
+   * - R7
+     - medium
+     - The alignment of the N and P sequences is unspecified. For dfrbp_1 a start offset of 0
+       jogs 9 columns and one of 0.13 um jogs 8.
+     - Positions that minimise the jogged columns at the least width.
+     - the jog count of dfrbp_1 in reports/cells.csv
+     - open
+   * - R8
+     - low
+     - Offsets move N and P diffusion contacts apart, so a net joined today by a straight Metal1
+       strip needs a dogleg (clkb of dfrbp_1, by 0.13 um).
+     - Such nets counted in the placement cost, with zero offset preferred under them.
+     - routing of dfrbp_1
+     - open
+   * - R9
+     - medium
+     - The data model has no place for jogs or split columns: a column has one x and one net, the
+       router draws poly only vertically, and the drawing labels both poly shapes of a column with
+       its one net, which would mislabel a split column's P gate.
+     - Per-side x and net in a column, a jog as a fixed poly link between leg rows, split poly
+       nodes at least Gat.b apart.
+     - lvs and the antenna and LEF views of a split-column case
+     - open
+   * - R10
+     - medium
+     - P2 between full bands (N 1.5, P 2.9 um, 1.28 um channel): the two poly contacts fit on the
+       0.21 um grid only at y 2.10 and 2.73 um, and then no other net can cross at that x. At
+       2.10 and 2.52 um the poly ends are 0.12 um apart (Gat.b).
+     - P2 only where the facing actives leave room for a crossing track as well.
+     - the enable-inverter case (5.76 um today, 4.80 um with one split column)
+     - open
+   * - R11
+     - low
+     - P3 on an uncontacted net at 0.70 um puts the narrow gate's poly 0.02 um from the wide
+       active (Gat.d).
+     - 0.75 um (L + Gat.d + Act.c) for an uncontacted width step.
+     - a case of an uncontacted width step
+     - open
+   * - R12
+     - medium
+     - The placer sizes a shared contact to its left finger's width. With the wider finger on
+       the left, contacts fall outside the narrow active (Cnt.g).
+     - The contact column sized to the narrower width, and a stepped run drawn as two
+       rectangles.
+     - the width-step case with the wide finger on either side
+     - open
+   * - R13
+     - low
+     - The cells.csv column is unspecified, doc/cells.rst section 4.1 says that unequal widths
+       always take a break, and no release cell uses P2 or P3.
+     - The column's format stated, section 4.1 updated, and test netlists for P2 and P3.
+     - tests of the generator
+     - open
+
+The cases that closed: inv_4 (its N and P gaps are equal, so no jog, 3.84 um), buf_2 (3.36 um)
+and nand2_1 (2.40 um, a 0.13 um jog clean beside its poly contacts) keep their widths; the step
+at Act.c from the wider gate is clean on both sides, with a contact across it; a jog offset of
+0.20 um at 0.83 um pitch and a staircase 0.63 um apart are clean; a split column with contacts at
+2.10 and 2.73 um is clean; and in dfrbp_1, whose devices leave 3.13 um between the actives, the
+18 poly contacts sit on nine rows between 1.47 and 3.78 um. The review also found a dfrbp_1 order
+with seven breaks at the same width, where the restart search records eight.
