@@ -17,7 +17,7 @@ cell          function                size (um)    transistors pins             
 detox_inv_1   Y = !A                  1.44 x 6.30  2           A, Y             one gate
 detox_inv_4   Y = !A, drive 4         3.84 x 6.30  2 (8 gates) A, Y             0.83
 detox_nand2_1 Y = !(A & B)            2.40 x 6.30  4           A, B, Y          0.83
-detox_nor2_1  Y = !(A | B)            4.32 x 6.30  4 (6 gates) A, B, Y          0.83
+detox_nor2_1  Y = !(A | B)            3.84 x 6.30  4 (6 gates) A, B, Y          0.83
 detox_buf_2   X = A, two stages       3.36 x 6.30  4 (6 gates) A, X             0.83, 0.83
 detox_tiehi   HI = 1                  1.44 x 6.30  2           HI               one gate
 detox_tielo   LO = 0                  1.44 x 6.30  2           LO               one gate
@@ -62,10 +62,10 @@ The series NMOS of nand2_1 are twice as wide as the inv_1 NMOS, so the pull-down
 equals that of inv_1. Its parallel PMOS keep the inv_1 width, so one PMOS alone matches the
 inv_1 pull-up. nor2_1 is the dual: its parallel NMOS keep the inv_1 width, and its series PMOS
 are twice the inv_1 PMOS, 3.60 um each. The PMOS band holds 2.90 um, so each is drawn as two
-fingers of 1.80 um, and every P diffusion is contacted. Two of its four columns have no NMOS, and
-the gap beside such an empty side takes 0.86 um to keep Gat.d, which makes nor2_1 4.32 um wide
-against 2.40 um for nand2_1 (reports/cells.csv of this landing). With that gap checked against
-the real diffusion end it would be 3.84 um (design review, section 13, R5). inv_4 is four inv_1 drawn as four fingers of each device
+fingers of 1.80 um, and every P diffusion is contacted. Two of its four columns have no NMOS,
+and its 0.75 um NMOS end far enough below their poly that every gap takes the contacted pitch,
+so nor2_1 is 3.84 um wide against 2.40 um for nand2_1 (reports/cells.csv of this landing). With
+a fixed 0.86 um gap beside an empty side it was 4.32 um. inv_4 is four inv_1 drawn as four fingers of each device
 that share their diffusions. The output stage of buf_2 is drawn as two fingers of each device with the widths
 of inv_1, so all fingers of one side are equally wide and share their diffusions.
 
@@ -134,8 +134,9 @@ and one in which each N finger takes the last unused P finger of its gate net (i
 RESET_B fingers of each side meet the other partner). A placement that draws the same columns as
 an earlier one, or their mirror image, is skipped. The rank of the placement that routed is
 recorded in reports/cells.csv, and every cell of this release routes at its first placement. A
-series stack of three PMOS in 2.7 um fingers over three parallel NMOS of 0.75 um
-(tests/cases/route_wide_stack.spice) routes at its third placement.
+series stack of three PMOS in 2.7 um fingers over three parallel NMOS of 1.21 um
+(tests/cases/route_wide_stack_n.spice) routes at its third placement, and with NMOS of 0.75 um,
+which are clear of the P-only columns' poly, at its first.
 
 Two neighbouring fingers share a diffusion when they meet on the same net with the same width.
 Fingers of unequal width are separated by a break, because a width step next to a gate would need
@@ -144,7 +145,11 @@ or drain is left without contact, and its gates sit at the uncontacted pitch of 
 contacted diffusion takes the contacted pitch of 0.83 um. N and P gates of a column share one x,
 so a gap takes the larger pitch of its two sides. A break takes 1.34 um (two contacted ends and
 Act.b), and a side with a device facing one without takes 0.86 um, which keeps Gat.d between the
-neighbouring active and the poly of the other column.
+neighbouring active and the poly of the other column. The poly of a column without a device on a
+side is routed no closer to that side's rail than the band's inner edge, less half the cell's
+longest gate. A device whose active ends Gat.d short of that (up to 1.205 um of NMOS or 2.605 um
+of PMOS when no gate is longer than 0.45 um) is clear of it at any x, so the gap takes the
+contacted pitch of 0.83 um.
 
 Every gate is drawn at the length of its device in the netlist. A column whose longest gate
 exceeds the template's 0.45 um moves its neighbours, its contacts and its diffusion ends out by
@@ -249,7 +254,7 @@ wide and holds rails, NWell, pSD and ThickGateOx only.
 6. Verification
 ===============
 
-`signoff run signoff/detox.toml` judges these cells. In its run of 2026-12-20 21:37 UTC,
+`signoff run signoff/detox.toml` judges these cells. In its run of 2026-12-20 22:30 UTC,
 DRC, the abutment array of every pair and flip, LVS, extraction, LEF, originality and the rebuilt
 views passed for all ten cells, and the four fault entries were caught: the top-rail fault by
 the generator's refusal of inv_1, the swapped D and RESET_B of dfrbp_1 by lvs and by logic, and

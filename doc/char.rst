@@ -176,7 +176,7 @@ cell          arc        typ rise / fall (ps)     slow rise / fall (ps)    typ (
 detox_inv_1   A to Y     26.9 / 26.5              39.0 / 37.1              0.474    58.9
 detox_inv_4   A to Y     24.2 / 23.8              34.4 / 32.7              1.882    233.9
 detox_nand2_1 A to Y     34.0 / 26.1              50.5 / 38.6              0.613    68.1
-detox_nor2_1  A to Y     55.8 / 72.3              83.3 / 102.1             0.858    159.0
+detox_nor2_1  A to Y     54.0 / 70.4              80.2 / 99.2              0.857    158.2
 detox_buf_2   A to X     99.4 / 102.9             140.3 / 155.6            1.415    175.9
 detox_dfrbp_1 CLK to Q   385.9 / 308.9            577.1 / 464.9            4.089    593.0
 detox_tiehi   none                                                         0        0

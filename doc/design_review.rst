@@ -790,7 +790,8 @@ sharing a contacted diffusion with the Activ step halfway between the gates. The
 19 small layouts and ran the kit's full DRC deck on each, re-computed the placer's gap rules for
 dfrbp_1 with 64 restarts, and generated the release cells and two test netlists (an enable
 inverter and a 0.75 and 1.5 um NMOS pair) with and without a changed gap rule. The change is not
-built, so every row below is open, and release:method:mixed_gate_pitch stays in signoff/pending.
+built, so every row below but R4 and R5 is open, and release:method:mixed_gate_pitch stays in
+signoff/pending. R4 and R5 were fixed without jogs, in the gap rule of the placer.
 The following table lists the faults found.
 
 .. list-table::
@@ -834,8 +835,9 @@ The following table lists the faults found.
      - The 0.86 um gap beside an empty side keeps Gat.d between one side's diffusion end and the
        other column's poly, a rule across the sides that one side's gaps alone cannot give.
      - Gat.d checked between the actual diffusion end and the one-sided column's poly.
-     - a case with a full N band beside a P-only column
-     - open
+     - tests/placer.rs (1.205 and 1.21 um NMOS, 2.605 and 2.61 um PMOS, and a 0.55 um gate that
+       narrows what is clear), each case clean in drc, lvs and lef on a scratch configuration
+     - built: a device that ends Gat.d short of the other column's poly reach takes 0.83 um
    * - R5
      - medium
      - The motivating nor2_1 case is misread. Every P diffusion of nor2_1 is contacted (p1 has
@@ -844,8 +846,8 @@ The following table lists the faults found.
        that gap at 0.83 um, nor2_1 is 3.84 um and routes (drc as inv_4, lvs not run).
      - The R4 check, which narrows nor2_1 without jogs. doc/cells.rst section 2 says the four
        contacted columns set the width, which is to be corrected with the fix.
-     - nor2_1's width in reports/cells.csv
-     - open
+     - nor2_1's width in reports/cells.csv (3.84 um), and its sign-off
+     - built with R4
    * - R6
      - low
      - "Shortens a diffusion" would jog nand2_1's B column by 0.13 um for 0.2 um2 less n1

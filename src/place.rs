@@ -233,6 +233,12 @@ pub struct Pitches {
     pub activ_space: i64,
     /// Gate centre to a neighbouring active on a side where it has no device
     pub open: i64,
+    /// The widest N and P device whose active ends Gat.d short of where the
+    /// poly of a column without a device on that side can reach, so that
+    /// such a column may stand at the contacted pitch beside it
+    pub clear_n: i64,
+    pub clear_p: i64,
+    pub gate_length: i64,
 }
 
 impl Pitches {
@@ -247,8 +253,18 @@ impl Pitches {
             end,
             activ_space: template.activ_space,
             open: end + template.poly_to_activ + template.gate_length / 2,
+            clear_n: clear(template.nmos_band, template),
+            clear_p: clear(template.pmos_band, template),
+            gate_length: template.gate_length,
         }
     }
+}
+
+/// A column with no device on a side routes its poly no closer to that side's
+/// rail than the band's inner edge, less half the widest gate, so a device up
+/// to this width keeps Gat.d from that poly whatever their x.
+fn clear(band: (i64, i64), template: &Template) -> i64 {
+    band.1 - band.0 - template.gate_length / 2 - template.poly_to_activ
 }
 
 /// One side of a column after orientation, with nets as numbers.
@@ -264,7 +280,8 @@ struct Side {
 enum Gap {
     Shared { contacted: bool },
     Break,
-    Open,
+    /// A device beside a column without one on this side, and its width
+    Open { width: i64 },
     Empty,
 }
 
@@ -285,17 +302,18 @@ fn gap(a: Option<Side>, b: Option<Side>, internal: &[bool]) -> Gap {
     match (a, b) {
         (Some(a), Some(b)) if a.right == b.left && a.width == b.width => Gap::Shared { contacted: !internal[a.right] },
         (Some(_), Some(_)) => Gap::Break,
-        (Some(_), None) | (None, Some(_)) => Gap::Open,
+        (Some(side), None) | (None, Some(side)) => Gap::Open { width: side.width },
         (None, None) => Gap::Empty,
     }
 }
 
-fn gap_pitch(gap: Gap, pitches: &Pitches) -> i64 {
+fn gap_pitch(gap: Gap, pitches: &Pitches, clear: i64) -> i64 {
     match gap {
         Gap::Shared { contacted: true } => pitches.contacted,
         Gap::Shared { contacted: false } => pitches.shared,
         Gap::Break => 2 * pitches.end + pitches.activ_space,
-        Gap::Open => pitches.open,
+        Gap::Open { width } if width <= clear => pitches.contacted,
+        Gap::Open { .. } => pitches.open,
         Gap::Empty => 0,
     }
 }
@@ -304,7 +322,7 @@ fn gap_pitch(gap: Gap, pitches: &Pitches) -> i64 {
 fn starts_run(gap: Gap, present: bool) -> usize {
     match gap {
         Gap::Break => 1,
-        Gap::Open if present => 1,
+        Gap::Open { .. } if present => 1,
         _ => 0,
     }
 }
@@ -318,7 +336,13 @@ fn flips(options: &Option<[Side; 2]>) -> Vec<(usize, Option<Side>)> {
 }
 
 impl Problem {
-    fn new(pairs: &[Pair], subckt: &Subckt, pitches: Pitches) -> Problem {
+    fn new(pairs: &[Pair], subckt: &Subckt, mut pitches: Pitches) -> Problem {
+        // Routed poly is no wider than its column's shortest gate, so a longer gate reaches further
+        let longest = pairs.iter().flat_map(|pair| [&pair.n, &pair.p]).flatten().map(|finger| finger.length).max().unwrap_or(0);
+        let reach = (longest - pitches.gate_length).max(0) / 2;
+        pitches.clear_n -= reach;
+        pitches.clear_p -= reach;
+
         let mut names: BTreeMap<String, usize> = BTreeMap::new();
         let mut number = |name: &str| {
             let next = names.len();
@@ -418,7 +442,7 @@ fn evaluate(problem: &Problem, order: &[usize]) -> Arrangement {
                     let gap_n = gap(*previous_n, side_n, &problem.internal);
                     let gap_p = gap(*previous_p, side_p, &problem.internal);
                     let runs = starts_run(gap_n, side_n.is_some()) + starts_run(gap_p, side_p.is_some());
-                    let pitch = gap_pitch(gap_n, pitches).max(gap_pitch(gap_p, pitches)).max(pitches.poly);
+                    let pitch = gap_pitch(gap_n, pitches, pitches.clear_n).max(gap_pitch(gap_p, pitches, pitches.clear_p)).max(pitches.poly);
                     let total = (cost.0 + runs, cost.1 + pitch);
                     if best.as_ref().is_none_or(|(known, _)| total < *known) {
                         let mut path = path.clone();
@@ -693,7 +717,7 @@ fn build(
     for (index, window) in columns.windows(2).enumerate() {
         let gap_n = gap(window[0].1, window[1].1, &problem.internal);
         let gap_p = gap(window[0].2, window[1].2, &problem.internal);
-        let pitch = gap_pitch(gap_n, &pitches).max(gap_pitch(gap_p, &pitches)).max(pitches.poly) + grow[index] + grow[index + 1];
+        let pitch = gap_pitch(gap_n, &pitches, problem.pitches.clear_n).max(gap_pitch(gap_p, &pitches, problem.pitches.clear_p)).max(pitches.poly) + grow[index] + grow[index + 1];
         gaps.push((gap_n, gap_p));
         pitches_used.push(pitch);
         xs.push(xs.last().unwrap() + pitch);

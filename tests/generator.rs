@@ -174,6 +174,15 @@ fn generated_case(name: &str) -> (Template, Result<generate::Generated, detox::w
 }
 
 #[test]
+fn the_narrow_neck_case_routes_once_its_pmos_column_stands_at_the_contacted_pitch() {
+    // Its 0.3 um PMOS is clear of the N-only column's poly, so that gap is 0.83 um, not 0.86 um,
+    // and the Metal1 neck of the wider placement does not arise
+    let (template, generated) = generated_case("route_narrow_neck");
+    let generated = generated.expect("the case routes");
+    assert_eq!(detox::checks::drawn_shapes(&generated.cell, &template), Ok(()));
+}
+
+#[test]
 fn a_pad_piece_under_its_area_is_grown_until_it_holds_it() {
     let (template, generated) = generated_case("route_pad_area");
     let generated = generated.expect("the case routes");
@@ -183,9 +192,9 @@ fn a_pad_piece_under_its_area_is_grown_until_it_holds_it() {
 #[test]
 fn a_fill_that_leaves_a_narrow_metal1_neck_refuses_every_attempt() {
     // A listed limit: the router has no way around this neck yet, so the cell is refused, never written
-    let (_, generated) = generated_case("route_narrow_neck");
+    let (_, generated) = generated_case("route_narrow_neck_wide");
     let refused = generated.err().expect("the case is refused");
-    assert!(refused.message.starts_with("detox_route_narrow_neck: every placement failed (1 placement: "), "{}", refused.message);
+    assert!(refused.message.starts_with("detox_route_narrow_neck_wide: every placement failed (1 placement: "), "{}", refused.message);
     assert!(refused.message.contains("Metal1 of net A is narrower than 0.16 um"), "{}", refused.message);
     let state = refused.state.expect("a routing state");
     assert_eq!(state.attempts.len(), 3);

@@ -195,3 +195,40 @@ fn the_other_pairing_gives_reset_b_other_partners() {
     assert_eq!(partners(place::pairs_reversed(&fingers)), [("XMN5".to_string(), "XMP11".to_string()), ("XMN12".to_string(), "XMP5".to_string())]);
     assert_eq!(place::pairs_reversed(&fingers).len(), place::pairs(&fingers).len());
 }
+
+// ---------------------------------------------------------------- a column without a device on one side
+
+/// The gaps of a placement, each less the growth of long gates beside it.
+fn base_gaps(path: &str) -> (i64, Vec<i64>) {
+    let (template, placement) = placed(path);
+    let grow: Vec<i64> = placement.gates.iter().map(|gate| {
+        let longest = [&gate.n, &gate.p].into_iter().flatten().map(|finger| finger.length).max().unwrap();
+        (longest - template.gate_length).max(0) / 2
+    }).collect();
+    let gaps = placement.pitches.iter().enumerate().map(|(index, pitch)| pitch - grow[index] - grow[index + 1]).collect();
+    (placement.width, gaps)
+}
+
+#[test]
+fn a_device_clear_of_the_other_columns_poly_takes_the_contacted_pitch() {
+    // N band 1.5 um less half a gate and Gat.d: 1.205 um; P band 2.9 um: 2.605 um
+    let rules = Rules::from_pdk_root().unwrap();
+    let pitches = Pitches::from_template(&Template::derive(&rules).unwrap());
+    assert_eq!((pitches.clear_n, pitches.clear_p, pitches.open), (1205, 2605, 860));
+    for (case, width, gaps) in [
+        ("place_open_n_clear", 3840, vec![830, 830, 830]),
+        ("place_open_n_past", 4320, vec![830, 860, 830]),
+        ("place_open_p_clear", 3840, vec![830, 830, 830]),
+        ("place_open_p_past", 4320, vec![830, 860, 830]),
+    ] {
+        assert_eq!(base_gaps(&format!("tests/cases/{case}.spice")), (width, gaps), "{case}");
+    }
+}
+
+#[test]
+fn a_longer_gate_of_the_cell_narrows_what_is_clear() {
+    // 0.55 um PMOS gates reach 0.05 um further, so 1.155 um of NMOS is the most that is clear
+    assert_eq!(base_gaps("tests/cases/place_open_long_clear.spice").1, [830, 830, 830]);
+    assert_eq!(base_gaps("tests/cases/place_open_long_past.spice").1, [830, 860, 830]);
+    assert_eq!(base_gaps("cells/nor2_1.spice"), (3840, vec![830, 830, 830]));
+}

@@ -85,13 +85,13 @@ fn nets_across_a_rail_column_are_refused_and_why_names_their_contests() {
 
 #[test]
 fn wide_pmos_stack_routes_at_a_later_placement() {
-    // The first two placements do not route with any contact stack in 20 passes (nor in 60);
-    // the third routes in 6
-    let (cells, out) = case_folder("wide", "route_wide_stack");
+    // With NMOS past what is clear of the P-only columns' poly, those gaps take 0.86 um, and the
+    // first two placements do not route with any contact stack in 20 passes; the third routes
+    let (cells, out) = case_folder("wide", "route_wide_stack_n");
     let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "20"], &out);
     assert!(built.status.success(), "{}", text(&built.stderr));
-    assert!(out.join("gds/detox_route_wide_stack.gds").exists());
-    let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wide_stack.json")).unwrap()).unwrap();
+    assert!(out.join("gds/detox_route_wide_stack_n.gds").exists());
+    let state = State::from_json(&std::fs::read_to_string(out.join("route/detox_route_wide_stack_n.json")).unwrap()).unwrap();
     assert!(state.routed);
     let outcomes: Vec<(usize, &str, bool)> =
         state.attempts.iter().map(|attempt| (attempt.placement, attempt.stacks.as_str(), attempt.outcome == "routed")).collect();
@@ -104,14 +104,26 @@ fn wide_pmos_stack_routes_at_a_later_placement() {
             (2, "full", false),
             (2, "rails short", false),
             (2, "all short", false),
-            (3, "full", true)
+            (3, "full", false),
+            (3, "rails short", true)
         ]
     );
     let report = std::fs::read_to_string(out.join("reports/cells.csv")).unwrap();
-    assert!(report.lines().any(|line| line.starts_with("detox_route_wide_stack,") && line.contains(",3,full,")), "{report}");
-    let why = text(&detox(&["why", "route_wide_stack"], &out).stdout);
-    assert!(why.contains("7 attempts tried:"), "{why}");
+    assert!(report.lines().any(|line| line.starts_with("detox_route_wide_stack_n,") && line.contains(",3,rails short,")), "{report}");
+    let why = text(&detox(&["why", "route_wide_stack_n"], &out).stdout);
+    assert!(why.contains("8 attempts tried:"), "{why}");
     assert!(why.contains("routing did not converge after 20 iterations"), "{why}");
+}
+
+#[test]
+fn wide_pmos_stack_over_clear_nmos_routes_at_its_first_placement() {
+    // The 0.75 um NMOS are clear of the P-only columns' poly, so those gaps take 0.83 um and the
+    // first placement routes; it needed the third while they took 0.86 um
+    let (cells, out) = case_folder("wide_clear", "route_wide_stack");
+    let built = detox(&["cells", "--cells", cells.to_str().unwrap(), "--iterations", "20"], &out);
+    assert!(built.status.success(), "{}", text(&built.stderr));
+    let report = std::fs::read_to_string(out.join("reports/cells.csv")).unwrap();
+    assert!(report.lines().any(|line| line.starts_with("detox_route_wide_stack,") && line.contains(",1,full,")), "{report}");
 }
 
 #[test]

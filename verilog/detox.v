@@ -105,8 +105,8 @@ module detox_nor2_1 (A, B, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.171999, 0.20431);
-    (B => Y) = (0.175966, 0.177127);
+    (A => Y) = (0.171771, 0.203232);
+    (B => Y) = (0.171816, 0.173275);
   endspecify
 endmodule
 `endcelldefine
