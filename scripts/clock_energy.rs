@@ -66,18 +66,10 @@ fn run(arguments: &[String]) -> Result<(), String> {
         println!("{name:14} {value}");
     }
     let path = out.join("bench.csv");
-    std::fs::write(&path, csv).map_err(|error| format!("{}: {error}", path.display()))?;
-    println!("wrote {}", path.display());
+    detox::tool::report(&path, &csv)?;
     Ok(())
 }
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match run(&arguments) {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(error) => {
-            eprintln!("clock_energy: {error}");
-            ExitCode::FAILURE
-        }
-    }
+    detox::tool::main("clock_energy", run)
 }

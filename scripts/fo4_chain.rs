@@ -46,18 +46,10 @@ fn run(arguments: &[String]) -> Result<(), String> {
         measured.fall_slew * 1e12
     ));
     let path = out.join("chain.csv");
-    std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
-    println!("wrote {}", path.display());
+    detox::tool::report(&path, &text)?;
     Ok(())
 }
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match run(&arguments) {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(error) => {
-            eprintln!("fo4_chain: {error}");
-            ExitCode::FAILURE
-        }
-    }
+    detox::tool::main("fo4_chain", run)
 }

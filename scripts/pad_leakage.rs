@@ -2,7 +2,7 @@
 // pad_leakage.rs : standby current of the kit's pads at every corner
 // ============================================================================
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 
 use detox::corner;
@@ -49,19 +49,11 @@ fn run(arguments: &[String]) -> Result<(), String> {
         csv.push_str(&row.join(","));
         csv.push('\n');
     }
-    let path = Path::new(&out).join("pad_leakage.csv");
-    std::fs::write(&path, csv).map_err(|error| format!("{}: {error}", path.display()))?;
-    println!("wrote {}", path.display());
+    let path = out.join("pad_leakage.csv");
+    detox::tool::report(&path, &csv)?;
     Ok(())
 }
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match run(&arguments) {
-        Ok(()) => ExitCode::SUCCESS,
-        Err(error) => {
-            eprintln!("pad_leakage: {error}");
-            ExitCode::FAILURE
-        }
-    }
+    detox::tool::main("pad_leakage", run)
 }

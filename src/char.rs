@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use crate::bench::{self, Dut, Stimulus};
 use crate::corner::Corner;
 use crate::flop::{self, Constraint, EdgeTables};
+use crate::library::write;
 use crate::liberty::{self, Direction, Kind, Pin, Power, Sense, Table, Timing};
 use crate::spice::Session;
 
@@ -272,12 +273,10 @@ fn flop_pins(session: &mut Session, spec: &Spec, dut: &Dut, pins: &flop::Pins, f
 
     // Clock pin energy, which the CLK to Q arcs then leave out
     let (clock_rise, clock_fall) = flop::clock_energy(session, dut, pins, &grid.slews, loads[0], leakage)?;
-    let clock_power = clock_power(&grid.slews, &clock_rise, &clock_fall);
-    let rise_pj = clock_power.rise.clone().expect("clock rise table");
     for tables in [&mut q_rise, &mut q_fall] {
         for (row, values) in tables.energy.values.iter_mut().enumerate() {
             for value in values.iter_mut() {
-                *value -= rise_pj.values[row][0];
+                *value -= clock_rise[row] * 1e12;
             }
         }
     }
@@ -314,7 +313,7 @@ fn flop_pins(session: &mut Session, spec: &Spec, dut: &Dut, pins: &flop::Pins, f
 
     let mut clock = Pin::new(&pins.clock, Direction::Input);
     clock.clock = true;
-    clock.power.push(clock_power);
+    clock.power.push(clock_power(&grid.slews, &clock_rise, &clock_fall));
     let mut width = Timing::new(&pins.clock, Kind::MinPulseWidth);
     width.rise_constraint = Some(width_table(session, dut, pins, true, grid)?);
     width.fall_constraint = Some(width_table(session, dut, pins, false, grid)?);
@@ -685,13 +684,6 @@ pub fn outputs(out: &Path, corners: &[Corner]) -> Vec<PathBuf> {
         paths.push(out.join("verilog").join("detox.v"));
     }
     paths
-}
-
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
-    }
-    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 #[cfg(test)]

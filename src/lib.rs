@@ -27,6 +27,7 @@ pub mod ring;
 pub mod route;
 pub mod spice;
 pub mod tech;
+pub mod tool;
 pub mod verilog;
 pub mod views;
 pub mod why;

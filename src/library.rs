@@ -110,7 +110,7 @@ pub fn why(out: &Path, name: &str) -> Result<String, String> {
 }
 
 /// Writes a file, making its folder first.
-pub(crate) fn write(path: &Path, text: &str) -> Result<(), String> {
+pub fn write(path: &Path, text: &str) -> Result<(), String> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|error| format!("{}: {error}", parent.display()))?;
     }

@@ -11,7 +11,7 @@ use super::device::{self, Finger, Side};
 use super::io::Ring;
 use super::netlist::{Element, Netlist};
 use super::pcell::{self, Request};
-use super::{metal, metal_index, stack, via_array, via_rules, Block, ViaRule, BOUNDARY, NWELL, PSD, THICK_OXIDE};
+use super::{metal, metal_index, rail_patches, stack, via_array, via_rules, Block, ViaRule, BOUNDARY, NWELL, PSD, THICK_OXIDE};
 
 // ---------------------------------------------------------------- floorplan
 /// Block width in io sites, a design choice that holds the trigger capacitor
@@ -193,27 +193,6 @@ fn rails(block: &mut Block, ring: &Ring, window: Rect) -> Result<(), String> {
     Ok(())
 }
 
-/// Cuts between every two layers where both carry the same ring net, in
-/// patches at both sides of the block.
-fn rail_patches(block: &mut Block, rules: &[ViaRule; 6], ring: &Ring) -> Result<(), String> {
-    for net in ["vss", "vdd", "iovss", "iovdd"] {
-        for lower in 2..6 {
-            for (y0, y1) in ring.bands(net, super::METALS[lower].0) {
-                for (u0, u1) in ring.bands(net, super::METALS[lower + 1].0) {
-                    let (low, high) = (y0.max(u0) + 500, y1.min(u1) - 500);
-                    if high - low < 2000 {
-                        continue;
-                    }
-                    for (x0, x1) in PATCHES {
-                        via_array(block, rules, lower, Rect::new(x0, low, x1, high), Some(net))?;
-                    }
-                }
-            }
-        }
-    }
-    Ok(())
-}
-
 /// Jogs, bridges and a strap that join the pieces of each ring net, which the
 /// kit's filler leaves apart for the pads to join.
 fn rail_joins(block: &mut Block, rules: &[ViaRule; 6], ring: &Ring) -> Result<(), String> {
@@ -323,7 +302,12 @@ pub fn generate(netlist: &Netlist, ring: &Ring, rules: &Rules, work: &Path) -> R
     }
 
     rails(&mut block, ring, window)?;
-    rail_patches(&mut block, &cuts, ring)?;
+    // Via patches that join each ring net's layers, at both sides of the block
+    for net in ["vss", "vdd", "iovss", "iovdd"] {
+        for span in PATCHES {
+            rail_patches(&mut block, &cuts, ring, net, net, &|_| span)?;
+        }
+    }
     rail_joins(&mut block, &cuts, ring)?;
 
     // plate exits through the gaps below and above the iovdd bands

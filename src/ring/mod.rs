@@ -145,6 +145,24 @@ pub fn stack(block: &mut Block, rules: &[ViaRule; 6], from: usize, to: usize, ar
     Ok(())
 }
 
+/// Cuts between every two layers where both carry the ring net, over the
+/// x range that `span` gives for each lower layer, labelled with the block's net.
+pub fn rail_patches(block: &mut Block, cuts: &[ViaRule; 6], ring: &io::Ring, ring_net: &str, net: &str, span: &dyn Fn(usize) -> (i64, i64)) -> Result<(), String> {
+    for lower in 2..6 {
+        let (x0, x1) = span(lower);
+        for (y0, y1) in ring.bands(ring_net, METALS[lower].0) {
+            for (u0, u1) in ring.bands(ring_net, METALS[lower + 1].0) {
+                let (low, high) = (y0.max(u0), y1.min(u1));
+                if high - low < 2000 {
+                    continue;
+                }
+                via_array(block, cuts, lower, Rect::new(x0, low + 500, x1, high - 500), Some(net))?;
+            }
+        }
+    }
+    Ok(())
+}
+
 // ---------------------------------------------------------------- build
 /// Generates one pad-ring block from its netlist and writes its GDS and LEF.
 pub fn build(short: &str, cells_folder: &Path, out: &Path) -> Result<Block, String> {

@@ -7,7 +7,7 @@ use crate::tech::Rules;
 
 use super::io::Ring;
 use super::netlist::Netlist;
-use super::{metal, metal_index, via_array, via_rules, Block, ViaRule, BOUNDARY, METALS};
+use super::{metal, metal_index, rail_patches, via_array, via_rules, Block, ViaRule, BOUNDARY, METALS};
 
 // ---------------------------------------------------------------- rules
 /// NWell of the vdd guard band that every kit pad carries past each of its
@@ -164,10 +164,10 @@ pub fn draw(netlist: &Netlist, ring: &Ring, rules: &Rules, sites: i64) -> Result
             let inset = (cuts[lower].space - cuts[lower].below.max(cuts[lower].above)).max(0);
             if index == 0 { (inset, stub) } else { (width - stub, width - inset) }
         };
-        patches(&mut block, &cuts, ring, CUT_NET, net, &side)?;
+        rail_patches(&mut block, &cuts, ring, CUT_NET, net, &side)?;
     }
     for net in THROUGH {
-        patches(&mut block, &cuts, ring, net, net, &|_| (INSET, width - INSET))?;
+        rail_patches(&mut block, &cuts, ring, net, net, &|_| (INSET, width - INSET))?;
     }
     joins(&mut block, &cuts, ring, &layers, rules.get("Mn.b")? + 100)?;
 
@@ -188,24 +188,6 @@ pub fn draw(netlist: &Netlist, ring: &Ring, rules: &Rules, sites: i64) -> Result
 fn rail_piece(block: &mut Block, index: usize, rect: Rect, net: &str) {
     block.add_rail(metal(index), rect, net);
     block.add((metal(index).0, 2), rect, Some(net));
-}
-
-/// Cuts between every two layers where both carry the ring net, over the
-/// x range that `span` gives for each lower layer, labelled with the block's net.
-fn patches(block: &mut Block, cuts: &[ViaRule; 6], ring: &Ring, ring_net: &str, net: &str, span: &dyn Fn(usize) -> (i64, i64)) -> Result<(), String> {
-    for lower in 2..6 {
-        let (x0, x1) = span(lower);
-        for (y0, y1) in ring.bands(ring_net, METALS[lower].0) {
-            for (u0, u1) in ring.bands(ring_net, METALS[lower + 1].0) {
-                let (low, high) = (y0.max(u0), y1.min(u1));
-                if high - low < 2000 {
-                    continue;
-                }
-                via_array(block, cuts, lower, Rect::new(x0, low + 500, x1, high - 500), Some(net))?;
-            }
-        }
-    }
-    Ok(())
 }
 
 /// Jogs, bridges and a strap that join the pieces of each net which the
