@@ -187,7 +187,6 @@ fn rails(block: &mut Block, ring: &Ring, window: Rect) -> Result<(), String> {
         let pieces = if cut { vec![Rect::new(0, rail.y0, window.x0, rail.y1), Rect::new(window.x1, rail.y0, block.width, rail.y1)] } else { vec![rect] };
         for piece in pieces {
             block.add_rail(metal(index), piece, &rail.net);
-            block.add((metal(index).0, 2), piece, Some(&rail.net));
         }
     }
     Ok(())

@@ -81,8 +81,10 @@ impl Block {
         self.shapes.push(BlockShape { layer, rect, net: net.map(str::to_string), rail: false });
     }
 
+    /// A ring rail, drawn on the metal and on its pin datatype
     pub fn add_rail(&mut self, layer: Layer, rect: Rect, net: &str) {
         self.shapes.push(BlockShape { layer, rect, net: Some(net.to_string()), rail: true });
+        self.add((layer.0, 2), rect, Some(net));
     }
 }
 

@@ -141,24 +141,23 @@ pub fn draw(netlist: &Netlist, ring: &Ring, rules: &Rules, sites: i64) -> Result
 
     // rails that run through, and a stub of the cut net at each side
     let layers = cut_layers(ring, rules)?;
+    let stub = stub_width(&layers, &cuts);
     for rail in &ring.rails {
         let index = metal_index(&rail.layer).ok_or_else(|| format!("io LEF: unknown layer {}", rail.layer))?;
         if rail.net == CUT_NET {
             let layer = layers.iter().find(|layer| layer.index == index).expect("a layer of the cut net");
-            let stub = stub_width(&layers, &cuts);
             if 2 * stub + layer.space > width {
                 return Err(format!("{}: {} stubs of {stub} nm leave less than {} nm in {width} nm", block.name, rail.layer, layer.space));
             }
             for (net, x0) in [(ENDS[0], 0), (ENDS[1], width - stub)] {
-                rail_piece(&mut block, index, Rect::new(x0, rail.y0, x0 + stub, rail.y1), net);
+                block.add_rail(metal(index), Rect::new(x0, rail.y0, x0 + stub, rail.y1), net);
             }
         } else {
-            rail_piece(&mut block, index, Rect::new(0, rail.y0, width, rail.y1), &rail.net);
+            block.add_rail(metal(index), Rect::new(0, rail.y0, width, rail.y1), &rail.net);
         }
     }
 
     // every net joined through its layers, the stubs' cuts a cut space in from the outer side
-    let stub = stub_width(&layers, &cuts);
     for (index, net) in ENDS.iter().enumerate() {
         let side = |lower: usize| {
             let inset = (cuts[lower].space - cuts[lower].below.max(cuts[lower].above)).max(0);
@@ -174,8 +173,8 @@ pub fn draw(netlist: &Netlist, ring: &Ring, rules: &Rules, sites: i64) -> Result
     // labels and outline
     for port in netlist.ports.clone() {
         let (ring_net, x) = match ENDS.iter().position(|end| *end == port) {
-            Some(0) => (CUT_NET, stub_width(&layers, &cuts) / 2),
-            Some(_) => (CUT_NET, width - stub_width(&layers, &cuts) / 2),
+            Some(0) => (CUT_NET, stub / 2),
+            Some(_) => (CUT_NET, width - stub / 2),
             None => (port.as_str(), width / 2),
         };
         let (y0, y1) = ring.bands(ring_net, "Metal3").first().copied().ok_or_else(|| format!("io LEF: no {ring_net} rail on Metal3"))?;
@@ -183,11 +182,6 @@ pub fn draw(netlist: &Netlist, ring: &Ring, rules: &Rules, sites: i64) -> Result
     }
     block.add(BOUNDARY, Rect::new(0, 0, width, block.height), None);
     Ok(block)
-}
-
-fn rail_piece(block: &mut Block, index: usize, rect: Rect, net: &str) {
-    block.add_rail(metal(index), rect, net);
-    block.add((metal(index).0, 2), rect, Some(net));
 }
 
 /// Jogs, bridges and a strap that join the pieces of each net which the
