@@ -1,0 +1,5 @@
+* dfrbp_1_setup cell case: Q follows D, so the bench sees a capture
+.subckt detox_dfrbp_1 CLK D RESET_B Q Q_N VDD VSS
+Rq Q D 1k
+Rqn Q_N VSS 1k
+.ends detox_dfrbp_1
