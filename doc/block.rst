@@ -98,7 +98,7 @@ parasitics and final constraints (6_final.v, 6_final.spef, 6_final.sdc), at each
 corner's Liberty. Setup covers the setup and recovery checks, hold the hold and removal checks.
 Utilisation is the area of every instance but fill over the core area, so taps and endcaps count.
 
-The figures below come from the run of 2026-12-20 22:27 UTC (OpenROAD-flow-scripts with
+The figures below come from the run of 2026-12-21 05:48 UTC (OpenROAD-flow-scripts with
 OpenROAD 26Q2 and Yosys 0.69+post, OR_SEED 1, NUM_CORES 8, timing by OpenSTA 3.1.0), on the
 platform's copy of the committed Liberty. The following table lists them.
 
@@ -108,13 +108,13 @@ figure                    value        note
 core area                 7154.78 um2  13 rows of 182 sites, 87.36 by 81.90 um
 utilisation               0.6500       4650.91 um2 of cells, taps included
 tap distance, largest     36.48 um     neighbouring taps of one row, endcaps included
-routed wire length        2509.9 um    143 nets, detailed-route violations 0
-setup slack, typical      5.8593 ns    enable to idle, typ_3p30V_25C
-hold slack, typical       0.3644 ns    chain[13] to chain[14]
-setup slack, slow         5.8094 ns    enable to idle, slow_3p00V_125C
-hold slack, slow          0.5681 ns    chain[13] to chain[14]
-register setup slack      8.5864 ns    lfsr[4] to lfsr[0], typical
-fmax, register paths      707.4 MHz    1 / (10 ns - 8.5864 ns), typical
+routed wire length        2505.4 um    143 nets, detailed-route violations 0
+setup slack, typical      5.8507 ns    enable to idle, typ_3p30V_25C
+hold slack, typical       0.3661 ns    chain[11] to chain[12]
+setup slack, slow         5.8001 ns    enable to idle, slow_3p00V_125C
+hold slack, slow          0.5673 ns    chain[5] to chain[6]
+register setup slack      8.5881 ns    lfsr[4] to lfsr[0], typical
+fmax, register paths      708.3 MHz    1 / (10 ns - 8.5881 ns), typical
 ========================= ============ =======================================================
 
 The instances of that run are listed in the table below.
@@ -131,7 +131,7 @@ detox_buf_2   10
 ============= ========= ============= =========
 
 Signoff's routed check runs the kit's DRC and LVS on build/block/final.gds. In its run on this
-block (2026-12-20 22:30 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
+block (2026-12-21 05:51 UTC) the deck found no violation, LU.a and LU.b included, and LVS passed. That check
 leaves out antennas and density. The flow's own antenna check found no violation on the routed
 wires, and the block carries no metal fill, so the kit's density rules are not met by it alone
 and are left to the die.
@@ -156,12 +156,12 @@ core area           rows x sites x site size from the DEF, against OpenROAD's 0.
 utilisation         LEF area of every instance but fill in the DEF over the   0.5%       0.00%
                     core area, against OpenROAD's utilisation metric, and
                     the instance count equal to OpenROAD's
-wire length         sum of the routed segments of the DEF (vias and patches   1%         +0.04%
+wire length         sum of the routed segments of the DEF (vias and patches   1%         +0.02%
                     add none), against the detailed router's total
 slack               required - arrival (setup, recovery) or arrival -         0.2 ps     met
                     required (hold, removal) on every reported path
 worst slack         least path slack against OpenSTA's worst_slack            0.1 ps     equal
-first arc           delay of the first cell arc of the worst setup path       2%         -0.20% at
+first arc           delay of the first cell arc of the worst setup path       2%         -0.25% at
                     (nor2_1 A to Y) and of the worst register path                       most
                     (dfrbp_1 CLK to Q) of each corner, against
                     scripts/liberty.py at the reported slew and load
@@ -189,8 +189,8 @@ that the flow synthesised against. Both sides count cells alike: every instance 
 class CORE SPACER, the kit's decaps among them) and taps, which are counted apart. Each side passes
 the checks of section 4 at its typical corner.
 
-The following table gives the comparison of the runs of 2026-12-20 22:27 UTC (detox, NUM_CORES
-8) and 22:30 UTC (kit, NUM_CORES 4), both OpenROAD 26Q2 and OR_SEED 1. The kit run places the core
+The following table gives the comparison of the runs of 2026-12-21 05:48 UTC (detox, NUM_CORES
+8) and 05:51 UTC (kit, NUM_CORES 8), both OpenROAD 26Q2 and OR_SEED 1. The kit run places the core
 alone, without the wrapper's three cells.
 
 ==================== ============ ============ =====
@@ -201,7 +201,7 @@ cells                113          68           1.662
 taps                 56           0
 fill                 828          166          4.988
 utilisation          0.6500       0.5537       1.174
-fmax, register paths 707.4 MHz    1483.7 MHz   0.477
+fmax, register paths 708.3 MHz    1483.7 MHz   0.477
 ==================== ============ ============ =====
 
 The detox library has no XOR, XNOR or multiplexer, so the LFSR feedback and the counter are

@@ -254,13 +254,13 @@ wide and holds rails, NWell, pSD and ThickGateOx only.
 6. Verification
 ===============
 
-`signoff run signoff/detox.toml` judges these cells. In its run of 2026-12-20 22:30 UTC,
+`signoff run signoff/detox.toml` judges these cells. In its run of 2026-12-21 05:51 UTC,
 DRC, the abutment array of every pair and flip, LVS, extraction, LEF, originality and the rebuilt
 views passed for all ten cells, and the four fault entries were caught: the top-rail fault by
 the generator's refusal of inv_1, the swapped D and RESET_B of dfrbp_1 by lvs and by logic, and
-the L1 keep-out by drc. Logic, Liberty and arcs passed at the typical and slow corners on the
-Liberty and Verilog of `detox char` (doc/char.rst), and the routed block (doc/block.rst) holds
-every row cell.
+the L1 keep-out by drc. Logic, Liberty, arcs and the setup bench of dfrbp_1 (doc/char.rst,
+section 3) passed at the typical and slow corners on the Liberty and Verilog of `detox char`, and
+the routed block (doc/block.rst) holds every row cell.
 
 The rail-cluster check of klayout/rail_clusters.py counts a source or drain only beside a gate
 that the kit's LVS would extract as sg13_hv_nmos or sg13_hv_pmos, and it takes the cells it

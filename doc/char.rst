@@ -85,29 +85,54 @@ previous point's result plus or minus 0.2 ns, and an end that does not hold wide
 up to three times. The searches use gear and reltol 1e-3 without the tight charge and truncation
 tolerances of the tables, because they only decide pass or fail and run about four times faster.
 
-A time works when every output that should move passes 50% within 25% more than its delay at the
-reference time and ends within 10% of its rail, and every output that should stand never
-crosses 50%. The 25% was chosen so that signoff's own test holds: the cell must work a little
-above the table's value and be disturbed 30% (at least 30 ps) below it, and at the typical corner
-dfrbp_1 already shows 19% push-out 60 ps before its failing setup. The following table lists the
-searches.
+Every search deck starts as a flop in use does. RESET_B is released at 0.3 ns (for recovery and
+removal it stays low until the constrained edge), a first clock pulse from 0.8 to 1.6 ns with 50 ps
+edges stores the opposite of what the measured edge must store, and data moves at 2 ns to its level
+at the measured edge. The 50% point of the measured clock edge lies at 5.5 ns plus half the
+constrained ramp, so any time within 3 ns either way keeps the constrained edge after 2.5 ns, and a
+bracket that leaves that room fails the search. The first pulse is needed because a clock edge
+leaves the master's feedback stack node (mx, between the clocked PMOS and the one that m2 drives)
+near mid-rail, while an operating point of the cleared flop leaves it at its leakage level close to
+vdd, from which the master captures a late rising D that a clocked flop loses.
 
-================== ========================================== ==================================
-constraint         stimulus                                   Q
-================== ========================================== ==================================
-setup, D rising    D rises tau before CLK                     rises
-setup, D falling   Q stored high, D falls tau before CLK      falls
-hold, D rising     Q stored high, D low at the edge, rises    falls and stays low
-                   tau after it
-hold, D falling    D high at the edge, falls tau after it     rises and stays high
-recovery           RESET_B rises tau before CLK, D high       rises
-removal            RESET_B rises tau after CLK, D high        stays low
-width high         CLK pulse of tau, D high                   rises
-width low          CLK starts high, low pulse of tau, D high  rises at the end of the pulse
-================== ========================================== ==================================
+A time works when every output that should move passes 50% within 10% more than its delay at the
+reference time and ends within 10% of its rail, and every output that should stand never crosses
+50%. The following table lists the searches, with the state that the first pulse stores.
+
+================== ========================= ====================================== ======================
+constraint         stored by the first pulse stimulus after it                      Q
+================== ========================= ====================================== ======================
+setup, D rising    Q low, D low              D rises tau before CLK                 rises
+setup, D falling   Q high, D high            D falls tau before CLK                 falls
+hold, D rising     Q high, D high            D falls at 2 ns and rises tau after    falls and stays low
+                                             CLK
+hold, D falling    Q low, D low              D rises at 2 ns and falls tau after    rises and stays high
+                                             CLK
+recovery           Q low, RESET_B low        RESET_B rises tau before CLK, D high   rises
+removal            Q low, RESET_B low        RESET_B rises tau after CLK, D high    stays low
+width high         Q low, D low              D rises at 2 ns, CLK pulse of tau from rises
+                                             2.5 ns
+width low          Q low, D low, CLK left    D rises at 2 ns, low pulse of tau from rises at the end of
+                   high                      2.5 ns                                 the pulse
+================== ========================= ====================================== ======================
 
 A pulse shorter than its ramp is a triangle that turns back before the rail, so a width search
 never runs a clock that the driver could not make.
+
+benches/dfrbp_1_setup.sp holds one point of these tables to a flop in use. scripts/dfrbp_1_setup.py
+runs it as the command of the bench dfrbp_1_setup at each corner of signoff/detox.toml. The bench
+clocks the extracted dfrbp_1 once with D low (CLK high from 2 to 4 ns), then moves D at the
+Liberty's setup_rising rise_constraint at D and CLK slews of 2 ns, widened by 5% or 2 ps, ahead of
+a CLK edge whose 50% point is at 12 ns. The row dfrbp_1_setup_rise_2ns requires Q at 90% of vdd or
+more at 17 ns. The following table gives the point in the Liberty of this landing and the bench's
+run in the signoff run of 2026-12-21 05:51 UTC.
+
+================ ============== ============== ======================
+corner           Liberty (ps)   run at (ps)    Q at 17 ns (% of vdd)
+================ ============== ============== ======================
+typ_3p30V_25C    109.0          114.4          100
+slow_3p00V_125C  104.3          109.5          100
+================ ============== ============== ======================
 
 The clock pin carries the energy of clock edges that move no output, as internal power without a
 `when`, rise and fall over the input slew. Each entry is the mean of two runs, with data and Q

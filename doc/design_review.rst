@@ -317,6 +317,13 @@ steps (section 4 of the shared design review).
      - the block comparison run of 2026-12-20 08:04 UTC, which placed and routed
        flow/block_core.v on the kit's platform (reports/block_comparison.csv)
      - built
+   * - S8
+     - high
+     - Setup with D rising at 2 ns slews was 18% short, because its search started from a flop
+       that was never clocked.
+     - Every constraint search first stores the opposite state by a clock pulse.
+     - row dfrbp_1_setup_rise_2ns
+     - built
 
 6. Review of devices at the rail side of their bands
 ====================================================

@@ -345,22 +345,56 @@ fn pulse(start: f64, ramp: f64, base: f64, vdd: f64) -> Vec<(String, String)> {
     ]
 }
 
+/// Every search deck starts as a flop in use does: a first clock pulse
+/// from CAPTURE to CAPTURE_END stores the opposite of what the measured edge
+/// must store (for the clear's searches while RESET_B is low), and data then
+/// moves at DATA_CHANGE to its level at the measured edge. The cleared flop
+/// without that pulse holds the master's stack nodes at their leakage level,
+/// from which the master keeps a late rising D that a clocked flop loses.
+/// Nothing measured starts before QUIET.
+const QUIET: f64 = 2.5e-9;
+
+/// Largest time, either way, that a search deck holds without its
+/// constrained edge moving into the first pulse.
+pub const ROOM: f64 = 3.0e-9;
+
+/// The 50% point of the measured clock edge of a constraint search whose
+/// constrained edge is a ramp of `constrained_ramp`, in s.
+fn search_middle(constrained_ramp: f64) -> f64 {
+    QUIET + ROOM + constrained_ramp / 2.0
+}
+
 fn search_setup(pins: &Pins, vdd: f64, constraint: Constraint, constrained_slew: f64, related_slew: f64) -> Search {
     let high = vdd;
     let rc = ramp_time(related_slew);
     let dc = ramp_time(constrained_slew);
     let fast = ramp_time(PREPARE_SLEW);
-    let middle = EDGE + rc / 2.0;
+    let middle = search_middle(dc);
     let t = |value: f64| format!("{value:e}");
-    let release = vec![(t(0.0), 0.0), (t(RELEASE), 0.0), (t(RELEASE + fast), high)];
-    let clock_edge = vec![(t(0.0), 0.0), (t(EDGE), 0.0), (t(EDGE + rc), high)];
 
-    // The constrained edge's 50% lies tau before (sign -1) or after (+1) the clock's 50%
-    let moving = |sign: &str, from: f64, to: f64| {
-        vec![(t(0.0), from), (format!("{middle:e} {sign} tau - {:e}", dc / 2.0), from), (format!("{middle:e} {sign} tau + {:e}", dc / 2.0), to)]
+    // First pulse, then the measured clock edge
+    let first_pulse = vec![(t(0.0), 0.0), (t(CAPTURE), 0.0), (t(CAPTURE + fast), high), (t(CAPTURE_END), high), (t(CAPTURE_END + fast), 0.0)];
+    let mut clock_edge = first_pulse.clone();
+    clock_edge.extend([(t(middle - rc / 2.0), 0.0), (t(middle + rc / 2.0), high)]);
+    let release = vec![(t(0.0), 0.0), (t(RELEASE), 0.0), (t(RELEASE + fast), high)];
+
+    // Data as the first pulse stores it, moved at DATA_CHANGE when the measured edge wants the other level
+    let stored = |level: f64, at_edge: f64| {
+        let mut points = vec![(t(0.0), level)];
+        if level != at_edge {
+            points.extend([(t(DATA_CHANGE), level), (t(DATA_CHANGE + fast), at_edge)]);
+        }
+        points
     };
-    let stop = EDGE + rc + settle(0.0) + 1e-9;
-    let held = vec![(t(0.0), high)];
+
+    // The constrained edge's 50% lies tau before (sign -) or after (+) the clock's 50%
+    let moving = |mut points: Vec<(String, f64)>, sign: &str, to: f64| {
+        let from = points.last().map(|point| point.1).unwrap_or(0.0);
+        points.push((format!("{middle:e} {sign} tau - {:e}", dc / 2.0), from));
+        points.push((format!("{middle:e} {sign} tau + {:e}", dc / 2.0), to));
+        points
+    };
+    let stop = middle + rc / 2.0 + settle(0.0) + 1e-9;
     let mut search = Search {
         sources: Vec::new(),
         edge: middle,
@@ -372,47 +406,53 @@ fn search_setup(pins: &Pins, vdd: f64, constraint: Constraint, constrained_slew:
         reference_tau: 1.5e-9,
     };
     let (clock, data, clear) = match constraint {
-        Constraint::Setup(true) => (clock_edge, moving("-", 0.0, high), release),
+        // Q stored low, data rises tau before the measured edge
+        Constraint::Setup(true) => (clock_edge, moving(stored(0.0, 0.0), "-", high), release),
+        // Q stored high, data falls tau before the measured edge
         Constraint::Setup(false) => {
-            // Q is stored high by an early pulse, then data falls before the measured edge
-            let clock = vec![(t(0.0), 0.0), (t(CAPTURE), 0.0), (t(CAPTURE + fast), high), (t(CAPTURE_END), high), (t(CAPTURE_END + fast), 0.0), (t(EDGE), 0.0), (t(EDGE + rc), high)];
             search.q_moves = Some(false);
             search.q_final_high = false;
             search.reference_tau = 0.7e-9;
-            (clock, moving("-", high, 0.0), release)
+            (clock_edge, moving(stored(high, high), "-", 0.0), release)
         }
+        // Q stored high, data low at the measured edge, which must store the low and keep it while data rises tau after it
         Constraint::Hold(true) => {
-            // Q is stored high by an early pulse, data falls well before the edge, so the
-            // edge must store the low and keep it while data rises tau after it
-            let clock = vec![(t(0.0), 0.0), (t(CAPTURE), 0.0), (t(CAPTURE + fast), high), (t(CAPTURE_END), high), (t(CAPTURE_END + fast), 0.0), (t(EDGE), 0.0), (t(EDGE + rc), high)];
-            let data = vec![(t(0.0), high), (t(DATA_CHANGE), high), (t(DATA_CHANGE + fast), 0.0), (format!("{middle:e} + tau - {:e}", dc / 2.0), 0.0), (format!("{middle:e} + tau + {:e}", dc / 2.0), high)];
             search.q_moves = Some(false);
             search.q_final_high = false;
-            (clock, data, release)
+            (clock_edge, moving(stored(high, 0.0), "+", high), release)
         }
-        Constraint::Hold(false) => (clock_edge, moving("+", high, 0.0), release),
-        Constraint::Recovery => (clock_edge, held, moving("-", 0.0, high)),
+        // Q stored low, data high at the measured edge and falling tau after it
+        Constraint::Hold(false) => (clock_edge, moving(stored(0.0, high), "+", 0.0), release),
+        // The first pulse comes while the clear holds Q low, and the clear is released tau before the measured edge
+        Constraint::Recovery => (clock_edge, stored(high, high), moving(vec![(t(0.0), 0.0)], "-", high)),
+        // The same, released tau after the measured edge, so Q stays low
         Constraint::Removal => {
             search.q_moves = None;
             search.q_final_high = false;
-            (clock_edge, held, moving("+", 0.0, high))
+            (clock_edge, stored(high, high), moving(vec![(t(0.0), 0.0)], "+", high))
         }
+        // Q stored low, data high, and a pulse of tau from QUIET captures it at its rising edge
         Constraint::Width(true) => {
-            // Data is captured at the rising edge, and the falling edge ends a pulse of tau
-            search.reference_tau = 2.0e-9;
+            search.edge = QUIET + rc / 2.0;
+            search.stop = QUIET + rc + settle(0.0) + 1e-9;
             search.stop_per_tau = 1.0;
-            search.sources = vec![pwl_text(&pins.clock, &pulse(EDGE, rc, 0.0, high)), pwl_line(&pins.data, &held), pwl_line(&pins.clear, &release)];
+            search.reference_tau = 2.0e-9;
+            let mut clock: Vec<(String, String)> = first_pulse.iter().map(|(time, value)| (time.clone(), value.to_string())).collect();
+            clock.extend(pulse(QUIET, rc, 0.0, high).into_iter().skip(1));
+            search.sources = vec![pwl_text(&pins.clock, &clock), pwl_line(&pins.data, &stored(0.0, high)), pwl_line(&pins.clear, &release)];
             return search;
         }
+        // Q stored low by a rising edge that leaves the clock high, data high, and the master takes it
+        // in a low pulse of tau from QUIET, whose rising end moves Q
         Constraint::Width(false) => {
-            // The clock starts high, so the master holds the cleared state until a low pulse of tau
-            let start = EDGE - 1.0e-9;
-            search.edge = start + rc / 2.0;
+            search.edge = QUIET + rc / 2.0;
             search.edge_per_tau = 1.0;
-            search.stop = start + rc + settle(0.0) + 1e-9;
+            search.stop = QUIET + rc + settle(0.0) + 1e-9;
             search.stop_per_tau = 1.0;
             search.reference_tau = 2.0e-9;
-            search.sources = vec![pwl_text(&pins.clock, &pulse(start, rc, high, high)), pwl_line(&pins.data, &held), pwl_line(&pins.clear, &release)];
+            let mut clock = vec![(t(0.0), "0".to_string()), (t(CAPTURE), "0".to_string()), (t(CAPTURE + fast), high.to_string())];
+            clock.extend(pulse(QUIET, rc, high, high).into_iter().skip(1));
+            search.sources = vec![pwl_text(&pins.clock, &clock), pwl_line(&pins.data, &stored(0.0, high)), pwl_line(&pins.clear, &release)];
             return search;
         }
     };
@@ -429,6 +469,9 @@ pub fn constraint(session: &mut Session, dut: &Dut, pins: &Pins, constraint: Con
     let (mut low, mut high) = bracket;
     let floor = if matches!(constraint, Constraint::Width(_)) { 0.0 } else { f64::NEG_INFINITY };
     for _ in 0..=WIDENINGS {
+        if floor < 0.0 && (low < -ROOM || high > ROOM) {
+            return Err(format!("{name}: the bracket from {:.3} to {:.3} ns leaves the deck's room of {:.1} ns either way", low * 1e9, high * 1e9, ROOM * 1e9));
+        }
         match run_search(session, dut, pins, &search, &name, low, high)? {
             Outcome::Found(value) => return Ok(value),
             Outcome::HighFails => high += (high - low).max(0.5e-9),
@@ -472,7 +515,7 @@ fn trial(search: &Search, q: &str, vdd: f64) -> String {
         None => {
             let (extreme, side) = if search.q_final_high { ("min", format!("qp > {half}")) } else { ("max", format!("qp < {half}")) };
             text.push_str(&format!(
-                "meas tran qpeak {extreme} {q} from={EDGE:e} to=$tstop_text\nset qpeak_text = \"$&qpeak\"\nsetplot const\ndestroy all\n\
+                "meas tran qpeak {extreme} {q} from={QUIET:e} to=$tstop_text\nset qpeak_text = \"$&qpeak\"\nsetplot const\ndestroy all\n\
                  let qp = $qpeak_text\nlet qe = $qend_text\nlet pass = 0\nif {side}\n  if {rail}\n    let pass = 1\n  end\nend\n"
             ));
         }
@@ -578,6 +621,180 @@ mod tests {
         assert!(held(&run(&[0.0, 3.3, f64::NAN, 3.3]), "Q", true, 3.3, 1e-9).unwrap_err().contains("no finite level"));
         assert!(held(&run(&[0.0, 3.3]), "Q", true, 3.3, 5e-9).unwrap_err().contains("no finite level after 5.000 ns"));
         assert!(held(&run(&[3.3]), "Q_N", true, 3.3, 0.0).is_err());
+    }
+
+    // ------------------------------------------------------------ search decks
+
+    /// Value of a deck expression of numbers, tau, + - * /, min and max.
+    fn evaluate(text: &str, tau: f64) -> f64 {
+        fn sum(chars: &[char], at: &mut usize, tau: f64) -> f64 {
+            let mut value = product(chars, at, tau);
+            while *at < chars.len() && (chars[*at] == '+' || chars[*at] == '-') {
+                let sign = chars[*at];
+                *at += 1;
+                let next = product(chars, at, tau);
+                value = if sign == '+' { value + next } else { value - next };
+            }
+            value
+        }
+        fn product(chars: &[char], at: &mut usize, tau: f64) -> f64 {
+            let mut value = atom(chars, at, tau);
+            while *at < chars.len() && (chars[*at] == '*' || chars[*at] == '/') {
+                let operator = chars[*at];
+                *at += 1;
+                let next = atom(chars, at, tau);
+                value = if operator == '*' { value * next } else { value / next };
+            }
+            value
+        }
+        fn atom(chars: &[char], at: &mut usize, tau: f64) -> f64 {
+            let rest: String = chars[*at..].iter().collect();
+            if chars[*at] == '(' {
+                *at += 1;
+                let value = sum(chars, at, tau);
+                *at += 1;
+                return value;
+            }
+            for (name, pick) in [("min(", f64::min as fn(f64, f64) -> f64), ("max(", f64::max)] {
+                if rest.starts_with(name) {
+                    *at += name.len();
+                    let first = sum(chars, at, tau);
+                    *at += 1;
+                    let second = sum(chars, at, tau);
+                    *at += 1;
+                    return pick(first, second);
+                }
+            }
+            if rest.starts_with("tau") {
+                *at += 3;
+                return tau;
+            }
+            let bytes = rest.as_bytes();
+            let mut end = 0;
+            while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+                end += 1;
+            }
+            if end < bytes.len() && bytes[end] == b'e' {
+                end += 1;
+                if end < bytes.len() && (bytes[end] == b'-' || bytes[end] == b'+') {
+                    end += 1;
+                }
+                while end < bytes.len() && bytes[end].is_ascii_digit() {
+                    end += 1;
+                }
+            }
+            *at += end;
+            rest[..end].parse().unwrap_or_else(|_| panic!("no number at '{rest}'"))
+        }
+        let chars: Vec<char> = text.chars().filter(|c| !c.is_whitespace()).collect();
+        let mut at = 0;
+        let value = sum(&chars, &mut at, tau);
+        assert_eq!(at, chars.len(), "unread text in '{text}'");
+        value
+    }
+
+    /// The PWL points of a search deck's source for `port`, at one tau.
+    fn wave(search: &Search, port: &str, tau: f64) -> Vec<(f64, f64)> {
+        let line = search.sources.iter().find(|line| line.starts_with(&format!("v{} ", Dut::net(port)))).unwrap_or_else(|| panic!("no source of {port}"));
+        let inner = &line[line.find("pwl(").unwrap() + 4..line.len() - 1];
+        let items: Vec<&str> = inner.split(['{', '}']).map(str::trim).filter(|item| !item.is_empty()).collect();
+        items.chunks(2).map(|pair| (evaluate(&pair[0].replace(' ', ""), tau), evaluate(pair[1], tau))).filter(|point| point.0 < 0.5).collect()
+    }
+
+    fn level(points: &[(f64, f64)], time: f64) -> f64 {
+        let after = points.iter().position(|point| point.0 > time).unwrap_or(points.len());
+        if after == 0 {
+            return points[0].1;
+        }
+        if after == points.len() {
+            return points[after - 1].1;
+        }
+        let ((t0, v0), (t1, v1)) = (points[after - 1], points[after]);
+        v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    }
+
+    fn pins() -> Pins {
+        Pins { clock: "CLK".into(), data: "D".into(), clear: "RESET_B".into(), q: "Q".into(), q_n: "Q_N".into() }
+    }
+
+    const ALL: [Constraint; 8] = [
+        Constraint::Setup(true),
+        Constraint::Setup(false),
+        Constraint::Hold(true),
+        Constraint::Hold(false),
+        Constraint::Recovery,
+        Constraint::Removal,
+        Constraint::Width(true),
+        Constraint::Width(false),
+    ];
+
+    #[test]
+    fn the_evaluator_reads_the_forms_of_the_decks() {
+        assert_eq!(evaluate("2.5e-9 + max(tau, min(1e-10, (1e-10 + tau) / 2) + 1e-15)", 3e-10), 2.5e-9 + 3e-10);
+        assert_eq!(evaluate("3.3 - 3.3 * 1e-10 / 2e-10", 0.0), 3.3 - 3.3 * 0.5);
+        assert_eq!(evaluate("5e-9 - tau - 8.333333e-11", 1e-9), 5e-9 - 1e-9 - 8.333333e-11);
+    }
+
+    #[test]
+    fn every_search_stores_the_opposite_state_by_a_first_clock_pulse() {
+        let vdd = 3.3;
+        let fast = ramp_time(PREPARE_SLEW);
+        for constraint in ALL {
+            for slew in [50e-12, 2e-9] {
+                let search = search_setup(&pins(), vdd, constraint, slew, slew);
+                let clock = wave(&search, "CLK", 1e-9);
+                let data = wave(&search, "D", 1e-9);
+                let clear = wave(&search, "RESET_B", 1e-9);
+                let name = constraint.name();
+                assert_eq!(level(&clock, CAPTURE - 1e-12), 0.0, "{name}: clock before the first pulse");
+                assert_eq!(level(&clock, CAPTURE + fast), vdd, "{name}: the first pulse");
+                if constraint != Constraint::Width(false) {
+                    assert_eq!(level(&clock, CAPTURE_END + fast), 0.0, "{name}: the first pulse's end");
+                }
+                // What the first pulse stores is the opposite of Q after the measured edge
+                let stored_high = match constraint {
+                    Constraint::Recovery | Constraint::Removal => {
+                        assert_eq!(level(&clear, CAPTURE_END), 0.0, "{name}: the clear during the first pulse");
+                        false
+                    }
+                    _ => {
+                        assert_eq!(level(&clear, CAPTURE), vdd, "{name}: the clear during the first pulse");
+                        level(&data, CAPTURE + fast) == vdd
+                    }
+                };
+                match search.q_moves {
+                    Some(_) => assert_ne!(stored_high, search.q_final_high, "{name}: the first pulse stores the final state"),
+                    None => assert!(!stored_high && !search.q_final_high, "{name}: Q stands low throughout"),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn no_search_edge_reaches_back_into_the_first_pulse() {
+        let vdd = 3.3;
+        let fast = ramp_time(PREPARE_SLEW);
+        for constraint in ALL {
+            let taus = if matches!(constraint, Constraint::Width(_)) { vec![0.0, ROOM] } else { vec![-ROOM, 0.0, ROOM] };
+            for constrained in [50e-12, 0.5e-9, 2e-9] {
+                for related in [50e-12, 0.5e-9, 2e-9] {
+                    let search = search_setup(&pins(), vdd, constraint, constrained, related);
+                    for &tau in &taus {
+                        for port in ["CLK", "D", "RESET_B"] {
+                            let points = wave(&search, port, tau);
+                            let at = format!("{} {port} at {:.0} / {:.0} ps, tau {:.1} ns", constraint.name(), constrained * 1e12, related * 1e12, tau * 1e9);
+                            assert!(points.windows(2).all(|pair| pair[1].0 > pair[0].0), "{at}: times do not rise: {points:?}");
+                            let quiet = level(&points, QUIET - 1e-12);
+                            for time in [CAPTURE_END + fast + 0.1e-9, DATA_CHANGE + fast, (DATA_CHANGE + QUIET) / 2.0] {
+                                if port != "D" || time > DATA_CHANGE {
+                                    assert_eq!(level(&points, time), quiet, "{at}: moves at {:.3} ns", time * 1e9);
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
     }
 
     #[test]

@@ -40,12 +40,12 @@ module detox_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
     (negedge RESET_B => (Q_N : 1'b1)) = 0.494216;
     $width(posedge CLK, 0.346875);
     $width(negedge CLK, 0.403125);
-    $setup(posedge D, posedge CLK, -0.000001);
+    $setup(posedge D, posedge CLK, 0.007812);
     $setup(negedge D, posedge CLK, 0.089453);
-    $hold(posedge CLK, posedge D, 0.201563);
+    $hold(posedge CLK, posedge D, 0.201172);
     $hold(posedge CLK, negedge D, -0.016406);
     $recovery(posedge RESET_B, posedge CLK, -0.092579);
-    $removal(posedge RESET_B, posedge CLK, 0.161328);
+    $removal(posedge RESET_B, posedge CLK, 0.159375);
   endspecify
 endmodule
 `endcelldefine

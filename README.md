@@ -13,8 +13,8 @@ They are listed below with the targets for the kit comparison and the pictures:
 
 | command               | what it does |
 |-----------------------|--------------|
-| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 8 minutes), writes kit_comparison.csv, fo4.csv, clock_energy.csv and pad_leakage.csv, places and routes the test block, and writes the ring sample |
-| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of rail_break and the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
+| `make`                | builds the tool, generates every cell into build/ (GDS, LEF, CDL, routing states, cells.csv), extracts them with `signoff extract`, characterises them (Liberty and Verilog, about 9 minutes), writes kit_comparison.csv, fo4.csv, clock_energy.csv and pad_leakage.csv, places and routes the test block, and writes the ring sample |
+| `make check`          | runs the unit tests, the rail-cluster check, the ring-net check of rail_break and the ring sample, `signoff run signoff/detox.toml` (the row library, whose routed check takes the block, with the setup bench of dfrbp_1 at both corners) and `signoff run signoff/die.toml` (the pad-ring blocks and the ring sample, with the benches of the clamp and the rail break at three corners) |
 | `make char`           | extracts the cells and writes build/lib/CORNER/detox.lib and build/verilog/detox.v at the typical and slow corners |
 | `make kit-comparison` | writes build/reports/kit_comparison.csv, each cell beside the kit's 1.2 V cell of the same function, after `detox char` |
 | `make fo4`            | writes build/reports/fo4.csv, the FO4 delay of inv_1 from the typical Liberty and from an ngspice chain, after `detox char` |
@@ -213,7 +213,7 @@ klayout-pex, because those are the netlists that signoff simulates again.
 | klayout/ | KLayout Python for the fallback writer, the kit's device PCells, the ring sample, the rail-cluster check, the XOR and the pictures |
 | scripts/ | the Liberty reader, the kit comparison, the FO4 report and the block check and figures (Python 3, standard library), the ngspice FO4 chain (a Cargo example) and the generator benchmark (bash, GNU time) |
 | flow/ | the test block, its design configurations (detox platform, and the kit's under flow/kit), the platform scripts and the timing script of the block figures |
-| benches/ | SPICE benches, among them clamp_ramp.sp, which signoff runs on the extracted clamp |
+| benches/ | SPICE benches, among them clamp_ramp.sp, which signoff runs on the extracted clamp, and dfrbp_1_setup.sp, which it runs on the extracted dfrbp_1 through scripts/dfrbp_1_setup.py |
 | die/ | the ring sample's schematic |
 | signoff/ | signoff configurations (detox.toml, die.toml), the locked limits and the pending list |
 | lef/ | committed LEF views, held equal to fresh builds by signoff |
