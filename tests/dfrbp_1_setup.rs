@@ -124,6 +124,16 @@ fn ports_on_a_continuation_line_are_read() {
 // ---------------------------------------------------------------- refusals
 
 #[test]
+fn q_may_stand_just_under_a_tenth_of_vdd_before_the_edge() {
+    // 0.320 V passes and 0.340 V fails, against 0.33 V
+    let scratch = Scratch::new("dfrbp_1_setup", "rail");
+    let lib = libs(&scratch, &case_lib());
+    let out = passes(&bench(&scratch, &lib, "dfrbp_1_setup_q_below_rail.spice", &[]));
+    assert!(out.ends_with("q_end_pct = 9.71\n"), "{out}");
+    fails(&bench(&scratch, &lib, "dfrbp_1_setup_q_above_rail.spice", &[]), "Q is 0.340206 V before the edge");
+}
+
+#[test]
 fn q_high_before_the_edge_fails() {
     let scratch = Scratch::new("dfrbp_1_setup", "high_before");
     fails(&bench(&scratch, &libs(&scratch, &case_lib()), "dfrbp_1_setup_stuck_high.spice", &[]), "the first clock pulse stored no 0");

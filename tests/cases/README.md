@@ -528,6 +528,8 @@ scripts/dfrbp_1_setup.py runs under signoff as the command of the bench dfrbp_1_
 | dfrbp_1_setup_continued.spice        | the same with the ports on a continuation line                  | q_end_pct 100.00                    |
 | dfrbp_1_setup_stuck_low.spice        | Q tied to VSS                                                   | q_end_pct 0.00, exit 0              |
 | dfrbp_1_setup_stuck_high.spice       | Q tied to VDD, so no 0 stands before the edge                   | fails                               |
+| dfrbp_1_setup_q_below_rail.spice     | Q held at 0.320 V by a divider, under 10% of 3.3 V              | q_end_pct 9.71, exit 0              |
+| dfrbp_1_setup_q_above_rail.spice     | Q held at 0.340 V by a divider, over 10% of 3.3 V               | fails                               |
 | dfrbp_1_setup_ports_swapped.spice    | D and CLK swapped in the port list                              | fails                               |
 | dfrbp_1_setup_other_cell.spice       | detox_inv_1 only                                                | fails                               |
 | dfrbp_1_setup_unknown_call.spice     | a call of a subcircuit that nothing defines                     | ngspice refuses the deck, fails     |
