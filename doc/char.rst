@@ -91,9 +91,10 @@ edges stores the opposite of what the measured edge must store, and data moves a
 at the measured edge. The 50% point of the measured clock edge lies at 5.5 ns plus half the
 constrained ramp, so any time within 3 ns either way keeps the constrained edge after 2.5 ns, and a
 bracket that leaves that room fails the search. The first pulse is needed because a clock edge
-leaves the master's feedback stack node (mx, between the clocked PMOS and the one that m2 drives)
-near mid-rail, while an operating point of the cleared flop leaves it at its leakage level close to
-vdd, from which the master captures a late rising D that a clocked flop loses.
+that stores a 0 leaves the master's feedback stack node (mx, between the clocked PMOS and the one
+that m2 drives) near mid-rail, while an operating point of the cleared flop leaves it at its
+leakage level close to vdd, from which the master captures a late rising D that a clocked flop
+loses.
 
 A time works when every output that should move passes 50% within 10% more than its delay at the
 reference time and ends within 10% of its rail, and every output that should stand never crosses
