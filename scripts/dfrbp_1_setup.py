@@ -33,6 +33,11 @@ BODY = "benches/dfrbp_1_setup.sp"
 ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 LEVEL = re.compile(r"^@@ (q_before|q_end) (\S+)$")
 
+# Log text that voids a run, though ngspice exits 0 after it: the characterisation's list, and
+# every warning, among them an instance line that ngspice ignores
+FAILURES = ("singular matrix", "gmin stepping failed", "source stepping failed", "transient op started",
+            "timestep too small", "simulation(s) aborted", "error", "failed!", "no such vector", "ignored")
+
 
 # -----------------------------------------------------------------------------
 # Liberty
@@ -150,9 +155,10 @@ def run(options):
         handle.write(log)
     if result.returncode != 0:
         raise LibertyError(f"{log_path}: ngspice exited with {result.returncode}")
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise LibertyError(f"{log_path}: {errors[0].strip()}")
+    voiding = [line for line in log.splitlines()
+               if line.strip().lower().startswith("warning") or any(text in line.lower() for text in FAILURES)]
+    if voiding:
+        raise LibertyError(f"{log_path}: {voiding[0].strip()}")
     q_before, q_end = levels(log, log_path)
     if not q_before < RAIL * vdd:
         raise LibertyError(f"{log_path}: Q is {q_before:g} V before the edge, so the first clock pulse stored no 0")

@@ -177,6 +177,13 @@ fn a_deck_that_ngspice_refuses_fails() {
 }
 
 #[test]
+fn a_line_that_ngspice_ignores_fails() {
+    // ngspice runs on without the resistor and exits 0, so only its warning shows the loss
+    let scratch = Scratch::new("dfrbp_1_setup", "ignored");
+    fails(&bench(&scratch, &libs(&scratch, &case_lib()), "dfrbp_1_setup_valueless_resistor.spice", &[]), "is not a valid resistor instance line, ignored!");
+}
+
+#[test]
 fn a_run_outside_signoff_fails() {
     let scratch = Scratch::new("dfrbp_1_setup", "environment");
     let lib = libs(&scratch, &case_lib());

@@ -520,18 +520,19 @@ On the kit itself, the tests check that every parameter kept for a model is decl
 
 scripts/dfrbp_1_setup.py runs under signoff as the command of the bench dfrbp_1_setup. It reads the setup_rising rise_constraint of D at D and CLK slews of 2 ns from the corner's Liberty, widens it by 5% or 2 ps, whichever is more, writes benches/dfrbp_1_setup.sp under its title, header, netlist and tau, and prints Q at the end of the run. tests/dfrbp_1_setup.rs runs it as signoff would, with the header and netlists below in place of the kit's models and the extracted cell.
 
-| File                                 | Contents                                                        | Expected result                     |
-|--------------------------------------|-----------------------------------------------------------------|-------------------------------------|
-| dfrbp_1_setup.lib                    | detox_dfrbp_1 with setup_rising tables, 85.155 ps at 2 ns slews | liberty_ps 85.155, tau_ps 89.413    |
-| dfrbp_1_setup_header.spice           | `.param vdd=3.3` and no model                                   | read                                |
-| dfrbp_1_setup_follows.spice          | Q joined to D through 1 kOhm                                    | q_end_pct 100.00                    |
-| dfrbp_1_setup_continued.spice        | the same with the ports on a continuation line                  | q_end_pct 100.00                    |
-| dfrbp_1_setup_stuck_low.spice        | Q tied to VSS                                                   | q_end_pct 0.00, exit 0              |
-| dfrbp_1_setup_stuck_high.spice       | Q tied to VDD, so no 0 stands before the edge                   | fails                               |
-| dfrbp_1_setup_q_below_rail.spice     | Q held at 0.320 V by a divider, under 10% of 3.3 V              | q_end_pct 9.71, exit 0              |
-| dfrbp_1_setup_q_above_rail.spice     | Q held at 0.340 V by a divider, over 10% of 3.3 V               | fails                               |
-| dfrbp_1_setup_ports_swapped.spice    | D and CLK swapped in the port list                              | fails                               |
-| dfrbp_1_setup_other_cell.spice       | detox_inv_1 only                                                | fails                               |
-| dfrbp_1_setup_unknown_call.spice     | a call of a subcircuit that nothing defines                     | ngspice refuses the deck, fails     |
+| File                                   | Contents                                                        | Expected result                                      |
+|----------------------------------------|-----------------------------------------------------------------|------------------------------------------------------|
+| dfrbp_1_setup.lib                      | detox_dfrbp_1 with setup_rising tables, 85.155 ps at 2 ns slews | liberty_ps 85.155, tau_ps 89.413                     |
+| dfrbp_1_setup_header.spice             | `.param vdd=3.3` and no model                                   | read                                                 |
+| dfrbp_1_setup_follows.spice            | Q joined to D through 1 kOhm                                    | q_end_pct 100.00                                     |
+| dfrbp_1_setup_continued.spice          | the same with the ports on a continuation line                  | q_end_pct 100.00                                     |
+| dfrbp_1_setup_stuck_low.spice          | Q tied to VSS                                                   | q_end_pct 0.00, exit 0                               |
+| dfrbp_1_setup_stuck_high.spice         | Q tied to VDD, so no 0 stands before the edge                   | fails                                                |
+| dfrbp_1_setup_q_below_rail.spice       | Q held at 0.320 V by a divider, under 10% of 3.3 V              | q_end_pct 9.71, exit 0                               |
+| dfrbp_1_setup_q_above_rail.spice       | Q held at 0.340 V by a divider, over 10% of 3.3 V               | fails                                                |
+| dfrbp_1_setup_ports_swapped.spice      | D and CLK swapped in the port list                              | fails                                                |
+| dfrbp_1_setup_other_cell.spice         | detox_inv_1 only                                                | fails                                                |
+| dfrbp_1_setup_unknown_call.spice       | a call of a subcircuit that nothing defines                     | ngspice refuses the deck, fails                      |
+| dfrbp_1_setup_valueless_resistor.spice | Q joined to D by a resistor line without a value                | ngspice ignores it with a warning and exits 0, fails |
 
 The Liberty variants set the point to 39, 41, -30, -100 and 0 ps (tau 41, 43.05, -28, -95 and 2 ps), change every other entry of the setup and hold tables (no effect), and put nan in the point, cut a row short, move index_2 off 2 ns, rename the cell or pin D, turn the setup group into setup_falling, add a second setup_rising group, rename rise_constraint, swap the template's variables and cut the file in half. Each of the changes after the first two fails, as do a missing Liberty, a missing netlist and a run without SIGNOFF_DIR or without SIGNOFF_CORNER and SIGNOFF_VDD.
