@@ -33,8 +33,8 @@ BODY = "benches/dfrbp_1_setup.sp"
 ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 LEVEL = re.compile(r"^@@ (q_before|q_end) (\S+)$")
 
-# Log text that voids a run, though ngspice exits 0 after it: the characterisation's list, and
-# every warning, among them an instance line that ngspice ignores
+# Log text that voids a run, though ngspice exits 0 after it: spice::FAILURES of the
+# characterisation, and every warning
 FAILURES = ("singular matrix", "gmin stepping failed", "source stepping failed", "transient op started",
             "timestep too small", "simulation(s) aborted", "error", "failed!", "no such vector", "ignored")
 

@@ -7,8 +7,9 @@ use std::process::Command;
 
 use crate::corner::{self, Corner};
 
-/// Log lines that void a run. ngspice exits 0 after each of them.
-pub const FAILURES: [&str; 9] = [
+/// Log lines that void a run. ngspice exits 0 after each of them, and
+/// after an instance line that it ignores runs on without the device.
+pub const FAILURES: [&str; 10] = [
     "singular matrix",
     "gmin stepping failed",
     "source stepping failed",
@@ -18,6 +19,7 @@ pub const FAILURES: [&str; 9] = [
     "error",
     "failed!",
     "no such vector",
+    "ignored",
 ];
 
 /// The worker of one corner: its folder, header and count of ngspice runs.
@@ -419,6 +421,7 @@ mod tests {
             "Note: Transient op started",
             "doAnalyses: TRAN:  Timestep too small",
             "Error: measure  tx  when(WHEN) : out of interval",
+            "Warning: 'r1 b a' is not a valid resistor instance line, ignored!",
         ] {
             assert!(failure(&format!("Circuit: x\n{line}\nNo. of Data Rows : 2\n")).is_some(), "{line}");
         }
